@@ -1,0 +1,76 @@
+# ------------------------------------------------------------------------------
+# Makefile   MASTIC build, simulation and checks
+# ------------------------------------------------------------------------------
+
+SHELL       := bash
+.SHELLFLAGS := -eo pipefail -c
+
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CORNER  ?= tt
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/mastic_cal_cosim.so
+RTL       := rtl/mastic_cal.sv rtl/mastic_cal_cosim.sv
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KIT_LIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all cosim sim check test signoff power-up clean
+
+all: cosim
+
+# ------------------------------------------------------------------------------
+# Calibration logic for d_cosim
+# ------------------------------------------------------------------------------
+
+# vlnggen names its library after the first .v source, so the SystemVerilog
+# files are joined into one .v file, whose uninstantiated module is the top.
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cat $(RTL) > $(COSIM_DIR)/mastic_cal_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen mastic_cal_cosim.v < /dev/null > vlnggen.log 2>&1 \
+	  || (cat vlnggen.log; exit 1)
+	test -f $(COSIM_LIB) || (cat $(COSIM_DIR)/vlnggen.log; exit 1)
+
+cosim: $(COSIM_LIB)
+
+# ------------------------------------------------------------------------------
+# Simulation and checks
+# ------------------------------------------------------------------------------
+
+sim: cosim
+	$(SIGNOFF) sim signoff/mastic.toml function --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q
+
+# Every configuration is run whole; SIGNOFF FAIL or ERROR stops the build.
+signoff: cosim
+	mkdir -p build
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config | tee build/$$name.signoff.log; \
+	done
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+check: test signoff
+
+# ------------------------------------------------------------------------------
+# Power-up run, outside CI
+# ------------------------------------------------------------------------------
+
+power-up: cosim
+	rm -rf build/power_up
+	mkdir -p build/power_up
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/power_up/.spiceinit
+	sed -e 's#$$ROOT#$(CURDIR)#g' benches/channel.inc > build/power_up/channel.inc
+	sed -e 's#$$ROOT#$(CURDIR)#g' -e 's#$$KIT_LIB#$(KIT_LIB)#' -e 's#$$KIT_CELLS#$(KIT_CELLS)#' \
+	  benches/power_up.sp > build/power_up/power_up.sp
+	cd build/power_up && ngspice -b power_up.sp > power_up.log 2>&1 || (tail -20 power_up.log; exit 1)
+	SIGNOFF_DIR=build/power_up $(PYTHON) -m mastic.power_up
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst   findings against the MASTIC plan
+.. ------------------------------------------------------------------------------
+
+=============================
+MASTIC design review findings
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed by reading and hand calculation before any circuit was
+drawn, and a second reading later added case S1. The table below holds each
+finding with its failing case, its severity, the fix taken into the
+architecture and the test or run that covers it. Rows whose covering part is
+not built yet say so, and that part is listed in the pending list of the
+sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A run that ramps vdd from zero starts with the 10 nF coupling capacitor
+       empty. The input then recovers through 100 ohm with a 1 us time
+       constant and sits 34 to 88 mV low at the line during the search, so
+       every trial reads high and the code saturates at 127.
+     - serious
+     - rst_n is held low for at least 9 time constants after vdd is up. The
+       calibrating benches start from the operating point at full vdd, and a
+       separate power-up run ramps vdd and holds reset for 10 us.
+     - function bench at every corner, and the power-up run (make target)
+       with its result in the design notes
+   * - R2
+     - With a conventional gain stage a negative anode pulse drives gp - gn
+       negative, so out never rises. The DC search cannot see the sign.
+     - serious
+     - The gain stage inverts, so gp - gn = -5 x v(in). Every block bench
+       prints its gain with its sign.
+     - function bench (40 and 200 mV must fire), block benches of the input
+       and gain stages
+   * - R3
+     - With every current mirrored from iref the path gain goes as R^2 gm^2,
+       so word 10 lands between 5 and 19 mV at the line over the corners and
+       the 40 mV pulse loses its overdrive.
+     - serious
+     - The gain stage is degenerated in the same poly as its loads. The walk
+       bench measures the line threshold and uses the word nearest 10 mV.
+     - walk bench figures threshold_mv and word at every corner
+   * - R4
+     - A threshold word set after done is either never added or, if added
+       live, sweeps the code through low values and sends a false START.
+     - serious
+     - The word is registered at reset release and held. The code is loaded
+       once and done rises a cycle later.
+     - function bench; the word-change case of the logic's own bench is not
+       built yet
+   * - R5
+     - With the zero at code 32 the capture window was written with the wrong
+       sign, and an offset of +42 mV gave c0 = 0 and a residual near 8 mV.
+     - serious
+     - Zero at code 34, capture window -33 s < V <= 34 s, offset budget
+       +-30 mV, offset before trim printed as -(c0 - 34) x s.
+     - calibration bench with mismatch at every corner
+   * - R6
+     - Quantization at the largest step, a 0.5 mV staircase and the dynamic
+       overdrive of a 1 ns pulse add up to 4.8 mV, above the 4 mV limit.
+     - serious
+     - Budget of 1.5 mV quantization, 0.1 mV measurement (staircase steps of
+       at most 0.2 mV at the comparator, midpoint taken) and 2.2 mV dynamic
+       overdrive.
+     - calibration bench, comparator block bench
+   * - R7
+     - 127 DAC unit instances bring the path to about 570 MOSFETs and one
+       calibration run to 8 minutes.
+     - serious
+     - Each DAC bit is netlisted as single devices 2^k units wide.
+     - CI wall time, printed by the CI script
+   * - R8
+     - A DAC close to the pair's tail current unbalances the pair at high
+       codes and the step grows by a third or more.
+     - moderate
+     - Tail of at least 0.4 mA with 0.15 V overdrive, DAC differential full
+       scale at most 0.45 of the tail.
+     - core_step bench (segment steps across the codes)
+   * - R9
+     - The cold slow corner has more gm than typical. The gain and walk
+       extremes are at ss 70 C and ff -30 C, which no corner covered.
+     - serious
+     - A fourth corner, slow_hot, and the crossing runs outside CI.
+     - every row at slow_hot; the crossing runs are not made yet
+   * - R10
+     - Comparing model and transistor delays passes a walk that is off by
+       0.4 ns and fails a correct one with a constant offset.
+     - serious
+     - walk_error_ns compares walk referred to 100 mV, with a transistor run
+       in the model bench.
+     - model bench, not built yet
+   * - R11
+     - A drawn core judged only in the models configuration would never see
+       DRC or LVS.
+     - serious
+     - A configuration of kind analog for the drawn core with its own locked
+       row (trim step).
+     - core configuration, not built yet
+   * - S1
+     - A mismatch sample with V = -60 mV and a 1.25 mV step calibrates to
+       c0 = 83 and passes at word 0, but word 15 then saturates at code 127
+       and the line threshold stops near 11 mV. An offset twice the budget
+       would pass every row while some chips cannot reach the thresholds.
+     - serious
+     - Every calibration sample must land c0 within 1 to 67, as a row of the
+       project's own configuration (capture_window).
+     - calibration bench with mismatch at every corner, row capture_window

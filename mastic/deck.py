@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------------------
+# deck.py   channel decks for the command benches
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice settings of the kit's decks: one thread, HSPICE compatibility
+SPICE_INIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+SAVED = ["v(out)", "v(done)", "v(sat)", "v(in)", "v(xchannel.gp)", "v(xchannel.gn)"] + [
+    f"v(code{bit})" for bit in range(6, -1, -1)]
+
+
+def pwl(corners):
+    points = " ".join(f"{time:.6e} {value:.6e}" for time, value in corners)
+    return f"pwl({points})"
+
+
+def channel_deck(word, release, anode_corners, control):
+    """A whole channel deck: kit header, leaf cells, analog top and harness."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    harness = (ROOT / "benches" / "channel.inc").read_text().replace("$ROOT", str(ROOT))
+    return "\n".join([
+        "MASTIC channel command bench",
+        header,
+        netlist,
+        f".include {ROOT / 'spice' / 'mastic_core.spice'}",
+        f".include {ROOT / 'spice' / 'mastic_frontend.spice'}",
+        harness,
+        f".param word = {word}",
+        f".param t_release = {release:.6e}",
+        ".param supply_start = 1",
+        ".param supply_ramp = 1n",
+        f"Vanode anode 0 {pwl(anode_corners)} ac 1",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def transient(stop, raw_name):
+    saved = " ".join(SAVED)
+    return [f"save {saved}", f"tran 0.1n {stop:.6e} 0 0.5n", f"write {raw_name} {saved}"]
+
+
+def small_signal(frequency, raw_name):
+    saved = "v(in) v(xchannel.gp) v(xchannel.gn)"
+    return [f"save {saved}", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+            f"write {raw_name} {saved}"]
+
+
+def run(folder, name, text, timeout=1800):
+    """Run one deck in folder; a failed or silent ngspice run raises."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    body = log.read_text(errors="replace")
+    if result.returncode != 0 or "aborted" in body or "Timestep too small" in body:
+        raise RuntimeError(f"ngspice failed on {deck}, see {log}")
+    return log

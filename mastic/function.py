@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# function.py   figures of the function bench
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from mastic.channel import (
+    CYCLE_LIMIT, MeasureError, RawFileError, calibration_result, edges, fail,
+    pulse_midpoint, read_raw, report, run_folder, supply,
+)
+from mastic.measure import average
+
+EDGE_WINDOW = 30e-9
+PULSE_WINDOW = 75e-9
+TRACES = ["time", "v(out)", "v(done)", "v(sat)", "i(vdd)"] + [
+    f"v(code{bit})" for bit in range(7)]
+
+
+def judge(traces, vdd, release, idle, firing, quiet):
+    """Count errors of one calibrate-and-fire run and print its figures.
+
+    firing and quiet map a label to the start time of an anode pulse.
+    Returns the error count.
+    """
+    time = np.abs(traces["time"])
+    out = traces["v(out)"]
+    errors = 0
+
+    # Calibration
+    result = calibration_result(time, traces, vdd, release, idle[0])
+    if result is None:
+        print("note: done missing or later than the idle window")
+        errors += 1
+    else:
+        report("cycles", result["cycles"])
+        report("code", result["code"])
+        if result["cycles"] > CYCLE_LIMIT:
+            errors += 1
+        if result["sat"]:
+            print("note: sat raised")
+            errors += 1
+
+    # Idle level
+    quiet_spans = [idle] + [(start - 10e-9, start)
+                            for start in list(firing.values()) + list(quiet.values())]
+    for start, stop in quiet_spans:
+        mask = (time >= start) & (time <= stop)
+        distance = np.minimum(np.abs(out[mask]), np.abs(vdd - out[mask]))
+        if distance.size == 0 or np.max(distance) > 0.1 * vdd:
+            print(f"note: out not at a rail between {start:.4g} and {stop:.4g} s")
+            errors += 1
+
+    # Firing pulses
+    for label, start in firing.items():
+        rising, falling = edges(time, out, vdd, start, start + PULSE_WINDOW)
+        clean = (rising.size == 1 and falling.size == 1
+                 and rising[0] < start + EDGE_WINDOW and falling[0] > rising[0])
+        if not clean:
+            print(f"note: {label} pulse gave {rising.size} rising and "
+                  f"{falling.size} falling edges")
+            errors += 1
+        if rising.size:
+            name = "delay_ns" if label == "200mv" else f"delay_{label}_ns"
+            report(name, rising[0] - pulse_midpoint(start), 1e9)
+
+    # Quiet pulses
+    for label, start in quiet.items():
+        rising, falling = edges(time, out, vdd, start, start + PULSE_WINDOW)
+        if rising.size or falling.size:
+            print(f"note: {label} pulse fired")
+            errors += 1
+
+    # Power in the idle window
+    current = -average(time, traces["i(vdd)"], *idle)
+    report("power_mw", current * vdd, 1e3)
+    return errors
+
+
+def main():
+    vdd = supply()
+    try:
+        traces = read_raw(run_folder() / "function.raw", TRACES)
+        errors = judge(traces, vdd, release=100.5e-9, idle=(1.56e-6, 1.59e-6),
+                       firing={"40mv": 1.60e-6, "200mv": 1.68e-6},
+                       quiet={"3mv": 1.76e-6})
+    except (MeasureError, RawFileError) as error:
+        fail(str(error))
+    report("errors", errors)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------------
+# measure.py   crossings, return loss and calibration residual
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+def crossings(time, signal, level, edge="rise", start=None, stop=None):
+    """Linearly interpolated times at which signal crosses level.
+
+    edge is "rise", "fall" or "both". A sample exactly on the level counts
+    once, on the side it leaves towards.
+    """
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge must be rise, fall or both, not {edge!r}")
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasureError("time and signal must be one-dimensional and equally long")
+    if time.size < 2:
+        raise MeasureError("fewer than two samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+
+    above = signal >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[index + 1]
+    if edge == "rise":
+        index = index[rising]
+    elif edge == "fall":
+        index = index[~rising]
+
+    t0, t1 = time[index], time[index + 1]
+    y0, y1 = signal[index], signal[index + 1]
+    span = np.where(y1 != y0, y1 - y0, 1.0)
+    result = t0 + (level - y0) * (t1 - t0) / span
+    if start is not None:
+        result = result[result >= start]
+    if stop is not None:
+        result = result[result <= stop]
+    return result
+
+
+def first_crossing(time, signal, level, edge="rise", start=None, stop=None):
+    found = crossings(time, signal, level, edge, start, stop)
+    if found.size == 0:
+        raise MeasureError(f"no {edge} crossing of {level:g} between {start} and {stop}")
+    return float(found[0])
+
+
+def window(time, signal, start, stop):
+    time = np.asarray(time, dtype=float)
+    mask = (time >= start) & (time <= stop)
+    if not np.any(mask):
+        raise MeasureError(f"no samples between {start:g} and {stop:g}")
+    return time[mask], np.asarray(signal, dtype=float)[mask]
+
+
+def average(time, signal, start, stop):
+    """Time average of signal over [start, stop] by the trapezoid rule."""
+    part_time, part_signal = window(time, signal, start, stop)
+    if part_time.size < 2 or part_time[-1] <= part_time[0]:
+        raise MeasureError(f"window {start:g} to {stop:g} holds under two samples")
+    return float(np.trapezoid(part_signal, part_time) / (part_time[-1] - part_time[0]))
+
+
+# ------------------------------------------------------------------------------
+# Return loss
+# ------------------------------------------------------------------------------
+
+def return_loss_db(frequency, voltage, current, impedance=50.0, low=None, high=None):
+    """Worst (smallest) return loss in dB of the port with the given phasors.
+
+    current flows into the port. Returns (worst_db, frequency_of_worst).
+    """
+    frequency = np.real(np.asarray(frequency))
+    voltage = np.asarray(voltage, dtype=complex)
+    current = np.asarray(current, dtype=complex)
+    mask = np.ones(frequency.shape, dtype=bool)
+    if low is not None:
+        mask &= frequency >= low * (1 - 1e-9)
+    if high is not None:
+        mask &= frequency <= high * (1 + 1e-9)
+    if not np.any(mask):
+        raise MeasureError("no frequency points in the band")
+    if np.any(current[mask] == 0):
+        raise MeasureError("zero port current, no impedance")
+
+    port = voltage[mask] / current[mask]
+    reflection = np.abs((port - impedance) / (port + impedance))
+    if np.any(reflection == 0):
+        reflection = np.maximum(reflection, 1e-12)
+    loss = -20.0 * np.log10(reflection)
+    worst = int(np.argmin(loss))
+    return float(loss[worst]), float(frequency[mask][worst])
+
+
+# ------------------------------------------------------------------------------
+# Calibration residual
+# ------------------------------------------------------------------------------
+
+def switching_point(peaks, fired):
+    """Switching point from a staircase of pulses.
+
+    peaks are the pulse heights at the comparator (baseline removed), fired
+    tells whether each pulse made an edge. Returns (midpoint, gap), the
+    midpoint between the largest quiet peak and the smallest firing peak
+    that lies above it, and their distance.
+    """
+    peaks = np.asarray(peaks, dtype=float)
+    fired = np.asarray(fired, dtype=bool)
+    if peaks.size == 0 or peaks.shape != fired.shape:
+        raise MeasureError("staircase is empty or peaks and results differ in length")
+    if not np.any(fired):
+        raise MeasureError("no pulse of the staircase fired")
+    if np.all(fired):
+        raise MeasureError("every pulse of the staircase fired")
+
+    quiet_top = float(np.max(peaks[~fired]))
+    above = peaks[fired & (peaks > quiet_top)]
+    if above.size == 0:
+        raise MeasureError("no firing pulse lies above the largest quiet one")
+    fire_bottom = float(np.min(above))
+    return 0.5 * (quiet_top + fire_bottom), fire_bottom - quiet_top
+
+
+def offset_untrimmed(code_zero, step, zero_code=34):
+    """Channel offset before trim, -(c0 - 34) x s."""
+    return -(code_zero - zero_code) * step

@@ -1,0 +1,97 @@
+# ------------------------------------------------------------------------------
+# walk.py   time walk at the word nearest a 10 mV line threshold
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from mastic import deck
+from mastic.channel import (
+    MeasureError, RawFileError, anode_pulse, calibration_result, edges, fail,
+    pulse_midpoint, read_raw, report, run_folder, supply,
+)
+from mastic.measure import switching_point
+
+RELEASE = 100e-9
+DONE_BY = 1.58e-6
+START = 1.6e-6
+STAIR_SPACING = 40e-9
+WALK_SPACING = 100e-9
+FIRST_WORD = 10
+TARGET = 10e-3
+FIRST_STAIR = np.arange(5.5e-3, 18.01e-3, 0.5e-3)
+SECOND_STAIR = np.arange(6.0e-3, 14.01e-3, 0.5e-3)
+AMPLITUDES = [40e-3, 50e-3, 70e-3, 100e-3, 140e-3, 200e-3]
+
+
+def pulses(amplitudes, start, spacing):
+    corners, starts = [(0.0, 0.0)], []
+    for index, amplitude in enumerate(amplitudes):
+        begin = start + index * spacing
+        corners += anode_pulse(begin, amplitude)
+        starts.append(begin)
+    return corners, starts
+
+
+def simulate(folder, name, word, corners, stop, vdd):
+    text = deck.channel_deck(word, RELEASE, corners, deck.transient(stop, f"{name}.raw"))
+    deck.run(folder, name, text)
+    traces = read_raw(folder / f"{name}.raw", ["time", "v(out)", "v(done)", "v(sat)"]
+                      + [f"v(code{bit})" for bit in range(7)])
+    time = np.abs(traces["time"])
+    result = calibration_result(time, traces, vdd, RELEASE + 0.5e-9, DONE_BY)
+    if result is None:
+        raise MeasureError(f"{name}: done did not rise before the pulses")
+    if result["sat"]:
+        raise MeasureError(f"{name}: sat raised")
+    return time, traces["v(out)"]
+
+
+def threshold(time, out, vdd, amplitudes, starts, spacing):
+    fired = []
+    for start in starts:
+        rising, _ = edges(time, out, vdd, start, start + spacing - 2e-9)
+        fired.append(bool(rising.size))
+    point, _ = switching_point(amplitudes, fired)
+    return point
+
+
+def main():
+    folder = run_folder()
+    vdd = supply()
+    try:
+        # Threshold at word 10
+        corners, starts = pulses(FIRST_STAIR, START, STAIR_SPACING)
+        stop = starts[-1] + STAIR_SPACING
+        time, out = simulate(folder, "threshold", FIRST_WORD, corners, stop, vdd)
+        first = threshold(time, out, vdd, FIRST_STAIR, starts, STAIR_SPACING)
+        report("threshold_word10_mv", first, 1e3)
+        word = int(np.clip(round(TARGET * FIRST_WORD / first), 0, 15))
+        report("word", word)
+
+        # Walk at the chosen word, with its own threshold staircase
+        corners, stair_starts = pulses(SECOND_STAIR, START, STAIR_SPACING)
+        walk_start = stair_starts[-1] + STAIR_SPACING
+        walk_corners, walk_starts = pulses(AMPLITUDES, walk_start, WALK_SPACING)
+        corners += walk_corners[1:]
+        stop = walk_starts[-1] + WALK_SPACING
+        time, out = simulate(folder, "walk", word, corners, stop, vdd)
+        report("threshold_mv", threshold(time, out, vdd, SECOND_STAIR, stair_starts,
+                                         STAIR_SPACING), 1e3)
+
+        delays = []
+        for amplitude, start in zip(AMPLITUDES, walk_starts):
+            rising, falling = edges(time, out, vdd, start, start + WALK_SPACING - 2e-9)
+            if rising.size != 1 or falling.size != 1:
+                raise MeasureError(
+                    f"{amplitude * 1e3:g} mV pulse gave {rising.size} rising and "
+                    f"{falling.size} falling edges")
+            delay = rising[0] - pulse_midpoint(start)
+            delays.append(delay)
+            report(f"delay_{amplitude * 1e3:.0f}mv_ns", delay, 1e9)
+        report("walk_ns", max(delays) - min(delays), 1e9)
+    except (MeasureError, RawFileError, RuntimeError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()
