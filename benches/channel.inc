@@ -4,11 +4,11 @@
 
 * Supplies
 * The TDC load and the logic's input buffer have their own source, so the
-* channel's power is read from Vdd alone. Both ramp from supply_start x vdd,
-* which only the power-up run sets below 1.
+* channel's power is read from Vdd alone. The supplies and iref ramp from
+* supply_start of their value, which only the power-up run sets below 1.
 Vdd          vdd           0          pwl(0 {supply_start * vdd} {supply_ramp} {vdd})
 Vdd_tdc      vdd_tdc       0          pwl(0 {supply_start * vdd} {supply_ramp} {vdd})
-Iref         vdd           iref       50u
+Iref         vdd           iref       pwl(0 {supply_start * 50u} {supply_ramp} 50u)
 
 * Anode line and pad
 * Vanode, twice the incident amplitude, is defined by each bench.

@@ -33,7 +33,7 @@ Vanode anode 0 pwl(
 
 .control
 save v(out) v(done) v(sat) v(in) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.1n 12.84u 0 1n uic
+tran 0.1n 12.84u 0 1n
 write power_up.raw v(out) v(done) v(sat) v(in) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 

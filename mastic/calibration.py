@@ -16,8 +16,9 @@ DONE_BY = 1.58e-6
 BASELINE = (1.565e-6, 1.595e-6)
 STAIR_START = 1.6e-6
 SPACING = 40e-9
-PULSES = 32
+PULSES = 40
 STEP_AT_COMPARATOR = 0.2e-3
+STEP_MARGIN = 0.8
 NOMINAL_STEP = 1.25e-3
 DIFFERENTIAL = ["v(xchannel.gp)", "v(xchannel.gn)"]
 
@@ -59,7 +60,8 @@ def measure(folder, line_step, polarity, vdd):
     baseline = float(np.mean(difference[idle]))
     idle_high = bool(np.mean(out[idle]) > vdd / 2)
 
-    peaks, fired = [], []
+    # The quiet baseline is the zero step of the staircase
+    peaks, fired = [0.0], [False]
     for index in range(PULSES):
         start = STAIR_START + index * SPACING
         mask = (time >= start) & (time <= start + 15e-9)
@@ -76,7 +78,8 @@ def main():
     try:
         gain = path_gain(folder)
         report("gain", gain)
-        line_step = STEP_AT_COMPARATOR / abs(gain)
+        # A pulse peaks higher than the 1 MHz gain predicts at the fast corner
+        line_step = STEP_MARGIN * STEP_AT_COMPARATOR / abs(gain)
 
         polarity = 1
         traces, time, idle_high, peaks, fired = measure(folder, line_step, polarity, vdd)
@@ -93,7 +96,7 @@ def main():
         report("offset_untrimmed_mv", offset_untrimmed(result["code"], NOMINAL_STEP), 1e3)
 
         point, gap = switching_point(peaks, fired)
-        if gap > STEP_AT_COMPARATOR * 1.05:
+        if gap > STEP_AT_COMPARATOR:
             fail(f"staircase resolution {gap * 1e3:.3f} mV at the switching point")
         report("switching_point_mv", polarity * point, 1e3)
         report("residual_mv", abs(point), 1e3)

@@ -16,10 +16,12 @@ DONE_BY = 1.58e-6
 START = 1.6e-6
 STAIR_SPACING = 40e-9
 WALK_SPACING = 100e-9
-FIRST_WORD = 10
+HIGH_WORD = 10
+LOW_WORD = 2
 TARGET = 10e-3
-FIRST_STAIR = np.arange(5.5e-3, 18.01e-3, 0.5e-3)
-SECOND_STAIR = np.arange(6.0e-3, 14.01e-3, 0.5e-3)
+HIGH_STAIR = np.arange(4.0e-3, 34.01e-3, 0.5e-3)
+LOW_STAIR = np.arange(0.5e-3, 20.01e-3, 0.5e-3)
+FINAL_STAIR = np.arange(4.0e-3, 16.01e-3, 0.5e-3)
 AMPLITUDES = [40e-3, 50e-3, 70e-3, 100e-3, 140e-3, 200e-3]
 
 
@@ -59,23 +61,30 @@ def main():
     folder = run_folder()
     vdd = supply()
     try:
-        # Threshold at word 10
-        corners, starts = pulses(FIRST_STAIR, START, STAIR_SPACING)
-        stop = starts[-1] + STAIR_SPACING
-        time, out = simulate(folder, "threshold", FIRST_WORD, corners, stop, vdd)
-        first = threshold(time, out, vdd, FIRST_STAIR, starts, STAIR_SPACING)
-        report("threshold_word10_mv", first, 1e3)
-        word = int(np.clip(round(TARGET * FIRST_WORD / first), 0, 15))
+        # Line threshold at two words, then the word nearest 10 mV
+        measured = {}
+        for word, amplitudes in ((HIGH_WORD, HIGH_STAIR), (LOW_WORD, LOW_STAIR)):
+            corners, starts = pulses(amplitudes, START, STAIR_SPACING)
+            stop = starts[-1] + STAIR_SPACING
+            time, out = simulate(folder, f"threshold_word{word}", word, corners, stop, vdd)
+            measured[word] = threshold(time, out, vdd, amplitudes, starts, STAIR_SPACING)
+            report(f"threshold_word{word}_mv", measured[word], 1e3)
+        per_count = (measured[HIGH_WORD] - measured[LOW_WORD]) / (HIGH_WORD - LOW_WORD)
+        if per_count <= 0:
+            raise MeasureError("line threshold does not rise with the word")
+        offset = measured[HIGH_WORD] - HIGH_WORD * per_count
+        word = int(np.clip(round((TARGET - offset) / per_count), 0, 15))
+        report("per_count_mv", per_count, 1e3)
         report("word", word)
 
         # Walk at the chosen word, with its own threshold staircase
-        corners, stair_starts = pulses(SECOND_STAIR, START, STAIR_SPACING)
+        corners, stair_starts = pulses(FINAL_STAIR, START, STAIR_SPACING)
         walk_start = stair_starts[-1] + STAIR_SPACING
         walk_corners, walk_starts = pulses(AMPLITUDES, walk_start, WALK_SPACING)
         corners += walk_corners[1:]
         stop = walk_starts[-1] + WALK_SPACING
         time, out = simulate(folder, "walk", word, corners, stop, vdd)
-        report("threshold_mv", threshold(time, out, vdd, SECOND_STAIR, stair_starts,
+        report("threshold_mv", threshold(time, out, vdd, FINAL_STAIR, stair_starts,
                                          STAIR_SPACING), 1e3)
 
         delays = []

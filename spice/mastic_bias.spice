@@ -12,9 +12,11 @@
 xref_cas   iref        vbnc        ref_mid     vss         sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
 xref       ref_mid     iref        vss         vss         sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
 
-* one cascoded unit loads the pfet diode with 25 uA
-xsink_cas  vbp         vbnc        sink_mid    vss         sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink      sink_mid    iref        vss         vss         sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* One unit loads the pfet diode with 25 uA. It has no cascode on purpose: a
+* cascode gated by vbnc closed a loop through the pfet mirror that held every
+* current at zero after a supply ramp. The unit runs about 3 % high from its
+* larger drain voltage.
+xsink      vbp         iref        vss         vss         sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Pfet mirror, 5 uA a finger
