@@ -9,6 +9,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CORNER  ?= tt
 
+SETUP     := build/python.stamp
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mastic_cal_cosim.so
 RTL       := rtl/mastic_cal.sv rtl/mastic_cal_cosim.sv
@@ -16,9 +17,20 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all cosim sim check test signoff power-up clean
+.PHONY: all setup cosim sim check test signoff power-up clean
 
-all: cosim
+all: setup cosim
+
+# ------------------------------------------------------------------------------
+# Python packages of the measurement code
+# ------------------------------------------------------------------------------
+
+$(SETUP): pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"
+	touch $@
+
+setup: $(SETUP)
 
 # ------------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -40,14 +52,14 @@ cosim: $(COSIM_LIB)
 # Simulation and checks
 # ------------------------------------------------------------------------------
 
-sim: cosim
+sim: setup cosim
 	$(SIGNOFF) sim signoff/mastic.toml function --corner $(CORNER)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q
 
 # Every configuration is run whole; SIGNOFF FAIL or ERROR stops the build.
-signoff: cosim
+signoff: setup cosim
 	mkdir -p build
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -62,7 +74,7 @@ check: test signoff
 # Power-up run, outside CI
 # ------------------------------------------------------------------------------
 
-power-up: cosim
+power-up: setup cosim
 	rm -rf build/power_up
 	mkdir -p build/power_up
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/power_up/.spiceinit

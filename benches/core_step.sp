@@ -3,12 +3,14 @@ MASTIC core trim step
 * core_step.sp   trim step of the comparator core by DC sweeps
 * ------------------------------------------------------------------------------
 
-* Bin MOSFETs by finger width. Without it ngspice bins a multi-finger device by
-* its total width, and DAC bits of 8 units or more carry 21 % more than the unit.
-.options wnflag=1 savecurrents=0
+* Bin MOSFETs by finger width, as the HSPICE mode of sign-off already does. Plain
+* ngspice otherwise bins a multi-finger device by its total width, and DAC bits
+* of 8 units or more then carry 21 % more than the unit.
+.options savecurrents=0
 
 .include spice/mastic_comparator.spice
 .include spice/mastic_trim_dac.spice
+.include spice/mastic_bias.spice
 .include spice/mastic_core.spice
 
 * ------------------------------------------------------------------------------
@@ -17,16 +19,8 @@ MASTIC core trim step
 
 Vsupply vdd 0 {vdd}
 
-Ibn vdd vbn 25u
-Xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ibd vdd vbd 1u
-Xbd vbd vbd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Cascode gate 0.3 V above its own source level, which keeps the unit source
-* saturated at every corner
-Ibdc vdd vbdc 1u
-Xbdc vbdc vbdc cascode_foot 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vfoot cascode_foot 0 0.3
+Iref vdd iref 50u
+Xbias iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
 
 * ------------------------------------------------------------------------------
 * Differential input through the gain stage impedance
@@ -60,10 +54,10 @@ Vcode6 code6 0 0
 * ------------------------------------------------------------------------------
 
 * A coarse sweep of 90 mV centred on the nominal S(c) finds the crossing, and a
-* fine sweep of 2 mV around it in 10 uV steps places it. Points are few because
-* every DC point near the trip needs gmin stepping under the HSPICE behaviour
-* that sign-off sets. A failed measure leaves the 1 V marker in place, which
-* puts every step that uses it far out of range.
+* fine sweep of 2 mV around it in 10 uV steps places it. Points are kept few
+* because many DC points fall back to gmin stepping under the HSPICE
+* compatibility mode that sign-off sets. A failed measure leaves the 1 V marker
+* in place, which puts every step that uses it far out of range.
 
 .control
 op

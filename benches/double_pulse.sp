@@ -7,10 +7,10 @@ MASTIC double pulse bench
 .include spice/mastic_frontend.spice
 .include benches/channel.inc
 
-.param word      = 10
-.param t_release = 100n
+.param word         = 10
+.param t_release    = 100n
 .param supply_start = 1
-.param supply_ramp = 1n
+.param supply_ramp  = 1n
 
 * Anode pulses
 * 200 mV incident, isolated at 1.60 us, then a pair at 1.70 and 1.74 us.

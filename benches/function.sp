@@ -7,10 +7,10 @@ MASTIC function bench
 .include spice/mastic_frontend.spice
 .include benches/channel.inc
 
-.param word      = 10
-.param t_release = 100n
+.param word         = 10
+.param t_release    = 100n
 .param supply_start = 1
-.param supply_ramp = 1n
+.param supply_ramp  = 1n
 
 * Anode pulses
 * 40, 200 and 3 mV incident, 0.5 ns edges and 0.5 ns top, at 1.60, 1.68 and 1.76 us.

@@ -3,40 +3,19 @@ MASTIC input return loss
 * input_ac.sp   pad voltage and current for the return loss
 * ------------------------------------------------------------------------------
 
-.include spice/mastic_bias.spice
-.include spice/mastic_input.spice
+.include spice/mastic_core.spice
+.include spice/mastic_frontend.spice
+.include benches/channel.inc
 
-.options savecurrents=0
+.param word         = 0
+.param t_release    = 100n
+.param supply_start = 1
+.param supply_ramp  = 1n
 
-* ------------------------------------------------------------------------------
-* Supplies and reference
-* ------------------------------------------------------------------------------
-
-vdd        vdd      0        {vdd}
-iref       vdd      iref     50u
-
-* ------------------------------------------------------------------------------
-* Anode source, line and pad
-* ------------------------------------------------------------------------------
-
-* The reference plane is the pad node in, so cpad counts as part of the chip.
-vsrc       src      0        dc 0 ac 2
-rsrc       src      line_a   50
-ccouple    line_a   line_b   10n
-tline      line_b   0        line_c  0  z0=50 td=1n
-vprobe     line_c   in       0
-cpad       in       0        0.5p
-
-* ------------------------------------------------------------------------------
-* Blocks
-* ------------------------------------------------------------------------------
-
-xbias      iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
-xinput     in cg_sig cg_ref vg vdd 0 mastic_input
-
-* gain stage input estimate
-cload_sig  cg_sig   0        30f
-cload_ref  cg_ref   0        30f
+* Anode source
+* The reference plane is the pad node in, so the pad capacitor counts as part
+* of the chip.
+Vanode anode 0 dc 0 ac 1
 
 .control
 ac dec 100 10meg 500meg

@@ -7,10 +7,10 @@ MASTIC noise bench
 .include spice/mastic_frontend.spice
 .include benches/channel.inc
 
-.param word      = 0
-.param t_release = 100n
+.param word         = 0
+.param t_release    = 100n
 .param supply_start = 1
-.param supply_ramp = 1n
+.param supply_ramp  = 1n
 
 * Quiet anode
 Vanode anode 0 dc 0 ac 1

@@ -10,7 +10,9 @@ MASTIC design review findings
 ===========
 
 The plan was reviewed by reading and hand calculation before any circuit was
-drawn, and a second reading later added case S1. The table below holds each
+drawn, and a second reading later added case S1. Cases S2 and S3 came from
+the first circuits, which changed the architecture, and were reviewed in the
+same way. The table below holds each
 finding with its failing case, its severity, the fix taken into the
 architecture and the test or run that covers it. Rows whose covering part is
 not built yet say so, and that part is listed in the pending list of the
@@ -117,3 +119,19 @@ sign-off configuration.
      - Every calibration sample must land c0 within 1 to 67, as a row of the
        project's own configuration (capture_window).
      - calibration bench with mismatch at every corner, row capture_window
+   * - S2
+     - With bits drawn exactly 2^k units wide, the kit's corner model shifts
+       every device by about the same current whatever its width, so the
+       carry steps 31 to 32 and 63 to 64 moved by 20 % at ss and ff.
+     - moderate
+     - Each bit carries 2^k + 1 units and a one-unit twin steered to the
+       other side. The DAC holds 2^k + 2 unit cells a bit when drawn, and
+       14 uA more current.
+     - core_step bench (carry steps) at every corner
+   * - S3
+     - The bias block's pfet mirror was loaded by a unit cascoded by vbnc,
+       which that mirror feeds. After a supply ramp every current stayed at
+       zero, so the "no self-biased loop" claim was false.
+     - serious
+     - The loading unit has no cascode, so iref starts every branch.
+     - power-up run (make target), recorded in the design notes

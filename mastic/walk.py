@@ -75,17 +75,27 @@ def main():
         offset = measured[HIGH_WORD] - HIGH_WORD * per_count
         word = int(np.clip(round((TARGET - offset) / per_count), 0, 15))
         report("per_count_mv", per_count, 1e3)
-        report("word", word)
 
-        # Walk at the chosen word, with its own threshold staircase
+        # Walk at the chosen word, with its own threshold staircase; a word
+        # whose threshold lies more than half a count from 10 mV is moved once
         corners, stair_starts = pulses(FINAL_STAIR, START, STAIR_SPACING)
         walk_start = stair_starts[-1] + STAIR_SPACING
         walk_corners, walk_starts = pulses(AMPLITUDES, walk_start, WALK_SPACING)
         corners += walk_corners[1:]
         stop = walk_starts[-1] + WALK_SPACING
-        time, out = simulate(folder, "walk", word, corners, stop, vdd)
-        report("threshold_mv", threshold(time, out, vdd, FINAL_STAIR, stair_starts,
-                                         STAIR_SPACING), 1e3)
+        def run_at(word):
+            time, out = simulate(folder, f"walk_word{word}", word, corners, stop, vdd)
+            return threshold(time, out, vdd, FINAL_STAIR, stair_starts, STAIR_SPACING), time, out
+
+        tried = {word: run_at(word)}
+        error = tried[word][0] - TARGET
+        neighbour = int(np.clip(word - np.sign(error), 0, 15))
+        if abs(error) > per_count / 2 and neighbour != word:
+            tried[neighbour] = run_at(neighbour)
+        word = min(tried, key=lambda key: abs(tried[key][0] - TARGET))
+        line_threshold, time, out = tried[word]
+        report("word", word)
+        report("threshold_mv", line_threshold, 1e3)
 
         delays = []
         for amplitude, start in zip(AMPLITUDES, walk_starts):

@@ -25,8 +25,8 @@ Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=12.2 as=12.2 pd
 * Active load
 * ------------------------------------------------------------------------------
 
-* lvt and wide, so the trim nodes sit near vdd - 0.8 V with 0.35 mA each
-* (pair plus half the DAC); a regular pfet needs 1.3 V here
+* lvt and wide, so the trim nodes sit near vdd - 0.8 V with 0.35 mA each (pair
+* plus half the DAC). A regular pfet needs 1.3 V here.
 Xload_p trimp trimn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=5.07 as=5.07 pd=19.5 ps=19.5
 Xload_n trimn trimn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=5.07 as=5.07 pd=19.5 ps=19.5
 
@@ -47,12 +47,12 @@ Xstage_load drive vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.
 * ------------------------------------------------------------------------------
 
 * Skewed low, so that it trips early on the firing edge of drive
-Xsharp_n sharp drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsharp_p sharp drive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsharp_n sharp drive vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsharp_p sharp drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Sized for edges under 150 ps into the TDC load
-Xbuf_n out sharp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbuf_p out sharp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* Edges near 110 ps into the TDC load at the slow corner (6/3 um gave 170 ps)
+Xbuf_n out sharp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+Xbuf_p out sharp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.18 as=2.18 pd=8.37 ps=8.37
 
 * ------------------------------------------------------------------------------
 * Wire-load estimates

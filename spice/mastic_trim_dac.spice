@@ -11,8 +11,8 @@
 * Each bit carries one unit more than its weight, and a one-unit twin steers
 * one unit to the other side. The kit scales its corner threshold shift by the
 * total device width, so every device is off by about the same current whatever
-* its size; the twin cancels that per bit, which otherwise moves the carry steps
-* by 20 % at ss and ff.
+* its size. The twin cancels that error within the bit, which otherwise moves
+* the carry steps by 20 % at ss and ff.
 * Switches are sized for the bit current at minimum length, and the inverters
 * are minimum size because the code pins are static.
 

@@ -42,7 +42,34 @@ cascoded mirror of the bench's iref and every stage is open loop, so no
 stability or start-up row applies.
 
 ## 2 Results
-RESULTS_TABLE
+
+The figures below come from the sign-off run `signoff run signoff/mastic.toml`
+made by `make check` on 22 December 2026. Every figure is from the schematic
+with estimated wire loads, since no block is drawn yet. Mismatch rows give the
+worst of 10 fixed-seed samples at each corner. The corners are tt (1.8 V,
+27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss, 1.62 V, 70 C,
+low R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+
+| Row | Limit | tt | slow | slow_hot | fast | Status |
+|---|---|---|---|---|---|---|
+| Function (errors) | 0 | 0 | 0 | 0 | 0 | met |
+| Power (mW) | at most 8 | 5.82 | | | | met (typical only) |
+| Time walk, 40 to 200 mV (ns) | at most 1.0 (stretch 0.6) | 0.255 | 0.249 | 0.267 | 0.258 | met, stretch met |
+| Line threshold used by the walk bench (mV) | near 10 | 9.75 (word 6) | 10.25 (word 8) | 9.75 (word 4) | 9.75 (word 5) | printed |
+| Double-pulse delay shift (ns) | at most 0.3 | 0.003 | 0.004 | 0.002 | 0.002 | met |
+| Input return loss, 10 to 500 MHz (dB) | at least 10 (stretch 14) | 23.6 | 22.7 | 23.8 | 23.7 | met, stretch met |
+| Noise at the comparator input, .noise estimate (mV rms) | at most 1.5 | 0.51 | 0.48 | 0.50 | 0.52 | met |
+| Residual offset after calibration, worst sample (mV) | at most 4 | 2.33 | 3.79 | 3.22 | 2.29 | met |
+| Calibration cycles at 25 MHz | at most 64 | 35.0 | 35.0 | 35.0 | 35.0 | met |
+| Offset before trim, range over samples (mV) | printed | -10.0 to 13.8 | -8.8 to 18.8 | -7.5 to 13.8 | -12.5 to 7.5 | printed |
+| Calibrated code c0, range over samples | 1 to 67 | 23 to 42 | 19 to 41 | 23 to 40 | 28 to 44 | met (project row) |
+| Model walk against transistors (ns) | at most 0.25 | | | | | open, model not built |
+| Logic bench, reset test, flow slack and routing | | | | | | open, not built |
+
+The rows without figures stand in `signoff/pending` with their reasons, as do
+the parts not built yet (the drawn core, the Verilog-A model, the logic's
+bench and flow, the crossing runs and the datasheet) and the design budgets of
+the architecture that are not met yet. The run's verdict is SIGNOFF OPEN.
 
 ## 3 Use
 
