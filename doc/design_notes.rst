@@ -181,6 +181,22 @@ The comparator and DAC met these failures.
    * - core_step took over two minutes at one corner.
      - In HSPICE mode about a quarter of the DC points went to gmin stepping.
      - Fewer sweep points, 45 s.
+   * - out rose in 169 ps at slow into the TDC load.
+     - The output inverter was too weak for the clkbuf_4 input and 50 fF of
+       wire.
+     - Larger inverters bring the edges to about 110 ps at the slow corners
+       (block_comparator bench).
+   * - The comparator needs 24 to 30 mV of overdrive to fire on a 1 ns pulse
+       at code 100, and 3.3 mV at code 34 at slow. Not fixed yet.
+     - Far below its trip, trimp is pinned about 0.53 V above its balance
+       point with the mirror load in triode, and drive sits at 0 V. Only gm
+       times the instantaneous overdrive pulls them back. The second-stage
+       pfet runs at about 0.35 V overdrive, so its gain is near 8.
+     - A wider second stage, narrower loads, a resistor or a clamp between
+       the trim nodes did not help. The swing of the first two stages must be
+       bounded, which changes the comparator's structure. The case stands in
+       the pending list. The walk bench measures the line threshold, so walk
+       is still judged at 10 mV.
 
 2. Power-up run
 ===============

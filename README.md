@@ -86,7 +86,13 @@ Two commands do all the set-up on a fresh machine:
 | `make check` | Runs what CI runs: the Python tests and `signoff run` whole on each configuration in signoff/, then prints the pending list. |
 
 `make power-up` runs the power-up case outside CI (vdd ramped from zero,
-reset held for 10 us, calibration and pulses).
+reset held for 10 us, calibration and pulses). Its last result is in the
+design notes.
+
+Noise is an estimate from `.noise`, because ngspice has no periodic noise
+analysis and its devices are silent in transient. One planted circuit fault
+(`tests/faults/`, a DAC code order reversed at the core) is run by sign-off on
+a copy of the project and must fail the function row.
 
 The Python package `mastic` holds the measurements (interpolated crossings,
 return loss from .ac, the calibration residual) and the command benches that
