@@ -76,16 +76,19 @@ def judge(traces, vdd, release, idle, firing, quiet):
     return errors
 
 
-def main():
-    vdd = supply()
+def run(raw_name, vdd, release, idle, firing, quiet):
+    """Judge one calibrate-and-fire raw file of the run folder, or fail."""
     try:
-        traces = read_raw(run_folder() / "function.raw", TRACES)
-        errors = judge(traces, vdd, release=100.5e-9, idle=(1.56e-6, 1.59e-6),
-                       firing={"40mv": 1.60e-6, "200mv": 1.68e-6},
-                       quiet={"3mv": 1.76e-6})
+        traces = read_raw(run_folder() / raw_name, TRACES)
+        errors = judge(traces, vdd, release, idle, firing, quiet)
     except (MeasureError, RawFileError) as error:
         fail(str(error))
     report("errors", errors)
+
+
+def main():
+    run("function.raw", supply(), release=100.5e-9, idle=(1.56e-6, 1.59e-6),
+        firing={"40mv": 1.60e-6, "200mv": 1.68e-6}, quiet={"3mv": 1.76e-6})
 
 
 if __name__ == "__main__":

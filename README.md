@@ -61,7 +61,7 @@ low R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 | Noise at the comparator input, .noise estimate (mV rms) | at most 1.5 | 0.51 | 0.48 | 0.50 | 0.52 | met |
 | Residual offset after calibration, worst sample (mV) | at most 4 | 2.33 | 3.79 | 3.22 | 2.29 | met |
 | Calibration cycles at 25 MHz | at most 64 | 35.0 | 35.0 | 35.0 | 35.0 | met |
-| Offset before trim, range over samples (mV) | printed | -10.0 to 13.8 | -8.8 to 18.8 | -7.5 to 13.8 | -12.5 to 7.5 | printed |
+| Offset before trim, -(c0 - 34) x 1.25 mV, range over samples (mV) | printed | -10.0 to 13.8 | -8.8 to 18.8 | -7.5 to 13.8 | -12.5 to 7.5 | printed |
 | Calibrated code c0, range over samples | 1 to 67 | 23 to 42 | 19 to 41 | 23 to 40 | 28 to 44 | met (project row) |
 | Model walk against transistors (ns) | at most 0.25 | | | | | open, model not built |
 | Logic bench, reset test, flow slack and routing | | | | | | open, not built |
