@@ -5,11 +5,9 @@
 import numpy as np
 
 from mastic import deck
-from mastic.channel import (
-    MeasureError, RawFileError, calibration_result, edges, fail, read_raw, report,
-    run_folder, supply,
-)
-from mastic.measure import offset_untrimmed, switching_point
+from mastic.channel import calibration_result, edges, fail, report, run_folder, supply
+from mastic.measure import MeasureError, offset_untrimmed, switching_point
+from mastic.rawfile import RawFileError, read_raw
 
 RELEASE = 100e-9
 DONE_BY = 1.58e-6

@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mastic.measure import MeasureError, crossings, first_crossing
-from mastic.rawfile import RawFileError, read_raw
+from mastic.measure import crossings
 
 CLOCK_PERIOD = 40e-9
 CYCLE_LIMIT = 64
@@ -77,9 +76,3 @@ def edges(time, out, vdd, start, stop):
     falling = crossings(time, out, vdd / 2, "fall", start=start, stop=stop)
     return rising, falling
 
-
-__all__ = [
-    "CLOCK_PERIOD", "CYCLE_LIMIT", "MeasureError", "RawFileError", "anode_pulse",
-    "calibration_result", "code_value", "edges", "fail", "first_crossing",
-    "pulse_midpoint", "read_raw", "report", "run_folder", "supply",
-]

@@ -4,10 +4,9 @@
 
 import numpy as np
 
-from mastic.channel import (
-    MeasureError, RawFileError, edges, fail, pulse_midpoint, read_raw, report,
-    run_folder, supply,
-)
+from mastic.channel import edges, fail, pulse_midpoint, report, run_folder, supply
+from mastic.measure import MeasureError
+from mastic.rawfile import RawFileError, read_raw
 
 ISOLATED = 1.60e-6
 FIRST = 1.70e-6

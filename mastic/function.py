@@ -5,10 +5,11 @@
 import numpy as np
 
 from mastic.channel import (
-    CYCLE_LIMIT, MeasureError, RawFileError, calibration_result, edges, fail,
-    pulse_midpoint, read_raw, report, run_folder, supply,
+    CYCLE_LIMIT, calibration_result, edges, fail, pulse_midpoint, report, run_folder,
+    supply,
 )
-from mastic.measure import average
+from mastic.measure import MeasureError, average
+from mastic.rawfile import RawFileError, read_raw
 
 EDGE_WINDOW = 30e-9
 PULSE_WINDOW = 75e-9

@@ -2,8 +2,9 @@
 # input_ac.py   input return loss from the .ac run
 # ------------------------------------------------------------------------------
 
-from mastic.channel import RawFileError, fail, read_raw, report, run_folder
+from mastic.channel import fail, report, run_folder
 from mastic.measure import MeasureError, return_loss_db
+from mastic.rawfile import RawFileError, read_raw
 
 LOW = 10e6
 HIGH = 500e6

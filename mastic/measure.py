@@ -104,6 +104,18 @@ def return_loss_db(frequency, voltage, current, impedance=50.0, low=None, high=N
 
 
 # ------------------------------------------------------------------------------
+# Time walk
+# ------------------------------------------------------------------------------
+
+def walk(delays):
+    """Spread of the delays of one amplitude sweep, latest less earliest."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise MeasureError("walk needs two or more finite delays")
+    return float(np.max(delays) - np.min(delays))
+
+
+# ------------------------------------------------------------------------------
 # Calibration residual
 # ------------------------------------------------------------------------------
 

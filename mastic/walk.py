@@ -6,10 +6,11 @@ import numpy as np
 
 from mastic import deck
 from mastic.channel import (
-    MeasureError, RawFileError, anode_pulse, calibration_result, edges, fail,
-    pulse_midpoint, read_raw, report, run_folder, supply,
+    anode_pulse, calibration_result, edges, fail, pulse_midpoint, report, run_folder,
+    supply,
 )
-from mastic.measure import switching_point
+from mastic.measure import MeasureError, switching_point, walk
+from mastic.rawfile import RawFileError, read_raw
 
 RELEASE = 100e-9
 DONE_BY = 1.58e-6
@@ -107,7 +108,7 @@ def main():
             delay = rising[0] - pulse_midpoint(start)
             delays.append(delay)
             report(f"delay_{amplitude * 1e3:.0f}mv_ns", delay, 1e9)
-        report("walk_ns", max(delays) - min(delays), 1e9)
+        report("walk_ns", walk(delays), 1e9)
     except (MeasureError, RawFileError, RuntimeError) as error:
         fail(str(error))
 

@@ -7,7 +7,7 @@ import pytest
 
 from mastic.measure import (
     MeasureError, average, crossings, first_crossing, offset_untrimmed,
-    return_loss_db, switching_point,
+    return_loss_db, switching_point, walk,
 )
 
 
@@ -109,6 +109,24 @@ def test_return_loss_band_limits_and_reactive_load():
     assert loss == pytest.approx(-20 * np.log10(reflection), rel=1e-9)
     with pytest.raises(MeasureError):
         return_loss_db(frequency, loads, np.ones(4), low=2e9)
+
+
+# ------------------------------------------------------------------------------
+# Time walk
+# ------------------------------------------------------------------------------
+
+def test_walk_is_the_spread_in_any_order():
+    delays = [1.60e-9, 1.55e-9, 1.48e-9, 1.40e-9, 1.36e-9, 1.32e-9]
+    assert walk(delays) == pytest.approx(0.28e-9)
+    assert walk(delays[::-1]) == pytest.approx(0.28e-9)
+    assert walk([1.32e-9, 1.60e-9, 1.40e-9]) == pytest.approx(0.28e-9)
+
+
+def test_walk_needs_two_finite_delays():
+    with pytest.raises(MeasureError):
+        walk([1e-9])
+    with pytest.raises(MeasureError):
+        walk([1e-9, float("nan")])
 
 
 # ------------------------------------------------------------------------------
