@@ -21,9 +21,9 @@ Vanode anode 0 pwl(
 + 1.7600u 0  1.7605u -6m   1.7610u -6m   1.7615u 0 )
 
 .control
-save v(out) v(done) v(sat) v(anode) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(out) v(done) v(sat) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 0.1n 1.84u 0 0.5n
-write function.raw v(out) v(done) v(sat) v(anode) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+write function.raw v(out) v(done) v(sat) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 
 .end
