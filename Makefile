@@ -60,7 +60,6 @@ test: setup
 
 # Every configuration is run whole; SIGNOFF FAIL or ERROR stops the build.
 signoff: setup cosim
-	mkdir -p build
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config | tee build/$$name.signoff.log; \

@@ -84,6 +84,7 @@ def main():
         walk_corners, walk_starts = pulses(AMPLITUDES, walk_start, WALK_SPACING)
         corners += walk_corners[1:]
         stop = walk_starts[-1] + WALK_SPACING
+
         def run_at(word):
             time, out = simulate(folder, f"walk_word{word}", word, corners, stop, vdd)
             return threshold(time, out, vdd, FINAL_STAIR, stair_starts, STAIR_SPACING), time, out

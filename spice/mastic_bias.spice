@@ -14,7 +14,7 @@ xref       ref_mid     iref        vss         vss         sky130_fd_pr__nfet_01
 
 * One unit loads the pfet diode with 25 uA. It has no cascode on purpose: a
 * cascode gated by vbnc closed a loop through the pfet mirror that held every
-* current at zero after a supply ramp. The unit runs about 3 % high from its
+* current at zero after a supply ramp. The unit runs about 4 % high from its
 * larger drain voltage.
 xsink      vbp         iref        vss         vss         sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
