@@ -32,6 +32,9 @@ Cwire_out    out           0          50f
 Xsense       out 0 0 vdd_tdc vdd_tdc out_buffered sky130_fd_sc_hd__buf_2
 
 * Clock, reset and threshold word
+* Benches release rst_n halfway between clock edges (110 ns against the rising
+* edge at 100 ns), so the release never races an edge. word must then be
+* stable until the third rising edge after the release, where it is registered.
 Vclock       clock_source  0          pulse(0 {vdd} 20n 1n 1n 19n 40n)
 Rclock       clock_source  clk        50
 Vreset       rst_n         0          pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})

@@ -8,7 +8,7 @@ MASTIC noise bench
 .include benches/channel.inc
 
 .param word         = 0
-.param t_release    = 100n
+.param t_release    = 110n
 .param supply_start = 1
 .param supply_ramp  = 1n
 

@@ -21,7 +21,7 @@ MASTIC power-up run
 .param word         = 10
 .param supply_start = 0
 .param supply_ramp  = 1u
-.param t_release    = 11u
+.param t_release    = 11.01u
 
 * Anode pulses
 * 40, 200 and 3 mV incident after calibration, as in the function bench.

@@ -5,11 +5,10 @@
 import numpy as np
 
 from mastic import deck
-from mastic.channel import calibration_result, edges, fail, report, run_folder, supply
+from mastic.channel import RELEASE, calibration_result, edges, fail, report, run_folder, supply
 from mastic.measure import MeasureError, offset_untrimmed, switching_point
 from mastic.rawfile import RawFileError, read_raw
 
-RELEASE = 100e-9
 DONE_BY = 1.58e-6
 BASELINE = (1.565e-6, 1.595e-6)
 STAIR_START = 1.6e-6

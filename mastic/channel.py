@@ -12,6 +12,10 @@ from mastic.measure import crossings
 
 CLOCK_PERIOD = 40e-9
 CYCLE_LIMIT = 64
+
+# rst_n rises 10 ns after the clock edge at 100 ns, halfway to the falling
+# edge, so that its release never races a rising edge.
+RELEASE = 110e-9
 CODE_BITS = [f"v(code{bit})" for bit in range(6, -1, -1)]
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 
 from mastic.channel import (
-    CYCLE_LIMIT, calibration_result, edges, fail, pulse_midpoint, report, run_folder,
+    CYCLE_LIMIT, RELEASE, calibration_result, edges, fail, pulse_midpoint, report, run_folder,
     supply,
 )
 from mastic.measure import MeasureError, average
@@ -88,7 +88,7 @@ def run(raw_name, vdd, release, idle, firing, quiet):
 
 
 def main():
-    run("function.raw", supply(), release=100.5e-9, idle=(1.56e-6, 1.59e-6),
+    run("function.raw", supply(), release=RELEASE + 0.5e-9, idle=(1.56e-6, 1.59e-6),
         firing={"40mv": 1.60e-6, "200mv": 1.68e-6}, quiet={"3mv": 1.76e-6})
 
 

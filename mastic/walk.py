@@ -6,13 +6,12 @@ import numpy as np
 
 from mastic import deck
 from mastic.channel import (
-    anode_pulse, calibration_result, edges, fail, pulse_midpoint, report, run_folder,
+    RELEASE, anode_pulse, calibration_result, edges, fail, pulse_midpoint, report, run_folder,
     supply,
 )
 from mastic.measure import MeasureError, switching_point, walk
 from mastic.rawfile import RawFileError, read_raw
 
-RELEASE = 100e-9
 DONE_BY = 1.58e-6
 START = 1.6e-6
 STAIR_SPACING = 40e-9
