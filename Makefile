@@ -17,7 +17,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup cosim sim check test signoff power-up clean
+.PHONY: all setup cosim sim check test signoff power-up crossings clean
 
 all: setup cosim
 
@@ -82,6 +82,22 @@ power-up: setup cosim
 	  benches/power_up.sp > build/power_up/power_up.sp
 	cd build/power_up && ngspice -b power_up.sp > power_up.log 2>&1 || (tail -20 power_up.log; exit 1)
 	SIGNOFF_DIR=build/power_up $(PYTHON) -m mastic.power_up
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossing corners, outside CI
+# ------------------------------------------------------------------------------
+
+# The configuration stays out of signoff/ because CI runs every file there.
+CROSSING_CONFIG  := benches/crossings.toml
+CROSSING_CORNERS := fast_cold_high_rc,fast_hot_low_vdd,slow_hot_high_rc,typical_cold,typical_hot
+CROSSING_BENCHES := block_input block_bias block_gain block_comparator core_step
+
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 \
+	    --out build/crossings/$$bench | tee build/crossings/$$bench.log; \
+	done
 
 clean:
 	rm -rf build
