@@ -10,6 +10,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 
 SETUP     := build/python.stamp
+GDS       := build/gds/mastic_core.gds
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mastic_cal_cosim.so
 RTL       := rtl/mastic_cal.sv rtl/mastic_cal_cosim.sv
@@ -17,9 +18,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup cosim sim check test signoff power-up crossings clean
+.PHONY: all setup layout picture cosim sim check test signoff power-up crossings clean
 
-all: setup cosim
+all: setup layout cosim
 
 # ------------------------------------------------------------------------------
 # Python packages of the measurement code
@@ -31,6 +32,19 @@ $(SETUP): pyproject.toml
 	touch $@
 
 setup: $(SETUP)
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+$(GDS): layout/mastic_core.py $(SETUP)
+	$(PYTHON) layout/mastic_core.py
+
+layout: $(GDS)
+
+# The committed picture is made here, never by CI.
+picture: $(GDS)
+	$(PYTHON) layout/picture.py $(GDS) doc/mastic_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -59,7 +73,7 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 # Every configuration is run whole; SIGNOFF FAIL or ERROR stops the build.
-signoff: setup cosim
+signoff: setup layout cosim
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config | tee build/$$name.signoff.log; \
