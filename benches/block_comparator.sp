@@ -1,6 +1,6 @@
 MASTIC comparator block bench
 * ------------------------------------------------------------------------------
-* block_comparator.sp   comparator and trim DAC on the real bias
+* block_comparator.sp   comparator core overdrive, delay and edges
 * ------------------------------------------------------------------------------
 
 * Bin MOSFETs by finger width, as the HSPICE mode of sign-off already does. Plain
@@ -8,16 +8,15 @@ MASTIC comparator block bench
 * of 8 units or more then carry 21 % more than the unit.
 .options savecurrents=0
 
-.include spice/mastic_comparator.spice
-.include spice/mastic_trim_dac.spice
 .include spice/mastic_bias.spice
+.include spice/mastic_core.spice
 
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
 
 Vsupply vdd 0 {vdd}
-Vsense  vdd vdd_comparator 0
+Vsense  vdd vdd_core 0
 
 Iref vdd iref 50u
 Xbias iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
@@ -26,20 +25,14 @@ Xbias iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
 * Differential input
 * ------------------------------------------------------------------------------
 
-* Baseline plus three unit pulses (0.5 ns edges, 0.5 ns top) and one baseline
-* step, each scaled by its gain, rounded by 1 GHz of front-end bandwidth, then
-* split about the common mode and fed through the gain stage output resistance
-Vbase     base   0     0
-Vshape1   unit1  0     pwl(0 0 10n 0 10.5n 1 11n 1 11.5n 0)
-Vshape2   unit2  0     pwl(0 0 30n 0 30.5n 1 31n 1 31.5n 0)
-Vshape3   unit3  0     pwl(0 0 50n 0 50.5n 1 51n 1 51.5n 0)
-Vshape4   unit4  0     pwl(0 0 40n 0 40.5n 1)
-Epulse1   sum1   base  unit1 0 1m
-Epulse2   sum2   sum1  unit2 0 1m
-Epulse3   sum3   sum2  unit3 0 1m
-Epulse4   sum4   sum3  unit4 0 1m
-Rround    sum4   diff  1k
-Cround    diff   0     159f
+* Baseline plus one unit pulse (0.5 ns edges, 0.5 ns top) scaled by its gain,
+* rounded by 1 GHz of front-end bandwidth, then split about the common mode and
+* fed through the gain stage output resistance
+Vbase   base  0     0
+Vshape  unit  0     pwl(0 0 1n 0 1.5n 1 2n 1 2.5n 0)
+Epulse  sum   base  unit 0 0
+Rround  sum   diff  1k
+Cround  diff  0     159f
 
 Vcm    cm   0 {vdd - 0.5}
 Ep     srcp cm diff 0  0.5
@@ -48,12 +41,10 @@ Rsrcp  srcp inp 1.4k
 Rsrcn  srcn inn 1.4k
 
 * ------------------------------------------------------------------------------
-* Comparator, DAC and TDC load
+* Core and TDC load
 * ------------------------------------------------------------------------------
 
-Xcomparator inp inn out trimp trimn vbn vdd_comparator 0 mastic_comparator
-Xdac code6 code5 code4 code3 code2 code1 code0 trimp trimn vbd vbdc vdd dac_ground mastic_trim_dac
-Vdac_sense dac_ground 0 0
+Xcore inp inn out code6 code5 code4 code3 code2 code1 code0 vbn vbd vbdc vdd_core 0 mastic_core
 
 Xtdc out 0 0 vdd vdd tdc_in sky130_fd_sc_hd__clkbuf_4
 Ctdc_wire out 0 50f
@@ -66,22 +57,25 @@ Vcode4 code4 0 0
 Vcode5 code5 0 0
 Vcode6 code6 0 0
 
-.save v(out) v(vdd) v(diff) i(Vsense) i(Vdac_sense)
+.save v(out) v(vdd) v(diff) i(Vsense)
 
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
 
-* At code 34 the baseline sits 1.5 mV (one step at its largest) under the
-* switching point. Pulse 1 peaks 2.2 mV above it and pulse 2 1 mV below it.
-* The baseline then drops to 20 mV under the switching point, and pulse 3
-* peaks 100 mV above it for the delay and edges.
+* The switching point S(c) comes from a coarse and a fine DC sweep. The
+* baseline then sits 1.5 mV (one step at its largest) under S(c), and the
+* smallest firing pulse is found by bisection on its peak to 0.05 mV. The
+* quiet bound is a pulse that peaks at S(c), and the firing bound is found by
+* doubling from 4 mV above it, up to 128 mV.
 * At code 100 the baseline stays where it was at code 34, as in a calibrated
-* channel set to a high word, so pulses 1 and 2 must swing about 80 mV and the
-* comparator starts from deep below its switching point.
-* Pulse gains are divided by the rounded pulse's peak (0.987 of its top), and
-* the overdrive is printed from the peak that reached the source resistors.
-* fires_2p2 and quiet_below are printed once for each code.
+* channel set to a high word.
+* The overdrive is the measured peak of the smallest firing pulse at the
+* source resistors, less S(c). Core current is taken from the first pulse at
+* code 34 before the pulse arrives.
+* A failed measure keeps its old value in ngspice, so every measure starts
+* from a value it cannot return. A search that fails to bracket, or rests on
+* a failed measure, prints 999 in place of its figures.
 
 .control
 op
@@ -89,13 +83,12 @@ let supply = v(vdd)
 set level = "$&supply"
 let middle = supply / 2
 set half = "$&middle"
-let bottom = supply / 10
-set low_edge = "$&bottom"
-let top = supply * 0.9
-set high_edge = "$&top"
 set ratio = 0.987
+set baseline34 = 0
+set baseline_valid = 0
+set core = 999
 
-foreach code 34 100
+foreach code 1 34 67 100
   let k = 0
   while k < 7
     let b = floor($code / 2^k) - 2 * floor($code / 2^(k + 1))
@@ -103,83 +96,194 @@ foreach code 34 100
     alter vcode$&k dc = $&drive
     let k = k + 1
   end
+  alter epulse gain = 0
 
-  let low = ($code - 34) * 1.25e-3 - 0.06
-  let high = ($code - 34) * 1.25e-3 + 0.06
+* Switching point
+  let low = ($code - 34) * 1.25e-3 - 0.03
+  let high = ($code - 34) * 1.25e-3 + 0.03
   dc vbase $&low $&high 0.5m
   let coarse = 1
   meas dc coarse when v(out)=$half cross=1
-  let low = coarse - 1m
-  let high = coarse + 1m
+  let low = coarse - 0.6m
+  let high = coarse + 0.6m
   dc vbase $&low $&high 5u
-  let vsw = 1
-  meas dc vsw when v(out)=$half cross=1
-  set switching = "$&vsw"
-  if $code = 34
-    let baseline = vsw - 1.5m
-    set rest = "$&baseline"
+  let fine = 1
+  meas dc fine when v(out)=$half cross=1
+  set switching = "$&fine"
+  set valid = 1
+  if fine = 1
+    set valid = 0
   end
 
-  let gain1 = ($switching + 2.2m - $rest) / $ratio
-  let gain2 = ($switching - 1m - $rest) / $ratio
-  let gain3 = 120m / $ratio
-  let gain4 = -18.5m
-  alter vbase dc = $rest
-  alter epulse1 gain = $&gain1
-  alter epulse2 gain = $&gain2
-  alter epulse3 gain = $&gain3
-  alter epulse4 gain = $&gain4
-  tran 5p 70n 0 10p
-
-  meas tran idle_out avg v(out) from=2n to=9n
-  meas tran out_first max v(out) from=10n to=25n
-  meas tran out_second max v(out) from=30n to=39n
-  meas tran peak_first max v(diff) from=10n to=13n
-  let fires_2p2 = 0
-  if out_first > $half
-    let fires_2p2 = 1
-  end
-  let quiet_below = 0
-  if out_second < $half
-    let quiet_below = 1
-  end
-  let vsw_mv = $switching * 1e3
-  let overdrive_mv = (peak_first - $switching) * 1e3
-  let idle_out_v = idle_out
-
-  if $code = 34
-    echo "vsw_mv = $&vsw_mv"
-    echo "overdrive_2p2_mv = $&overdrive_mv"
+  if $code = 100
+    set rest = $baseline34
+    if $baseline_valid = 0
+      set valid = 0
+    end
   else
+    let rest_level = fine - 1.5m
+    set rest = "$&rest_level"
+  end
+  if $code = 34
+    set baseline34 = $rest
+    set baseline_valid = $valid
+  end
+  alter vbase dc = $rest
+
+* Bisection. Step 0 tries the quiet bound, step 1 doubles towards a firing
+* bound, step 2 bisects, step 3 ends.
+  set step = 0
+  set quiet = 0
+  set firing = 4m
+  set firing_peak = 1
+  set target = 0
+  set shots = 0
+  if $valid = 0
+    set step = 3
+  end
+  while $step < 3
+    let gain = ($switching + $target - $rest) / $ratio
+    alter epulse gain = $&gain
+    tran 5p 6n 0 10p
+    let out_max = -1
+    meas tran out_max max v(out) from=1n to=6n
+    let peak = 1
+    meas tran peak max v(diff) from=1n to=4n
+    if out_max < 0
+      set step = 3
+      set valid = 0
+    end
+    if peak = 1
+      set step = 3
+      set valid = 0
+    end
+    let fired = 0
+    if out_max > $half
+      let fired = 1
+    end
+
+    if $code = 34
+      if $shots = 0
+        let current = -1
+        meas tran current avg i(vsense) from=0.1n to=0.9n
+        let core_ma = current * 1e3
+        set core = "$&core_ma"
+      end
+    end
+
+    if $step = 2
+      if fired = 1
+        set firing = $target
+        set firing_peak = "$&peak"
+      else
+        set quiet = $target
+      end
+      let width = $firing - $quiet
+      let next = ($firing + $quiet) / 2
+      set target = "$&next"
+      if width < 0.05m
+        set step = 3
+      end
+    end
+    if $step = 1
+      if fired = 1
+        set firing = $target
+        set firing_peak = "$&peak"
+        let next = ($firing + $quiet) / 2
+        set target = "$&next"
+        set step = 2
+      else
+        set quiet = $target
+        let next = 2 * $target
+        set target = "$&next"
+        if $target > 0.13
+          set step = 3
+          set valid = 0
+        end
+      end
+    end
+    if $step = 0
+      if fired = 1
+        set step = 3
+        set valid = 0
+      else
+        set target = $firing
+        set step = 1
+      end
+    end
+
+    let count = $shots + 1
+    set shots = "$&count"
+    if $shots > 24
+      set step = 3
+      set valid = 0
+    end
+  end
+
+  let vsw_mv = 999
+  let overdrive_mv = 999
+  if $valid = 1
+    let vsw_mv = $switching * 1e3
+    let overdrive_mv = ($firing_peak - $switching) * 1e3
+  end
+  if $code = 100
     echo "vsw_code100_mv = $&vsw_mv"
     echo "overdrive_code100_mv = $&overdrive_mv"
+  else
+    echo "vsw_mv = $&vsw_mv"
+    echo "overdrive_mv = $&overdrive_mv"
   end
-  echo "fires_2p2 = $&fires_2p2"
-  echo "quiet_below = $&quiet_below"
-  echo "idle_out_v = $&idle_out_v"
-
-  if $code = 34
-    meas tran supply_current avg i(vsense) from=2n to=9n
-    meas tran dac_current avg i(vdac_sense) from=2n to=9n
-    let t_out = 0
-    meas tran t_out when v(out)=$half rise=1 from=50n
-    let t_rise = 0
-    meas tran t_rise trig v(out) val=$low_edge rise=1 from=50n targ v(out) val=$high_edge rise=1 from=50n
-    let t_fall = 0
-    meas tran t_fall trig v(out) val=$high_edge fall=1 from=50n targ v(out) val=$low_edge fall=1 from=50n
-    let delay_ns = (t_out - 50.25n) * 1e9
-    let rise_ps = t_rise * 1e12
-    let fall_ps = t_fall * 1e12
-* The DAC sinks its current through the comparator loads
-    let comparator_ma = (supply_current - dac_current) * 1e3
-    let dac_ma = dac_current * 1e3
-    echo "delay_ns = $&delay_ns"
-    echo "rise_ps = $&rise_ps"
-    echo "fall_ps = $&fall_ps"
-    echo "comparator_ma = $&comparator_ma"
-    echo "dac_ma = $&dac_ma"
-  end
+  echo "search_shots = $shots"
 end
+
+* ------------------------------------------------------------------------------
+* Delay and edges at code 34
+* ------------------------------------------------------------------------------
+
+* The baseline drops to 20 mV under the code 34 switching point, and the pulse
+* peaks 100 mV above it, so that out falls cleanly after the pulse.
+let k = 0
+while k < 7
+  let b = floor(34 / 2^k) - 2 * floor(34 / 2^(k + 1))
+  let drive = b * $level
+  alter vcode$&k dc = $&drive
+  let k = k + 1
+end
+let rest_level = $baseline34 - 18.5m
+alter vbase dc = $&rest_level
+let gain = 120m / $ratio
+alter epulse gain = $&gain
+tran 5p 6n 0 10p
+
+let t_out = -1
+meas tran t_out when v(out)=$half rise=1 from=1n
+let bottom = $level / 10
+let top = $level * 0.9
+let t_rise = -1
+meas tran t_rise trig v(out) val=$&bottom rise=1 from=1n targ v(out) val=$&top rise=1 from=1n
+let t_fall = -1
+meas tran t_fall trig v(out) val=$&top fall=1 from=1n targ v(out) val=$&bottom fall=1 from=1n
+let delay_ns = (t_out - 1.25n) * 1e9
+let rise_ps = t_rise * 1e12
+let fall_ps = t_fall * 1e12
+if t_out < 0
+  let delay_ns = 999
+end
+if t_rise < 0
+  let rise_ps = 999e3
+end
+if t_fall < 0
+  let fall_ps = 999e3
+end
+if $baseline_valid = 0
+  let delay_ns = 999
+  let rise_ps = 999e3
+  let fall_ps = 999e3
+end
+echo "delay_ns = $&delay_ns"
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+echo "core_ma = $core"
 .endc
 
 .end

@@ -8,8 +8,6 @@ MASTIC core trim step
 * of 8 units or more then carry 21 % more than the unit.
 .options savecurrents=0
 
-.include spice/mastic_comparator.spice
-.include spice/mastic_trim_dac.spice
 .include spice/mastic_bias.spice
 .include spice/mastic_core.spice
 
@@ -53,8 +51,8 @@ Vcode6 code6 0 0
 * Switching point against code
 * ------------------------------------------------------------------------------
 
-* A coarse sweep of 90 mV centred on the nominal S(c) finds the crossing, and a
-* fine sweep of 2 mV around it in 10 uV steps places it. Points are kept few
+* A coarse sweep of 60 mV centred on the nominal S(c) finds the crossing, and a
+* fine sweep of 2 mV around it in 20 uV steps places it. Points are kept few
 * because many DC points fall back to gmin stepping under the HSPICE
 * compatibility mode that sign-off sets. A failed measure leaves the 1 V marker
 * in place, which puts every step that uses it far out of range.
@@ -77,15 +75,15 @@ foreach code 0 16 31 32 34 63 64 67 100 127
     let k = k + 1
   end
 
-  let low = ($code - 34) * 1.25e-3 - 0.045
-  let high = ($code - 34) * 1.25e-3 + 0.045
+  let low = ($code - 34) * 1.25e-3 - 0.03
+  let high = ($code - 34) * 1.25e-3 + 0.03
   dc vdiff $&low $&high 1m
   let coarse = 1
   meas dc coarse when v(out)=$half cross=1
 
   let low = coarse - 1m
   let high = coarse + 1m
-  dc vdiff $&low $&high 10u
+  dc vdiff $&low $&high 20u
   let fine = 1
   meas dc fine when v(out)=$half cross=1
 

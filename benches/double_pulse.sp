@@ -3,7 +3,6 @@ MASTIC double pulse bench
 * double_pulse.sp   two 200 mV pulses 40 ns apart against an isolated one
 * ------------------------------------------------------------------------------
 
-.include spice/mastic_core.spice
 .include spice/mastic_frontend.spice
 .include benches/channel.inc
 

@@ -3,7 +3,6 @@ MASTIC function bench
 * function.sp   calibrate at word 10, fire 40 and 200 mV, not 3 mV
 * ------------------------------------------------------------------------------
 
-.include spice/mastic_core.spice
 .include spice/mastic_frontend.spice
 .include benches/channel.inc
 

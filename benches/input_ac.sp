@@ -3,7 +3,6 @@ MASTIC input return loss
 * input_ac.sp   pad voltage and current for the return loss
 * ------------------------------------------------------------------------------
 
-.include spice/mastic_core.spice
 .include spice/mastic_frontend.spice
 .include benches/channel.inc
 

@@ -3,7 +3,6 @@ MASTIC noise bench
 * noise.sp   noise at the comparator input, 1 MHz to 2 GHz
 * ------------------------------------------------------------------------------
 
-.include spice/mastic_core.spice
 .include spice/mastic_frontend.spice
 .include benches/channel.inc
 

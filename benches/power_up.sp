@@ -9,8 +9,6 @@ MASTIC power-up run
 .include $KIT_CELLS
 .include $ROOT/spice/mastic_input.spice
 .include $ROOT/spice/mastic_gain.spice
-.include $ROOT/spice/mastic_comparator.spice
-.include $ROOT/spice/mastic_trim_dac.spice
 .include $ROOT/spice/mastic_bias.spice
 .include $ROOT/spice/mastic_core.spice
 .include $ROOT/spice/mastic_frontend.spice

@@ -186,17 +186,98 @@ The comparator and DAC met these failures.
        wire.
      - Larger inverters bring the edges to about 110 ps at the slow corners
        (block_comparator bench).
-   * - The comparator needs 24 to 30 mV of overdrive to fire on a 1 ns pulse
-       at code 100, and 3.3 mV at code 34 at slow. Not fixed yet.
-     - Far below its trip, trimp is pinned about 0.53 V above its balance
-       point with the mirror load in triode, and drive sits at 0 V. Only gm
-       times the instantaneous overdrive pulls them back. The second-stage
-       pfet runs at about 0.35 V overdrive, so its gain is near 8.
-     - A wider second stage, narrower loads, a resistor or a clamp between
-       the trim nodes did not help. The swing of the first two stages must be
-       bounded, which changes the comparator's structure. The case stands in
-       the pending list. The walk bench measures the line threshold, so walk
-       is still judged at 10 mV.
+   * - The comparator needed 24 to 30 mV of overdrive to fire on a 1 ns pulse
+       at code 100, and 3.3 mV at code 34 at slow.
+     - Far below its trip, trimp was pinned about 0.53 V above its balance
+       point with the mirror load in triode, and drive sat at 0 V. Only gm
+       times the instantaneous overdrive pulled them back.
+     - Fixed in three recorded attempts, listed in section 1.5.
+
+1.5 Comparator overdrive attempts
+---------------------------------
+
+The comparator's overdrive was repaired in the attempts below. Each figure is
+the pulse overdrive that fires the comparator at code 34 at the slow corner,
+from the block_comparator testbench rebuilt around mastic_core, on the
+schematic with its wire-load estimates. The first circuit needed 3.22 mV on
+this testbench (3.38 and 3.06 mV at codes 1 and 67).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 20 30
+
+   * - Attempt
+     - Change
+     - Result
+     - Cause and next step
+   * - 1
+     - A 5 or 10 kohm resistor between the trim nodes, or 10 kohm to vdd
+       from each; a wider second stage or first inverter.
+     - 3.0 to 5.2 mV
+     - At 1.62 V and -30 C the regular first inverter trips with both
+       devices below threshold, so sharp lagged drive by 0.7 ns. An lvt first
+       inverter alone gave 1.97 mV.
+   * - 2
+     - lvt first inverter with an 80 kohm feedback resistor from drive to
+       sharp, a 40 kohm bridge between the trim nodes and a chain of four
+       inverters.
+     - 0.97 mV
+     - Met at code 34, but the line threshold per count was 1.25 mV at tt
+       and 1.75 mV at slow_hot, because the overdrive far from the trip grew
+       to about 17 mV at 40 codes.
+   * - 3
+     - A clamp diode from sharp to drive, a 13 kohm bridge, the pair
+       shortened to 0.25 um and the degeneration lengthened to 2.8 um to hold
+       the trim step.
+     - 0.84 mV (0.88 mV worst of codes 1, 34 and 67, every corner)
+     - Kept. The line threshold per count is 1.06 mV at tt and 1.50 mV at
+       slow_hot on the schematic. The costs are about 0.16 mA more core
+       current at tt and a systematic offset of up to 6 mV.
+
+Rejected on the way: a second-stage pfet of 0.5 um length (2.5 mV more far
+overdrive at tt), pfet diodes beside the loads (offset of 17 to 27 mV) and a
+larger bridge (more lag far from the trip).
+
+1.6 Drawn core
+--------------
+
+The drawn core met the failures below on its way to a clean DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS kept the DAC's dummy units as devices on vbd and vbdc.
+     - The row poly was continuous, so the dummies' gates sat on the bias
+       nets.
+     - The poly is broken at the dummy columns and the dummies' gates are
+       tied to vss.
+   * - LVS kept the pair's dummy fingers.
+     - Netgen drops a dummy only when its gate, source and drain share one
+       net.
+     - Each dummy finger is tied to its island's source.
+   * - The switch gate heads ended 0.055 um short of their gates.
+     - The heads were moved off the diffusion for li spacing.
+     - The gate contact draws a neck as wide as the gate.
+   * - npc.1 and implant spacing errors between neighbouring devices.
+     - Shapes of adjacent devices left gaps narrower than the rules.
+     - The script merges nsdm, psdm, lvtn, npc and rpm across such gaps.
+   * - rpm width and poly.9 errors at the narrow resistors.
+     - rpm must be at least 1.27 um wide, and resistor poly must keep
+       0.48 um from any tap in Magic's rules.
+     - The resistor function widens rpm for narrow bodies, and taps keep
+       their distance.
+   * - trimp and trimn shorted after the pair was shortened to 0.25 um.
+     - The trimn drop from the pair landed on a load strap rising to trimp.
+     - The drop jogs onto a load column of its own net, and the block
+       positions are computed from the device sizes.
+   * - The core's trim step testbench took 14 minutes a corner on the
+       extracted core.
+     - Most DC points near the trip fell back to gmin stepping.
+     - The coarse sweep spans 60 mV and the fine sweep uses 20 uV steps.
 
 2. Power-up run
 ===============
@@ -229,3 +310,282 @@ of section 1.1 the run of the same day gave the results below.
      - 5.83 mW
    * - Errors
      - 0
+
+The power-up run was not repeated after the comparator repair, the drawn core
+and the move of the reset release to 110 ns after the start (11.01 us in this
+run), so the figures above belong to the first circuit.
+
+3. Crossing runs
+================
+
+The four sign-off corners leave out the crossings that the supply and
+temperature ranges allow. Each block's shortest testbench was therefore run
+once at the five crossings below, on the schematic with estimated wire loads,
+by ``make crossings`` on 23 December 2026. For each testbench the target runs
+the command below and keeps its log in build/crossings/. It is not part of
+``make check`` and gates nothing, so every figure is compared below with the
+block budgets of the architecture (MASTIC architecture, section 3). The tt figures
+quoted for comparison come from ``signoff sim signoff/mastic.toml BENCH
+--corner tt`` on the same day.
+
+.. code-block:: sh
+
+   signoff sim benches/crossings.toml BENCH -j 2 --out build/crossings/BENCH \
+     --corner fast_cold_high_rc,fast_hot_low_vdd,slow_hot_high_rc,typical_cold,typical_hot
+
+The crossings are defined in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - fast_cold_high_rc
+     - ff
+     - 1.98
+     - -30
+     - high
+   * - fast_hot_low_vdd
+     - ff
+     - 1.62
+     - 70
+     - low
+   * - slow_hot_high_rc
+     - ss
+     - 1.62
+     - 70
+     - high
+   * - typical_cold
+     - tt
+     - 1.80
+     - -30
+     - typical
+   * - typical_hot
+     - tt
+     - 1.80
+     - 70
+     - typical
+
+3.1 Input stage
+---------------
+
+The input stage was run on the bias block with the gain stage as its load
+(block_input testbench). Its figures at the crossings are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - fast_cold_high_rc
+     - fast_hot_low_vdd
+     - slow_hot_high_rc
+     - typical_cold
+     - typical_hot
+   * - Return loss, 10 to 500 MHz (dB)
+     - at least 10
+     - 21.0
+     - 24.2
+     - 21.6
+     - 21.0
+     - 23.6
+   * - Input impedance at 100 MHz (ohm)
+     - 50
+     - 43.7
+     - 48.7
+     - 54.8
+     - 43.6
+     - 51.3
+   * - Gain from in to cg_sig at 100 MHz
+     - about +2
+     - +2.72
+     - +1.72
+     - +2.15
+     - +2.31
+     - +1.99
+   * - Bandwidth (GHz)
+     - above 1.5
+     - 3.64
+     - 4.60
+     - 3.20
+     - 4.09
+     - 3.88
+   * - vg residual 30 ns after a 200 mV pulse (% of kick)
+     - at most 1
+     - 0.51
+     - 0.60
+     - 0.54
+     - 0.56
+     - 0.56
+   * - DC level at in (V)
+     - near 0.25
+     - 0.292
+     - 0.221
+     - 0.284
+     - 0.248
+     - 0.260
+   * - Stage current (mA)
+     - 1.35 at typical
+     - 1.47
+     - 1.42
+     - 1.37
+     - 1.43
+     - 1.43
+
+Return loss, bandwidth and vg settling are met at every crossing. The gain
+reaches +2.72 at fast_cold_high_rc, which drives the path gain out of its budget
+(section 3.3). The stage current lies above 1.35 mA at every crossing, as it
+does at tt (1.43 mA), because the replica carries 156 uA there.
+
+3.2 Bias block
+--------------
+
+The bias block was run alone with test mirror units (block_bias testbench).
+The table below gives its unit currents and the margins under its cascodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - fast_cold_high_rc
+     - fast_hot_low_vdd
+     - slow_hot_high_rc
+     - typical_cold
+     - typical_hot
+   * - Tail unit (uA)
+     - 25
+     - 27.5
+     - 25.7
+     - 24.9
+     - 26.6
+     - 25.8
+   * - Cascoded tail unit (uA)
+     - 25
+     - 27.1
+     - 26.1
+     - 25.5
+     - 26.3
+     - 26.3
+   * - DAC unit (uA)
+     - 1.0
+     - 1.131
+     - 1.083
+     - 0.989
+     - 1.054
+     - 1.054
+   * - Replica cell (uA)
+     - 150
+     - 160.9
+     - 154.9
+     - 151.1
+     - 156.2
+     - 156.3
+   * - Block current with iref (mA)
+     - 0.3
+     - 0.308
+     - 0.299
+     - 0.293
+     - 0.301
+     - 0.301
+   * - Tail cascode margin over saturation (mV)
+     - above 0
+     - 67.8
+     - 75.2
+     - 100.4
+     - 76.3
+     - 89.9
+   * - DAC cascode margin over saturation (mV)
+     - above 0
+     - 68.4
+     - 92.9
+     - 100.0
+     - 68.7
+     - 98.1
+
+Both margins stay positive at every crossing. The unit currents run 4 to 5 %
+high at tt and reach their largest values at fast_cold_high_rc, where the
+DAC unit is 13 % and the tail units 8 to 10 % above nominal. The
+architecture gives these currents no tolerance of their own, and their effect
+is judged in the gain stage and the DAC step below.
+
+3.3 Gain stage
+--------------
+
+The gain stage was run on an ideal 25 uA bias reference with the comparator
+pair as its load (block_gain testbench). The table below gives its figures
+and the path gain, which is the product of the input stage's and the gain
+stage's gains printed at the same crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - fast_cold_high_rc
+     - fast_hot_low_vdd
+     - slow_hot_high_rc
+     - typical_cold
+     - typical_hot
+   * - Gain at 1 MHz
+     - -2.5 +- 30 %
+     - -2.74
+     - -2.30
+     - -2.52
+     - -2.62
+     - -2.45
+   * - Bandwidth (GHz)
+     - above 0.9
+     - 1.27
+     - 1.71
+     - 1.09
+     - 1.42
+     - 1.36
+   * - Output common-mode drop from vdd (V)
+     - 0.5 +- 0.1
+     - 0.545
+     - 0.429
+     - 0.579
+     - 0.483
+     - 0.506
+   * - Tail current (mA)
+     - 0.6 to 0.8
+     - 0.692
+     - 0.693
+     - 0.704
+     - 0.699
+     - 0.700
+   * - Output noise, 1 MHz to 2 GHz (mV rms)
+     - printed
+     - 0.537
+     - 0.582
+     - 0.621
+     - 0.512
+     - 0.612
+   * - Settling after a 0.4 V overload (ns)
+     - printed
+     - 0.87
+     - 0.62
+     - 0.98
+     - 0.76
+     - 0.81
+   * - Path gain, input gain at 100 MHz times stage gain at 1 MHz
+     - 5 +- 30 %
+     - -7.45
+     - -3.96
+     - -5.42
+     - -6.06
+     - -4.86
+
+The gain stage meets its own budgets at every crossing. The path gain does
+not: at fast_cold_high_rc it is -7.45, 49 % above the nominal 5, against
+the 30 % budget. The input stage's gain (+2.72) contributes a factor of
+1.30 over tt and the gain stage's a factor of 1.09. Note that the testbench's
+ideal reference keeps the tail at 25 uA a unit, while the bias block delivers
+27.1 uA at fast_cold_high_rc and 25.5 uA at slow_hot_high_rc. Scaled by those
+currents, the common-mode drop in the channel is about 0.60 and 0.59 V there,
+at the edge of its budget.
+

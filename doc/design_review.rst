@@ -135,3 +135,98 @@ sign-off configuration.
      - serious
      - The loading unit has no cascode, so iref starts every branch.
      - power-up run (make target), recorded in the design notes
+
+2. Findings on the first circuit
+================================
+
+The first circuit was read netlist by netlist, its waveforms were examined at
+the slow corner and its calibration was run with 40 fixed-seed samples at slow
+and tt. Every built row was met on the schematic, and the findings below were
+raised against the drawn core and the datasheet. A second reading of the
+changed plan added findings D1 to D5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The comparator needed 3.3 mV of pulse overdrive above its DC
+       switching point at code 34 at slow and 24 to 30 mV at code 100,
+       because trimp and drive saturated far from the trip. The residual
+       offset was 3.79 mV at slow, and the line threshold per count was
+       1.375 mV at tt and 1.94 mV at slow_hot.
+     - serious
+     - A 13 kohm bridge between the trim nodes bounds the first stage's gain
+       near 5, the first inverter is lvt with an 80 kohm feedback resistor
+       and a clamp diode that hold drive near its threshold, and the pair is
+       shortened to 0.25 um.
+     - rows comparator_overdrive (codes 1, 34 and 67) and
+       threshold_per_count at every corner, on the extracted core; row
+       residual_offset
+   * - C2
+     - Wire-load capacitors inside the cells to be drawn are ideal elements,
+       which LVS refuses, and would count the wiring twice beside the
+       extraction.
+     - serious
+     - The comparator, DAC and core schematics lost their estimates in the
+       change that landed the layout.
+     - lvs of mastic_core in its own configuration
+   * - C3
+     - The crossings were not run, so the corners did not count as closed.
+     - moderate
+     - ``make crossings`` runs each block's shortest testbench at the five
+       crossings. The results are in the design notes, section 3.
+     - the crossing runs, recorded outside CI
+   * - C4
+     - The noise row reads v(gp, gn) and leaves out the comparator's own
+       input-referred noise.
+     - minor
+     - The datasheet will give the comparator's noise beside the path's.
+     - the datasheet, not written yet
+   * - D1
+     - No comparator can meet a 2.2 mV bound at code 100, where the switching
+       point lies at 97 % of the bench pulse's rounded peak.
+     - serious
+     - The bound holds at codes 1, 34 and 67 with the baseline one step
+       below. Code 100 is printed only, and high words are judged by the line
+       threshold per count.
+     - rows comparator_overdrive and threshold_per_count
+   * - D2
+     - The DAC-order fault edits the core's schematic, which no channel
+       testbench simulates once the core is drawn.
+     - serious
+     - The channel's circuit fault is now an exchange of the gain stage's
+       pair drains, caught by the function row. The DAC-order fault stays as
+       a fault of the core's configuration, caught by LVS, beside a planted
+       layout fault (pair drains strapped to the wrong line).
+     - faults check of both sign-off configurations
+   * - D3
+     - Removing the wire loads before the margin is judged removes the
+       capacitance that the margin must absorb, and a comparator testbench
+       around the old cells would judge a schematic that the channel no
+       longer uses.
+     - serious
+     - The margin was judged with the estimates in place, and the estimates
+       were removed with the layout. The comparator testbench instantiates
+       mastic_core, so it simulates the extracted core.
+     - row comparator_overdrive on the extracted core
+   * - D4
+     - The locked model agreement limit cannot fail on a design whose whole
+       walk is 0.25 ns.
+     - serious
+     - The model's comparator is a finite gain with poles, and the project
+       adds a 0.05 ns walk error row.
+     - model testbench, not built yet
+   * - D5
+     - The testbenches released rst_n on the clock's rising edge at 100 ns,
+       a recovery race, and the word's capture edge was not stated.
+     - moderate
+     - rst_n is released at 110 ns, halfway between clock edges, and word is
+       registered at the third rising edge after the release.
+     - every channel testbench; the word-change case of the logic testbench
+       is not built yet

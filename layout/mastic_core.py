@@ -132,6 +132,13 @@ def gate_contact(cell, x, y, reach=None, length=0.15):
 def tap(cell, kind, x0, y0, x1, y1):
     rect(cell, "tap", x0, y0, x1, y1)
     rect(cell, "psdm" if kind == "p" else "nsdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    if y1 - y0 > x1 - x0:
+        x = (x0 + x1) / 2
+        cuts = cut_positions(y0, y1, CUT_STEP, 0.12)
+        for y in cuts:
+            square(cell, "licon", x, y, CUT)
+        rect(cell, "li", x - 0.085, cuts[0] - 0.165, x + 0.085, cuts[-1] + 0.165)
+        return
     y = (y0 + y1) / 2
     cuts = cut_positions(x0, x1, CUT_STEP, 0.12)
     for x in cuts:
@@ -146,7 +153,8 @@ def resistor(cell, x, y, w, l):
     rect(cell, "poly", x, y - 2.08, x + w, y + l + 2.08)
     rect(cell, "polyres", x, y, x + w, y + l)
     rect(cell, "npc", x - 0.095, y - 2.175, x + w + 0.095, y + l + 2.175)
-    rect(cell, "rpm", x - 0.2, y - 2.28, x + w + 0.2, y + l + 2.28)
+    margin = max(0.2, (1.27 - w) / 2)
+    rect(cell, "rpm", x - margin, y - 2.28, x + w + margin, y + l + 2.28)
     rect(cell, "psdm", x - 0.11, y - 2.19, x + w + 0.11, y + l + 2.19)
     for end in ends:
         for position in cut_positions(x, x + w, 0.71, 0.285, 0.19):
@@ -512,12 +520,542 @@ def draw_dac():
 
 
 # ------------------------------------------------------------------------------
+# Comparator, sizes
+# ------------------------------------------------------------------------------
+
+# As in the schematic, with w the total over all fingers
+#                 w      l      fingers
+PAIR         = (24.0,  0.25,  4)
+LOAD         = (30.0,  0.35,  6)
+STAGE        = (8.0,   0.35,  2)
+STAGE_LOAD   = (16.0,  1.00,  4)
+TAIL         = (80.0,  1.00, 20)
+
+# Resistors are drawn as equal segments in series
+#                 w      l      segments
+DEGENERATION = (5.73,  2.8,   1)
+BRIDGE       = (0.35, 12.0,   2)
+FEEDBACK     = (0.35, 80.0,   4)
+
+# Clamp nfet from sharp to drive as w, l, fingers, lvt, or None
+CLAMP        = (1.0,   0.15,  1, True)
+
+# Inverters from drive to out, nfet and pfet as w, l, fingers, lvt
+CHAIN = (
+    ((2.0, 0.15, 1, True),  (4.0,  0.35, 1, True)),
+    ((2.0, 0.15, 1, True),  (4.0,  0.15, 1, False)),
+    ((2.0, 0.15, 1, False), (4.0,  0.15, 1, False)),
+    ((5.0, 0.15, 1, False), (10.0, 0.15, 2, False)),
+)
+
+# ------------------------------------------------------------------------------
+# Comparator, floorplan
+# ------------------------------------------------------------------------------
+
+COMPARATOR_X = 37.2    # left edge in the core
+CONTACT      = 0.50
+PFET_TOP     = -5.95   # every pfet hangs from this line
+NFET_BOTTOM  = -4.60   # and the output nfets stand on this one
+GATE_Y       = -5.275  # gate contacts between the two
+SPLIT_Y      = -3.10   # trimn bus, dropped away from trimp to cut their coupling
+WELL_TOP     = -5.15
+LOAD_X       = 0.60
+PAIR_X       = 2.00
+PAIR_Y       = 1.20
+ISLAND_GAP   = 0.50
+LINE_STEP    = 0.50
+TAIL_Y       = 2.00
+TAIL_CONTACT = 0.44
+SEGMENT_STEP = 1.10
+FEEDBACK_Y   = 3.90
+DEG_X        = 0.30
+DEG_GAP      = 0.60
+VSS_LINES    = (4.0, 13.5)
+VBN_X        = 0.30
+
+# Rows of the input pair, islands split by spaces, x for a dummy finger. The
+# lines between the rows are ordered so that a column's strap from the lower
+# row always lands below the strap of the same column from the upper row.
+PAIR_ROWS  = ("xA BB Ax", "xB AA Bx")
+PAIR_NETS  = {"A": ("inp", "trimp", "srcp"), "B": ("inn", "trimn", "srcn")}
+PAIR_LINES = ("srcp", "trimp", "srcn", "trimn", "srcp", "trimp")
+
+
+def mcon_row(cell, y, x0, x1):
+    """mcons along a horizontal li strip from x0 to x1, with a met1 strap."""
+    cuts = cut_positions(x0, x1, MCON_STEP, 0.0)
+    for x in cuts:
+        square(cell, "mcon", x, y, CUT)
+    rect(cell, "met1", cuts[0] - 0.145, y - WIRE / 2, cuts[-1] + 0.145, y + WIRE / 2)
+
+
+def tap_strap(cell, x0, y0, x1, y1):
+    """p-tap to vss with mcons and a met1 strap along it."""
+    tap(cell, "p", x0, y0, x1, y1)
+    if y1 - y0 > x1 - x0:
+        mcons(cell, (x0 + x1) / 2, y0 + 0.3, y1 - 0.3)
+    else:
+        mcon_row(cell, (y0 + y1) / 2, x0 + 0.3, x1 - 0.3)
+
+
+def close_gaps(cell, layer, gap):
+    """Merges the shapes of a layer across gaps narrower than its spacing rule."""
+    shapes = cell.shapes(layer_index[layer])
+    region = db.Region(shapes)
+    grow = int(round(gap / 2 / layout.dbu)) + 1
+    region = region.sized(grow).sized(-grow)
+    shapes.clear()
+    shapes.insert(region.merged())
+
+
+# ------------------------------------------------------------------------------
+# Comparator, first stage
+# ------------------------------------------------------------------------------
+
+def draw_loads(cell):
+    """pfet load pair in one strip, with the diode's drains at both ends and a
+    dummy beyond each, so that the two devices share one centroid."""
+    w, l, fingers = LOAD
+    finger = w / fingers
+    assert fingers % 2 == 0
+    nets = ["trimn"]
+    for index in range(fingers + 1):
+        if index:
+            nets.append("vdd")
+        nets.append("trimp" if index % 2 else "trimn")
+    nets.append("trimn")
+    bottom = PFET_TOP - finger
+    contacts, gates = mos(cell, LOAD_X, bottom, finger, [l] * (len(nets) - 1), kind="p",
+                          contact=CONTACT, lvt=True)
+    for x, net in zip(contacts, nets):
+        cuts = mcons(cell, x, bottom + 0.15, PFET_TOP - 0.15)
+        if net == "vdd":
+            vline(cell, "met1", x, NTAP_Y, cuts[0])
+        else:
+            bus = TRIMP_Y if net == "trimp" else SPLIT_Y
+            vline(cell, "met1", x, cuts[-1], bus)
+            via_stack(cell, x, bus, "met1", "met3")
+
+    # gates, dummies included, on one bar contacted at both ends
+    for x in gates:
+        rect(cell, "poly", x - l / 2, PFET_TOP, x + l / 2, GATE_Y)
+    heads = (LOAD_X - 0.30, contacts[-1] + CONTACT / 2 + 0.30)
+    rect(cell, "poly", heads[0], GATE_Y - 0.165, heads[1], GATE_Y + 0.165)
+    for head, outer in zip(heads, (contacts[0], contacts[-1])):
+        gate_contact(cell, head, GATE_Y)
+        rect(cell, "li", min(head, outer) - 0.085, GATE_Y - 0.085, max(head, outer) + 0.085, GATE_Y + 0.085)
+        rect(cell, "li", outer - 0.085, PFET_TOP - 0.2, outer + 0.085, GATE_Y)
+    return contacts[-1] + CONTACT / 2, [x for x, net in zip(contacts, nets) if net == "trimn"]
+
+
+def draw_pair(cell, trimn_columns):
+    """Input pair as a common centroid in two rows. Returns the x of the srcp
+    and srcn risers, the line heights and the upper gate lines."""
+    w, l, fingers = PAIR
+    finger = w / fingers
+    assert "".join(PAIR_ROWS).count("A") == fingers
+    island = 3 * CONTACT + 2 * l
+    span = 3 * island + 2 * ISLAND_GAP
+    gaps = [PAIR_X + island + ISLAND_GAP / 2, PAIR_X + 2 * island + 1.5 * ISLAND_GAP]
+    line_y = [PAIR_Y + finger + LINE_STEP * (index + 1) for index in range(len(PAIR_LINES))]
+    row_step = finger + LINE_STEP * (len(PAIR_LINES) + 1)
+    on_line = [[] for _ in PAIR_LINES]
+    gate_lines = []
+
+    for row, pattern in enumerate(PAIR_ROWS):
+        y = PAIR_Y + row * row_step
+        side = 1 if row else -1
+        edge = y + finger if row else y
+        head_y = edge + side * 0.55
+        lines = {"inp": edge + side * 1.25, "inn": edge + side * 1.75}
+        reach = {net: [] for net in lines}
+        rect(cell, "nsdm", PAIR_X - IMPLANT, y - IMPLANT, PAIR_X + span + IMPLANT, y + finger + IMPLANT)
+        rect(cell, "lvtn", PAIR_X - 0.18, y - 0.18, PAIR_X + span + 0.18, y + finger + 0.18)
+        rect(cell, "npc", PAIR_X - 0.2, head_y - 0.28, PAIR_X + span + 0.2, head_y + 0.28)
+
+        for index, group in enumerate(pattern.split()):
+            x = PAIR_X + index * (island + ISLAND_GAP)
+            contacts, gates = mos(cell, x, y, finger, [l, l], contact=CONTACT)
+            device = group.replace("x", "")[0]
+            _, drain, source = PAIR_NETS[device]
+            roles = "ssd" if group[0] == "x" else "dss" if group[-1] == "x" else "sds"
+
+            # drains and sources to the lines between the rows
+            for position, role in zip(contacts, roles):
+                net = source if role == "s" else drain
+                cuts = mcons(cell, position, y + 0.15, y + finger - 0.15)
+                if row:
+                    line = len(PAIR_LINES) - 1 - PAIR_LINES[::-1].index(net)
+                    vline(cell, "met1", position, line_y[line], cuts[0])
+                else:
+                    line = PAIR_LINES.index(net)
+                    vline(cell, "met1", position, cuts[-1], line_y[line])
+                square(cell, "via", position, line_y[line], 0.15)
+                on_line[line].append(position)
+
+            # gates to their lines, dummies to their own sources
+            for position, symbol in zip(gates, group):
+                gate_contact(cell, position, head_y, edge, l)
+                if symbol == "x":
+                    outer = contacts[0] if group[0] == "x" else contacts[-1]
+                    rect(cell, "li", min(outer, position) - 0.085, head_y - 0.175,
+                         max(outer, position) + 0.085, head_y + 0.175)
+                    rect(cell, "li", outer - 0.085, min(head_y, edge - side * 0.2),
+                         outer + 0.085, max(head_y, edge - side * 0.2))
+                else:
+                    net = PAIR_NETS[symbol][0]
+                    square(cell, "mcon", position, head_y, CUT)
+                    vline(cell, "met1", position, head_y, lines[net])
+                    square(cell, "via", position, lines[net], 0.15)
+                    reach[net].append(position)
+
+        for net, positions in reach.items():
+            hline(cell, "met2", lines[net], min(positions + gaps), max(positions + gaps))
+        gate_lines.append(lines)
+
+    # gate lines of both rows joined on met3
+    for net, x in zip(("inp", "inn"), gaps):
+        for lines in gate_lines:
+            via_stack(cell, x, lines[net], "met2", "met3")
+        vline(cell, "met3", x, gate_lines[0][net], gate_lines[1][net], 0.3)
+
+    # second srcp and trimp lines joined at the ends
+    left, right = PAIR_X - 0.30, PAIR_X + span + 0.30
+    riser_n = right + 0.50
+    for net, x in (("srcp", left), ("trimp", right)):
+        first, last = PAIR_LINES.index(net), len(PAIR_LINES) - 1 - PAIR_LINES[::-1].index(net)
+        vline(cell, "met1", x, line_y[first], line_y[last])
+        for line in (first, last):
+            square(cell, "via", x, line_y[line], 0.15)
+            on_line[line].append(x)
+    on_line[PAIR_LINES.index("srcn")].append(riser_n)
+    square(cell, "via", riser_n, line_y[PAIR_LINES.index("srcn")], 0.15)
+
+    # Drains go down to the trim buses between the islands. The trimn drop
+    # passes the trimp bus, so it jogs onto a load column of its own net to
+    # stay clear of the load straps that rise to trimp.
+    landing = min(trimn_columns, key=lambda column: abs(column - gaps[1]))
+    jog = (TRIMP_Y + PAIR_Y - 1.75) / 2
+    for net, x, bus in (("trimp", gaps[0], TRIMP_Y), ("trimn", gaps[1], SPLIT_Y)):
+        line = PAIR_LINES.index(net)
+        square(cell, "via", x, line_y[line], 0.15)
+        on_line[line].append(x)
+        if net == "trimp":
+            vline(cell, "met1", x, bus, line_y[line])
+            via_stack(cell, x, bus, "met1", "met3")
+            continue
+        rect(cell, "met1", x - 0.13, jog - 0.13, x + 0.13, line_y[line] + EXTEND)
+        rect(cell, "met1", min(x, landing) - 0.13, jog - 0.13, max(x, landing) + 0.13, jog + 0.13)
+        rect(cell, "met1", landing - 0.13, bus - EXTEND, landing + 0.13, jog + 0.13)
+
+    for y, positions in zip(line_y, on_line):
+        hline(cell, "met2", y, min(positions), max(positions))
+
+    return {"srcp": left, "srcn": riser_n, "lines": dict(zip(PAIR_LINES, line_y)), "inputs": gate_lines[1]}
+
+
+def draw_tail(cell, x):
+    """Tail and stage sink in one vertical strip on the shared vbn comb, the
+    sink at the bottom. Returns the tail and drive contact rows."""
+    w, l, fingers = TAIL
+    sink_w, sink_l, sink_fingers = STAGE_LOAD
+    finger = w / fingers
+    assert sink_w / sink_fingers == finger and sink_l == l
+    nets = ["vss"] + ["drive", "vss"] * (sink_fingers // 2) + ["tail", "vss"] * (fingers // 2)
+    contacts, gates = mos(cell, x, TAIL_Y, finger, [l] * (len(nets) - 1), contact=TAIL_CONTACT,
+                          endcap=0.2, vertical=True)
+
+    # comb on the left, under the vss straps
+    rect(cell, "poly", x - 0.55, gates[0] - l / 2, x - 0.15, gates[-1] + l / 2)
+    rect(cell, "npc", x - 0.535, gates[0] - 0.185, x - 0.165, gates[-1] + 0.185)
+    rect(cell, "li", x - 0.435, gates[0] - 0.165, x - 0.265, gates[-1] + 0.165)
+    for y in gates:
+        square(cell, "licon", x - 0.35, y, CUT)
+
+    rows = {"tail": [], "drive": []}
+    for y, net in zip(contacts, nets):
+        mcon_row(cell, y, x + 0.15, x + finger - 0.15)
+        if net == "vss":
+            hline(cell, "met1", y, x - 1.005, x + 0.3)
+        else:
+            hline(cell, "met1", y, x + finger - 0.3, x + finger + 0.6)
+            rows[net].append(y)
+    return rows, gates[-1], contacts[-1]
+
+
+# ------------------------------------------------------------------------------
+# Comparator, output stage
+# ------------------------------------------------------------------------------
+
+def draw_stage(cell, x):
+    """Second-stage pfet. Returns its drains."""
+    w, l, fingers = STAGE
+    finger = w / fingers
+    bottom = PFET_TOP - finger
+    contacts, gates = mos(cell, x, bottom, finger, [l] * fingers, kind="p", contact=CONTACT, lvt=True)
+    for index, position in enumerate(contacts):
+        cuts = mcons(cell, position, bottom + 0.15, PFET_TOP - 0.15)
+        if index % 2:
+            vline(cell, "met1", position, cuts[-1], GATE_Y)
+        else:
+            vline(cell, "met1", position, NTAP_Y, cuts[0])
+
+    # gate to trimp
+    head = x - 0.30
+    for position in gates:
+        rect(cell, "poly", position - l / 2, PFET_TOP, position + l / 2, GATE_Y)
+    rect(cell, "poly", head, GATE_Y - 0.165, gates[-1] + l / 2, GATE_Y + 0.165)
+    gate_contact(cell, head, GATE_Y)
+    via_stack(cell, head, GATE_Y, "li", "met1")
+    vline(cell, "met1", head, GATE_Y, TRIMP_Y)
+    via_stack(cell, head, TRIMP_Y, "met1", "met3")
+    return contacts[1::2]
+
+
+def draw_chain(cell, x, source, tap_y):
+    """Inverters, each a pfet under an nfet on one gate. Returns the drain of
+    every stage and the right end."""
+    outputs = []
+    for (n_w, n_l, n_fingers, n_lvt), (p_w, p_l, p_fingers, p_lvt) in CHAIN:
+        p_finger, n_finger = p_w / p_fingers, n_w / n_fingers
+        p_contacts, p_gates = mos(cell, x, PFET_TOP - p_finger, p_finger, [p_l] * p_fingers, kind="p",
+                                  contact=CONTACT, lvt=p_lvt)
+        n_x = p_contacts[1] - 1.5 * CONTACT - n_l
+        n_contacts, n_gates = mos(cell, n_x, NFET_BOTTOM, n_finger, [n_l] * n_fingers,
+                                  contact=CONTACT, lvt=n_lvt)
+
+        # sources to the rails, drains to the gate line
+        for index, position in enumerate(p_contacts):
+            cuts = mcons(cell, position, PFET_TOP - p_finger + 0.15, PFET_TOP - 0.15)
+            vline(cell, "met1", position, *((cuts[-1], GATE_Y) if index % 2 else (NTAP_Y, cuts[0])))
+        for index, position in enumerate(n_contacts):
+            cuts = mcons(cell, position, NFET_BOTTOM + 0.15, NFET_BOTTOM + n_finger - 0.15)
+            vline(cell, "met1", position, *((GATE_Y, cuts[0]) if index % 2 else (cuts[-1], tap_y)))
+        drains = p_contacts[1::2] + n_contacts[1::2]
+        hline(cell, "met1", GATE_Y, min(drains), max(drains))
+
+        # gate, contacted between the sources
+        head = min(p_contacts[0], n_contacts[0])
+        for position in p_gates:
+            rect(cell, "poly", position - p_l / 2, PFET_TOP, position + p_l / 2, GATE_Y)
+        for position in n_gates:
+            rect(cell, "poly", position - n_l / 2, GATE_Y, position + n_l / 2, NFET_BOTTOM)
+        reach = max([gate + p_l / 2 for gate in p_gates] + [gate + n_l / 2 for gate in n_gates])
+        rect(cell, "poly", head, GATE_Y - 0.165, reach, GATE_Y + 0.165)
+        gate_contact(cell, head, GATE_Y)
+        via_stack(cell, head, GATE_Y, "li", "met1")
+        hline(cell, "met1", GATE_Y, source, head)
+
+        source = p_contacts[1]
+        outputs.append(source)
+        x = max(p_contacts[-1], n_contacts[-1]) + CONTACT / 2 + 0.5
+    return outputs, x - 0.5
+
+
+def draw_clamp(cell, x, sharp_y):
+    """Clamp with its gate on its drain. Returns the drain column and the
+    right end."""
+    w, l, fingers, lvt = CLAMP
+    assert fingers == 1
+    top = NFET_BOTTOM + w
+    (source, drain), (gate,) = mos(cell, x, NFET_BOTTOM, w, [l], contact=CONTACT, lvt=lvt)
+    for position in (source, drain):
+        mcons(cell, position, NFET_BOTTOM + 0.15, top - 0.15)
+    vline(cell, "met1", source, GATE_Y, NFET_BOTTOM + 0.3)
+    vline(cell, "met1", drain, top - 0.3, sharp_y)
+    square(cell, "via", drain, sharp_y, 0.15)
+    head_y = top + 0.55
+    gate_contact(cell, gate, head_y, top, l)
+    rect(cell, "li", gate - 0.085, head_y - 0.175, drain + 0.085, head_y + 0.175)
+    rect(cell, "li", drain - 0.085, top - 0.2, drain + 0.085, head_y)
+    return drain, drain + CONTACT / 2
+
+
+def draw_segments(cell, x, y, w, l, count):
+    """A resistor as count segments in series side by side, joined at
+    alternate ends. Returns the two free ends."""
+    ends = [resistor(cell, x + index * SEGMENT_STEP, y, w, l / count) for index in range(count)]
+    for index in range(count - 1):
+        side = 0 if index % 2 else 1
+        (x0, y0), (x1, _) = ends[index][side], ends[index + 1][side]
+        rect(cell, "met1", x0 - 0.145, y0 - 0.4, x1 + 0.145, y0 + 0.4)
+    return ends[0][0], ends[-1][count % 2]
+
+
+# ------------------------------------------------------------------------------
+# Comparator cell
+# ------------------------------------------------------------------------------
+
+def draw_comparator():
+    cell = layout.create_cell("comparator")
+    loads_end, trimn_columns = draw_loads(cell)
+    pair = draw_pair(cell, trimn_columns)
+    lines = pair["lines"]
+
+    # The tail strip sits beside the pair and over the stage pfet, whichever
+    # needs it further right. Its comb shares a tap column with the pair.
+    finger = TAIL[0] / TAIL[2]
+    stage_length = (STAGE[2] + 1) * CONTACT + STAGE[2] * STAGE[1]
+    trunk = max(pair["srcn"] + 1.56 + finger + 0.6, loads_end + 1.1 + stage_length + 0.5)
+    tail_x = trunk - 0.6 - finger
+    rows, top_gate, tail_top = draw_tail(cell, tail_x)
+
+    # second stage, clamp and inverters
+    stage_x = trunk - 0.5 - stage_length
+    drains = draw_stage(cell, stage_x)
+    tap_y = NFET_BOTTOM + max(n_w / n_fingers for (n_w, _, n_fingers, _), _ in CHAIN) + 0.6
+    sharp_y = NFET_BOTTOM + CHAIN[0][0][0] / CHAIN[0][0][2] + 0.35
+    chain_x = trunk + 0.6
+    if CLAMP:
+        clamp, clamp_end = draw_clamp(cell, chain_x, sharp_y)
+        chain_x = clamp_end + 0.5
+    outputs, chain_end = draw_chain(cell, chain_x, drains[0], tap_y)
+    vline(cell, "met1", trunk, GATE_Y, max(rows["drive"]))
+    if CLAMP:
+        hline(cell, "met2", sharp_y, clamp, outputs[0])
+
+    # feedback from drive to sharp, bridge across the trim lines
+    feedback_x = trunk + 0.8
+    drive_end, sharp_end = draw_segments(cell, feedback_x, FEEDBACK_Y, *FEEDBACK)
+    bridge_x = feedback_x + FEEDBACK[2] * SEGMENT_STEP
+    bridge_y = (lines["trimp"] + lines["trimn"]) / 2 + 1.04
+    trimp_end, trimn_end = draw_segments(cell, bridge_x, bridge_y, *BRIDGE)
+    hline(cell, "met1", drive_end[1], trunk, drive_end[0])
+    vline(cell, "met1", outputs[0], GATE_Y, sharp_y)
+    square(cell, "via", outputs[0], sharp_y, 0.15)
+    vline(cell, "met2", outputs[0], sharp_y, sharp_end[1])
+    hline(cell, "met2", sharp_end[1], outputs[0], sharp_end[0])
+    square(cell, "via", sharp_end[0], sharp_end[1], 0.15)
+    for net, end in (("trimp", trimp_end), ("trimn", trimn_end)):
+        hline(cell, "met2", lines[net], PAIR_X, end[0])
+        square(cell, "via", end[0], lines[net], 0.15)
+
+    # degeneration row, tail at the bottom ends
+    deg_w, deg_l, _ = DEGENERATION
+    deg_y = tail_top + 3.5
+    deg = [resistor(cell, DEG_X + index * (deg_w + DEG_GAP), deg_y, deg_w, deg_l) for index in range(4)]
+    bottom, top = deg[0][0][1], deg[0][1][1]
+    gap_p = DEG_X + deg_w + DEG_GAP / 2
+    gap_n = gap_p + deg_w + DEG_GAP
+    assert max(trimp_end[1], trimn_end[1]) + 4.0 < deg_y and trunk > gap_n + 0.5
+    tail_jog = tail_top + 1.0
+    vline(cell, "met1", trunk, min(rows["tail"]), tail_jog)
+    hline(cell, "met1", tail_jog, trunk, deg[2][0][0])
+    vline(cell, "met1", deg[2][0][0], tail_jog, bottom)
+    joins = (deg[1][0][0] + deg_w / 2 - 0.4, deg[2][0][0] - deg_w / 2 + 0.4)
+    for x in joins:
+        square(cell, "via", x, bottom, 0.15)
+    hline(cell, "met2", bottom, *joins)
+
+    # sources up the gaps to the top ends
+    jog_p, jog_n = deg_y - 5.5, tail_top + 0.6
+    vline(cell, "met1", pair["srcp"], lines["srcp"], jog_p)
+    hline(cell, "met1", jog_p, pair["srcp"], gap_p)
+    vline(cell, "met1", pair["srcn"], lines["srcn"], jog_n)
+    hline(cell, "met2", jog_n, pair["srcn"], gap_n)
+    for x, jog, end in ((gap_p, jog_p, deg[1][1]), (gap_n, jog_n, deg[2][1])):
+        vline(cell, "met1", x, jog, top)
+        hline(cell, "met1", top, x, end[0] - 1.0)
+    for x in (pair["srcn"], gap_n):
+        square(cell, "via", x, jog_n, 0.15)
+
+    # taps and vss lines
+    right = max(chain_end + 0.55, bridge_x + SEGMENT_STEP * (BRIDGE[2] - 1) + BRIDGE[0] + 0.5,
+                deg[3][0][0] + deg_w / 2 + 0.5)
+    width = right + 0.41
+    top_tap = deg_y + deg_l + 2.08 + 0.7
+    columns = (PAIR_X - 1.0, tail_x - 1.21, right)
+    left_strap, shared_strap, right_strap = (x + 0.205 for x in columns)
+    for x in columns[:2]:
+        tap_strap(cell, x, PAIR_Y, x + 0.41, tail_top + 0.3)
+    tap_strap(cell, trunk + 0.5, tap_y - 0.205, right, tap_y + 0.205)
+    tap_strap(cell, right, tap_y - 0.205, width, top_tap + 0.205)
+    tap_strap(cell, DEG_X, top_tap - 0.205, right, top_tap + 0.205)
+    vline(cell, "met1", left_strap, tail_top - 1.0, top_tap)
+    vline(cell, "met1", right_strap, top_tap - 1.0, top_tap)
+    hline(cell, "met1", top_tap, right - 0.5, right_strap)
+    for y in (tap_y, top_tap):
+        rect(cell, "li", right - 0.4, y - 0.085, right + 0.29, y + 0.085)
+    vline(cell, "met1", deg[3][0][0] + deg_w / 2 - 0.4, bottom, top_tap)
+    for y in VSS_LINES:
+        hline(cell, "met2", y, left_strap, right_strap)
+        for x in (left_strap, shared_strap, right_strap):
+            square(cell, "via", x, y, 0.15)
+
+    # vdd rail, well and trim buses
+    rect(cell, "nwell", -0.5, BOTTOM_Y, width + 0.3, WELL_TOP)
+    tap(cell, "n", 0.0, NTAP_Y - 0.205, width, NTAP_Y + 0.205)
+    for x in cut_positions(0.2, width - 0.2, 0.6, 0.2):
+        square(cell, "mcon", x, NTAP_Y, CUT)
+    rect(cell, "met1", -0.4, NTAP_Y - 0.355, width, NTAP_Y + 0.355)
+    rect(cell, "met3", -0.4, TRIMP_Y - 0.25, stage_x - 0.05, TRIMP_Y + 0.25)
+    rect(cell, "met3", -0.4, SPLIT_Y - 0.25, loads_end, SPLIT_Y + 0.25)
+
+    # vbn, out and the inputs to the edges
+    via_stack(cell, tail_x - 0.35, top_gate, "li", "met2")
+    hline(cell, "met2", top_gate, VBN_X, tail_x - 0.35)
+    vline(cell, "met2", VBN_X, top_gate, top_tap)
+    out_y = NFET_BOTTOM + 1.0
+    square(cell, "via", outputs[-1], out_y, 0.15)
+    hline(cell, "met2", out_y, outputs[-1], width)
+    for net in ("inp", "inn"):
+        hline(cell, "met2", pair["inputs"][net], PAIR_X, width)
+
+    # implants and markers merged across gaps under their spacing
+    for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("lvtn", 0.38), ("npc", 0.27), ("rpm", 0.84)):
+        close_gaps(cell, layer, gap)
+    ports = {"inp": pair["inputs"]["inp"], "inn": pair["inputs"]["inn"], "out": out_y, "vbn": top_tap}
+    return cell, ports
+
+
+# ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
 
-core = layout.create_cell("mastic_core")
-dac = draw_dac()
-core.insert(db.DCellInstArray(dac.cell_index(), db.DTrans()))
+def draw_core():
+    core = layout.create_cell("mastic_core")
+    dac = draw_dac()
+    comparator, ports = draw_comparator()
+    core.insert(db.DCellInstArray(dac.cell_index(), db.DTrans()))
+    core.insert(db.DCellInstArray(comparator.cell_index(), db.DTrans(db.DVector(COMPARATOR_X, 0))))
+    edge = dac.dbbox()
+    right = COMPARATOR_X + comparator.dbbox().right
 
+    # trim buses, supplies and well joined across the gap
+    rect(core, "met3", edge.right - 0.4, TRIMP_Y - 0.25, COMPARATOR_X + 0.1, TRIMP_Y + 0.25)
+    rect(core, "met3", edge.right - 0.4, TRIMN_Y - 0.25, edge.right + 0.1, TRIMN_Y + 0.25)
+    rect(core, "met3", edge.right - 0.4, SPLIT_Y - 0.25, COMPARATOR_X + 0.1, TRIMN_Y + 0.25)
+    rect(core, "met1", edge.right - 1.0, NTAP_Y - 0.355, COMPARATOR_X - 0.3, NTAP_Y + 0.355)
+    rect(core, "nwell", edge.right - 1.0, BOTTOM_Y, COMPARATOR_X - 0.4, NWELL_Y)
+    vss_x = (COLUMNS + 2) * UNIT_PITCH + 0.75
+    for y in VSS_LINES:
+        rect(core, "met1", vss_x - 0.25, y - 0.2, COMPARATOR_X + PAIR_X - 0.66, y + 0.2)
+
+    # ports: inputs and out on the right, codes at the bottom, bias at the
+    # top and supplies on the left, each on a piece of the core's own metal
+    for net in ("inp", "inn", "out"):
+        y = ports[net]
+        rect(core, "met2", right - 1.0, y - 0.13, right, y + 0.13)
+        label(core, "met2", right - 0.2, y, net)
+    x = COMPARATOR_X + VBN_X
+    rect(core, "met2", x - 0.13, ports["vbn"], x + 0.13, edge.top)
+    label(core, "met2", x, edge.top - 0.2, "vbn")
+    bias_top = (ROWS // 2 + 1) * PAIR_H - PAIR_GAP
+    for gap, name in ((VBD_GAP, "vbd"), (VBDC_GAP, "vbdc")):
+        x = gap * UNIT_PITCH
+        rect(core, "met1", x - 0.13, bias_top - 1.0, x + 0.13, bias_top)
+        label(core, "met1", x, bias_top - 0.2, name)
+    for bit in range(7):
+        x = bit * SLICE + CODE_X
+        rect(core, "met2", x - 0.13, BOTTOM_Y, x + 0.13, BOTTOM_Y + 1.0)
+        label(core, "met2", x, BOTTOM_Y + 0.2, "code%d" % bit)
+    rect(core, "met1", edge.left, NTAP_Y - 0.355, edge.left + 1.0, NTAP_Y + 0.355)
+    label(core, "met1", edge.left + 0.2, NTAP_Y, "vdd")
+    rect(core, "met2", edge.left, PTAP_Y - 0.325, edge.left + 1.0, PTAP_Y + 0.325)
+    label(core, "met2", edge.left + 0.2, PTAP_Y, "vss")
+    return core
+
+
+draw_core()
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/mastic_core.gds")

@@ -35,7 +35,6 @@ def channel_deck(word, release, anode_corners, control):
         "MASTIC channel command bench",
         header,
         netlist,
-        f".include {ROOT / 'spice' / 'mastic_core.spice'}",
         f".include {ROOT / 'spice' / 'mastic_frontend.spice'}",
         harness,
         f".param word = {word}",

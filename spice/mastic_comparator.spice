@@ -9,14 +9,15 @@
 * ------------------------------------------------------------------------------
 
 * lvt because a regular pair leaves the tail under 0.1 V at the slow corner
-* with the inputs at vdd - 0.6 V
-Xpair_p trimp inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=4.35 as=4.35 pd=16.4 ps=16.4
-Xpair_n trimn inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=4 ad=4.35 as=4.35 pd=16.4 ps=16.4
+* with the inputs at vdd - 0.6 V. The short channel halves the gate load on
+* the 1.4 kohm source, which sets the lag on a large pulse far from the trip.
+Xpair_p trimp inp srcp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 nf=4 ad=4.35 as=4.35 pd=16.4 ps=16.4
+Xpair_n trimn inn srcn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 nf=4 ad=4.35 as=4.35 pd=16.4 ps=16.4
 
-* About 200 ohm each, so gm*R is near 1. The poly corner moves against the
-* mobility at every sign-off corner, which holds the trim step within 10 %.
-Xdeg_p srcp tail vss sky130_fd_pr__res_high_po w=5.73 l=2.2
-Xdeg_n srcn tail vss sky130_fd_pr__res_high_po w=5.73 l=2.2
+* About 230 ohm each, so gm*R is near 1 and the trim step sits near 1.18 mV.
+* The poly corner moves against the mobility, which holds the step within 4 %.
+Xdeg_p srcp tail vss sky130_fd_pr__res_high_po w=5.73 l=2.8
+Xdeg_n srcn tail vss sky130_fd_pr__res_high_po w=5.73 l=2.8
 
 * 20 units, 0.5 mA, so the DAC span stays under 0.45 of the tail
 Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=12.2 as=12.2 pd=48.1 ps=48.1
@@ -30,13 +31,19 @@ Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=12.2 as=12.2 pd
 Xload_p trimp trimn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=5.07 as=5.07 pd=19.5 ps=19.5
 Xload_n trimn trimn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=5.07 as=5.07 pd=19.5 ps=19.5
 
+* About 13 kohm across the trim nodes bounds the first stage's gain near 5.
+* trimp then sits about 6 mV from its trip level one step away and 0.2 V at
+* 40 steps, so it returns within the pulse. A larger value raises the gain and
+* the lag on pulses far from the trip, a smaller one the second stage's share
+* of the offset.
+Xbridge trimp trimn vss sky130_fd_pr__res_high_po w=0.35 l=12
+
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
 
-* Ratioed to the load for 0.1 mA at balance, which keeps the systematic offset
-* within a few millivolts. The diode sits on trimn, so trimp falls as inp rises
-* and the firing edge is the hard pull-up of this device, not the 0.1 mA sink.
+* Ratioed to the load for 0.1 mA at balance. The diode sits on trimn, so trimp
+* falls as inp rises and the firing edge is the pull-up of this device.
 Xstage drive trimp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.74 as=1.74 pd=6.87 ps=6.87
 
 * 4 units, 0.1 mA
@@ -46,23 +53,30 @@ Xstage_load drive vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.
 * Output buffer
 * ------------------------------------------------------------------------------
 
-* Skewed low, so that it trips early on the firing edge of drive
-Xsharp_n sharp drive vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xsharp_p sharp drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The first inverter is lvt because a regular one at 1.62 V and -30 C trips
+* with both devices below threshold. Its feedback resistor (about 80 kohm)
+* holds drive at the inverter's own threshold near the trip, so drive no
+* longer slews from ground.
+Xsharp_n sharp drive vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsharp_p sharp drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfeedback drive sharp vss sky130_fd_pr__res_high_po w=0.35 l=80
+
+* Far from the trip the 0.1 mA sink exceeds what the feedback resistor can
+* carry. This diode then feeds drive from sharp and clamps it 0.2 to 0.4 V
+* under the threshold instead of at ground.
+Xclamp sharp sharp drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Small and skewed low (lvt nfet), so the swing of sharp about the first
+* threshold draws little crowbar current and trips it early
+Xsquare_n square sharp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsquare_p square sharp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Taper to the output inverter
+Xedge_n edge square vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xedge_p edge square vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Edges near 110 ps into the TDC load at the slow corner (6/3 um gave 170 ps)
-Xbuf_n out sharp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-Xbuf_p out sharp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.18 as=2.18 pd=8.37 ps=8.37
-
-* ------------------------------------------------------------------------------
-* Wire-load estimates
-* ------------------------------------------------------------------------------
-
-Cwire_trimp trimp vss 5f
-Cwire_trimn trimn vss 5f
-Cwire_tail  tail  vss 5f
-Cwire_drive drive vss 3f
-Cwire_sharp sharp vss 2f
-Cwire_out   out   vss 3f
+Xbuf_n out edge vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+Xbuf_p out edge vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.18 as=2.18 pd=8.37 ps=8.37
 
 .ends mastic_comparator

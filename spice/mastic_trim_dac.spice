@@ -124,11 +124,4 @@ Xsource_zero sink_zero vbd vss vss sky130_fd_pr__nfet_01v8 w=59 l=4 nf=59 ad=8.7
 Xcascode_zero steer_zero vbdc sink_zero vss sky130_fd_pr__nfet_01v8 w=59 l=1 nf=59 ad=8.7 as=8.7 pd=47.4 ps=47.4
 Xswitch_zero trimn vdd steer_zero vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
-* ------------------------------------------------------------------------------
-* Wire-load estimates
-* ------------------------------------------------------------------------------
-
-Cwire_trimp trimp vss 4f
-Cwire_trimn trimn vss 4f
-
 .ends mastic_trim_dac

@@ -37,9 +37,27 @@ the inverting gain stage drives gp - gn positive. out rises when gp - gn
 exceeds the switching point S(c) = (c - 34) x s + V at trim code c, with the
 step s near 1.25 mV at the comparator input.
 
-No block has a feedback amplifier or a self-biased loop. The bias is a
-cascoded mirror of the bench's iref and every stage is open loop, so no
-stability or start-up row applies.
+The comparator's swing is bounded so that it fires within a millivolt of its
+DC switching point even when the baseline sits far below it. A 13 kohm bridge
+between the pair's drains holds the first stage's gain near 5, and the first
+inverter of the buffer carries an 80 kohm feedback resistor and a clamp diode
+that keep its input near its own threshold. That resistor is the only local
+feedback in the path. Its stability is not shown by a loop-gain run yet and
+stands in the pending list. The bias is a cascoded mirror of the bench's iref
+with no self-biased loop, so no start-up row applies.
+
+rst_n is released between clock edges, and word is registered at the third
+rising clock edge after the release. word must be stable from the release
+until that edge, and a new word takes effect at the next reset.
+
+mastic_core, the comparator with its trim DAC, is drawn by the script
+layout/mastic_core.py. The DAC is an array of 200 identical unit cells in
+which every bit sits symmetrically about the centre, inside a ring of dummy
+units. The input pair is a common centroid in two rows (ABBA over BAAB) with
+dummy fingers at both ends, the load pair is interdigitated and the
+degeneration resistors lie side by side between dummies. The core measures
+65.7 um by 91.0 um (5972 um2). Its picture, doc/mastic_core_layout.png, is
+made by `make picture` from the drawn GDS.
 
 ## 2 Results
 
@@ -85,14 +103,19 @@ Two commands do all the set-up on a fresh machine:
 | `make sim` | Builds the calibration logic for d_cosim and runs the function bench at the typical corner, printing its figures. |
 | `make check` | Runs what CI runs: the Python tests and `signoff run` whole on each configuration in signoff/, then prints the pending list. |
 
-`make power-up` runs the power-up case outside CI (vdd ramped from zero,
+`make layout` draws the core into build/gds/, and `make check` runs it
+before sign-off. `make crossings` runs each block's shortest testbench at the
+five crossing corners outside CI, with the results recorded in the design
+notes. `make power-up` runs the power-up case outside CI (vdd ramped from zero,
 reset held for 10 us, calibration and pulses). Its last result is in the
 design notes.
 
 Noise is an estimate from `.noise`, because ngspice has no periodic noise
-analysis and its devices are silent in transient. One planted circuit fault
-(`tests/faults/`, a DAC code order reversed at the core) is run by sign-off on
-a copy of the project and must fail the function row.
+analysis and its devices are silent in transient. Sign-off plants three faults
+of `tests/faults/` in copies of the project. The gain stage's pair drains
+exchanged must fail the channel's function row. The input pair's inn drains
+strapped to trimp in the layout script, and the DAC code order reversed in
+the core's schematic, must each fail the core's LVS.
 
 The Python package `mastic` holds the measurements (interpolated crossings,
 return loss from .ac, the calibration residual) and the command benches that
@@ -104,9 +127,10 @@ must choose a threshold word. ngspice raw files are read with spicelib's
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a block, and mastic_core and mastic_frontend above them |
+| layout/ | The drawing script of mastic_core and the picture script |
 | rtl/ | Calibration logic and its one-vector wrapper for d_cosim |
 | benches/ | ngspice decks, the channel testbench harness and the power-up deck |
 | mastic/ | Measurement code and command benches |
-| signoff/ | Sign-off configuration, the copied locked limits and the pending list |
+| signoff/ | Sign-off configurations of the channel and the drawn core, the copied locked limits and the pending list |
 | tests/ | Tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Design review findings and design notes |
