@@ -291,7 +291,8 @@ pulses of 40, 200 and 3 mV follow the calibration.
 The first run, on 22 December 2026, found the bias block's dead operating
 point: the channel drew 0.09 mW (iref alone), the search read high at every
 trial and ended at code 127 with sat raised, and no pulse fired. After the fix
-of section 1.1 the run of the same day gave the results below.
+of section 1.1 the run of the same day gave the results below, on the first
+comparator.
 
 .. list-table::
    :header-rows: 1
@@ -311,9 +312,27 @@ of section 1.1 the run of the same day gave the results below.
    * - Errors
      - 0
 
-The power-up run was not repeated after the comparator repair, the drawn core
-and the move of the reset release to 110 ns after the start (11.01 us in this
-run), so the figures above belong to the first circuit.
+The run was repeated on 23 December 2026 after the comparator repair of
+section 1.5, with rst_n released at 11.01 us, halfway between clock edges. It
+simulates the schematics, not the drawn core, and gave the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Cycles from reset release to done
+     - 35.3
+   * - Final code (c0 + 4 x word)
+     - 73, sat low
+   * - 40 mV and 200 mV pulses
+     - one clean edge each, delays 1.49 and 1.26 ns
+   * - 3 mV pulse
+     - no edge
+   * - Idle power
+     - 6.05 mW
+   * - Errors
+     - 0
 
 3. Crossing runs
 ================
@@ -589,3 +608,126 @@ ideal reference keeps the tail at 25 uA a unit, while the bias block delivers
 currents, the common-mode drop in the channel is about 0.60 and 0.59 V there,
 at the edge of its budget.
 
+3.4 Comparator and trim DAC
+---------------------------
+
+The comparator was run after its repair of section 1.5, on the bias block
+with the TDC load (block_comparator testbench around mastic_core, still with
+the comparator's wire-load estimates), and the trim step was taken by DC
+sweeps of the core's schematic without them (core_step testbench). The
+overdrive is the smallest standard pulse above the DC switching point that
+fires the core, with the baseline 1.5 mV under that point. The results are
+given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - fast_cold_high_rc
+     - fast_hot_low_vdd
+     - slow_hot_high_rc
+     - typical_cold
+     - typical_hot
+   * - Overdrive, worst of codes 1, 34 and 67 (mV)
+     - at most 2.2
+     - 0.34
+     - 0.38
+     - 0.59
+     - 0.38
+     - 0.38
+   * - Overdrive at code 100, baseline at code 34 (mV)
+     - printed
+     - 9.2
+     - 9.5
+     - 16.7
+     - 9.4
+     - 11.4
+   * - Rise time of out into the TDC load (ps)
+     - under 150
+     - 61
+     - 78
+     - 100
+     - 77
+     - 77
+   * - Fall time of out into the TDC load (ps)
+     - under 150
+     - 41
+     - 61
+     - 70
+     - 49
+     - 58
+   * - Delay of a pulse 100 mV above the switching point (ns)
+     - printed
+     - 0.41
+     - 0.47
+     - 0.59
+     - 0.45
+     - 0.49
+   * - Core current (mA)
+     - 0.8 at typical
+     - 1.27
+     - 1.06
+     - 0.89
+     - 1.00
+     - 1.07
+   * - Trim step, least and greatest of 7 segments (mV)
+     - 1.0 to 1.5
+     - 1.16 to 1.19
+     - 1.14 to 1.18
+     - 1.33 to 1.38
+     - 1.09 to 1.12
+     - 1.23 to 1.27
+   * - Switching point at code 34 (mV)
+     - printed
+     - -2.32
+     - 0.87
+     - 6.03
+     - 1.95
+     - 0.67
+   * - Failed DC sweeps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The comparator fires within 0.6 mV of its switching point and the trim step
+stays within its window at every crossing. Before the repair the comparator
+did not fire 2.2 mV above its switching point at slow_hot_high_rc, and the
+step reached 1.54 mV there. The core current lies above its budget at every
+crossing.
+
+3.5 Misses
+----------
+
+The crossings found the misses below. Each stands in the pending list of the
+channel's sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 13 20 20
+
+   * - Figure
+     - Crossing
+     - Value
+     - Budget
+     - Cause
+   * - Path gain, input gain times stage gain
+     - fast_cold_high_rc
+     - -7.45
+     - 5 +- 30 %
+     - The input cells run at a fixed current, so their gain gm x RD rises
+       with cold, fast devices and high resistors.
+   * - Core current (mA)
+     - all five, and tt
+     - 0.89 to 1.27
+     - 0.8 at typical
+     - The bounded first stage and the four-inverter buffer.
+   * - Input stage current (mA)
+     - all five, and tt
+     - 1.37 to 1.47
+     - 1.35 at typical
+     - The replica carries 156 uA at tt, 4 % above 150 uA, from the bias
+       block's sink unit.

@@ -61,33 +61,45 @@ made by `make picture` from the drawn GDS.
 
 ## 2 Results
 
-The figures below come from the sign-off run `signoff run signoff/mastic.toml`
-made by `make check` on 22 December 2026. Every figure is from the schematic
-with estimated wire loads, since no block is drawn yet. Mismatch rows give the
-worst of 10 fixed-seed samples at each corner. The corners are tt (1.8 V,
-27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss, 1.62 V, 70 C,
-low R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+The figures below come from the CI run of 23 December 2026 on a fresh clone
+of commit 271dbe3, in which `make check` ran `signoff run` on both sign-off
+configurations. In the channel runs the core (comparator and trim DAC) is the
+netlist extracted from its layout, with wiring capacitance, and the input
+stage, gain stage, bias block and kit cells are simulated from their
+schematics with estimated wire loads. signoff's own table therefore marks
+every channel row "on the schematic", since not every block is drawn. Mismatch
+rows give the worst of 10 fixed-seed samples at each corner. The corners are
+tt (1.8 V, 27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss,
+1.62 V, 70 C, low R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 
 | Row | Limit | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|
 | Function (errors) | 0 | 0 | 0 | 0 | 0 | met |
-| Power (mW) | at most 8 | 5.82 | | | | met (typical only) |
-| Time walk, 40 to 200 mV (ns) | at most 1.0 (stretch 0.6) | 0.255 | 0.249 | 0.267 | 0.258 | met, stretch met |
-| Line threshold used by the walk bench (mV) | near 10 | 9.75 (word 6) | 10.25 (word 8) | 9.75 (word 4) | 9.75 (word 5) | printed |
-| Double-pulse delay shift (ns) | at most 0.3 | 0.003 | 0.004 | 0.002 | 0.002 | met |
+| Power (mW) | at most 8 | 6.04 | 5.13 | 5.21 | 7.19 | met (typical only) |
+| Time walk, 40 to 200 mV (ns) | at most 1.0 (stretch 0.6) | 0.254 | 0.251 | 0.269 | 0.249 | met, stretch met |
+| Line threshold used by the walk bench (mV) | near 10 | 9.75 (word 8) | 9.75 (word 9) | 10.25 (word 6) | 10.25 (word 7) | printed |
+| Line threshold per word count (mV) | 0.6 to 1.7 | 1.19 | 1.00 | 1.63 | 1.38 | met (project row) |
+| Comparator overdrive, worst of codes 1, 34 and 67 (mV) | at most 2.2 | 0.69 | 1.41 | 0.91 | 0.56 | met (project row) |
+| Comparator overdrive at code 100 (mV) | printed | 21.1 | 26.2 | 24.3 | 16.5 | printed |
+| Double-pulse delay shift (ns) | at most 0.3 | 0.003 | 0.005 | 0.003 | 0.002 | met |
 | Input return loss, 10 to 500 MHz (dB) | at least 10 (stretch 14) | 23.6 | 22.7 | 23.8 | 23.7 | met, stretch met |
-| Noise at the comparator input, .noise estimate (mV rms) | at most 1.5 | 0.51 | 0.48 | 0.50 | 0.52 | met |
-| Residual offset after calibration, worst sample (mV) | at most 4 | 2.33 | 3.79 | 3.22 | 2.29 | met |
-| Calibration cycles at 25 MHz | at most 64 | 35.0 | 35.0 | 35.0 | 35.0 | met |
-| Offset before trim, -(c0 - 34) x 1.25 mV, range over samples (mV) | printed | -10.0 to 13.8 | -8.8 to 18.8 | -7.5 to 13.8 | -12.5 to 7.5 | printed |
-| Calibrated code c0, range over samples | 1 to 67 | 23 to 42 | 19 to 41 | 23 to 40 | 28 to 44 | met (project row) |
+| Noise at the comparator input, .noise estimate (mV rms) | at most 1.5 | 0.55 | 0.52 | 0.54 | 0.55 | met |
+| Residual offset after calibration, worst sample (mV) | at most 4 | 1.44 | 2.07 | 1.77 | 1.45 | met |
+| Calibration cycles at 25 MHz | at most 64 | 35.8 | 35.8 | 35.8 | 35.8 | met |
+| Offset before trim, -(c0 - 34) x 1.25 mV, range over samples (mV) | printed | -8.8 to 10.0 | -3.8 to 16.3 | -5.0 to 13.8 | -16.3 to 1.3 | printed |
+| Calibrated code c0, range over samples | 1 to 67 | 26 to 41 | 21 to 37 | 23 to 38 | 33 to 47 | met (project row) |
+| Trim step of the extracted core, range over 7 segments (mV) | 1.0 to 1.5 | 1.17 to 1.21 | 1.13 to 1.16 | 1.13 to 1.16_HOT | 1.18 to 1.21 | met (core configuration) |
 | Model walk against transistors (ns) | at most 0.25 | | | | | open, model not built |
 | Logic bench, reset test, flow slack and routing | | | | | | open, not built |
 
-The rows without figures stand in `signoff/pending` with their reasons, as do
-the parts not built yet (the drawn core, the Verilog-A model, the logic's
-bench and flow, the crossing runs and the datasheet) and the design budgets of
-the architecture that are not met yet. The run's verdict is SIGNOFF OPEN.
+The drawn core passes DRC in the kit's KLayout deck and Magic's full rules,
+matches its schematic in LVS, and its two planted faults fail LVS as they
+must, so its configuration's verdict is SIGNOFF PASS. The channel's planted
+fault fails the function row. The whole CI run took 1785 s on 8 cores.
+The channel's verdict is SIGNOFF OPEN. The rows without figures stand in
+`signoff/pending` with their reasons, as do the parts not built yet (the
+Verilog-A model, the logic's bench and flow, and the datasheet) and the design
+budgets of the architecture that are not met yet.
 
 ## 3 Use
 
