@@ -88,7 +88,7 @@ tt (1.8 V, 27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss,
 | Calibration cycles at 25 MHz | at most 64 | 35.8 | 35.8 | 35.8 | 35.8 | met |
 | Offset before trim, -(c0 - 34) x 1.25 mV, range over samples (mV) | printed | -8.8 to 10.0 | -3.8 to 16.3 | -5.0 to 13.8 | -16.3 to 1.3 | printed |
 | Calibrated code c0, range over samples | 1 to 67 | 26 to 41 | 21 to 37 | 23 to 38 | 33 to 47 | met (project row) |
-| Trim step of the extracted core, range over 7 segments (mV) | 1.0 to 1.5 | 1.17 to 1.21 | 1.13 to 1.16 | 1.13 to 1.16_HOT | 1.18 to 1.21 | met (core configuration) |
+| Trim step of the extracted core, range over 7 segments (mV) | 1.0 to 1.5 | 1.17 to 1.21 | 1.13 to 1.16 | 1.13 to 1.18 | 1.18 to 1.21 | met (core configuration) |
 | Model walk against transistors (ns) | at most 0.25 | | | | | open, model not built |
 | Logic bench, reset test, flow slack and routing | | | | | | open, not built |
 
