@@ -66,8 +66,9 @@ of commit 271dbe3, in which `make check` ran `signoff run` on both sign-off
 configurations. In the channel runs the core (comparator and trim DAC) is the
 netlist extracted from its layout, with wiring capacitance, and the input
 stage, gain stage, bias block and kit cells are simulated from their
-schematics with estimated wire loads. signoff's own table therefore marks
-every channel row "on the schematic", since not every block is drawn. Mismatch
+schematics with estimated wire loads. signoff's own table marks the channel
+rows "on the schematic", while the netlists of that run show the extracted
+core in every channel testbench. Mismatch
 rows give the worst of 10 fixed-seed samples at each corner. The corners are
 tt (1.8 V, 27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss,
 1.62 V, 70 C, low R and C) and fast (ff, 1.98 V, 70 C, low R and C).
