@@ -9,7 +9,6 @@ MASTIC core trim step
 .options savecurrents=0
 
 .include spice/mastic_bias.spice
-.include spice/mastic_core.spice
 
 * ------------------------------------------------------------------------------
 * Supply and bias

@@ -277,7 +277,11 @@ The drawn core met the failures below on its way to a clean DRC and LVS.
    * - The core's trim step testbench took 14 minutes a corner on the
        extracted core.
      - Most DC points near the trip fell back to gmin stepping.
-     - The coarse sweep spans 60 mV and the fine sweep uses 20 uV steps.
+     - The coarse sweep spans 60 mV and the fine sweep uses 20 uV steps,
+       which brought it to about 9 minutes a corner in the CI run. The core
+       holds 657 devices once extracted, against about 120 in its schematic,
+       because the DAC's unit cells are not merged, so its DC sweeps stay the
+       longest part of CI.
 
 2. Power-up run
 ===============
