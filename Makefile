@@ -13,14 +13,15 @@ SETUP     := build/python.stamp
 GDS       := build/gds/mastic_core.gds
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mastic_cal_cosim.so
+MODEL     := build/model/mastic_channel.osdi
 RTL       := rtl/mastic_cal.sv rtl/mastic_cal_cosim.sv
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup layout picture cosim sim check test signoff power-up crossings clean
+.PHONY: all setup layout picture cosim model sim check test signoff power-up crossings records clean
 
-all: setup layout cosim
+all: setup layout cosim model
 
 # ------------------------------------------------------------------------------
 # Python packages of the measurement code
@@ -63,6 +64,16 @@ $(COSIM_LIB): $(RTL)
 cosim: $(COSIM_LIB)
 
 # ------------------------------------------------------------------------------
+# Behavioural channel model
+# ------------------------------------------------------------------------------
+
+$(MODEL): model/mastic_channel.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(MODEL)
+
+# ------------------------------------------------------------------------------
 # Simulation and checks
 # ------------------------------------------------------------------------------
 
@@ -73,7 +84,7 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 # Every configuration is run whole; SIGNOFF FAIL or ERROR stops the build.
-signoff: setup layout cosim
+signoff: setup layout cosim model
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config | tee build/$$name.signoff.log; \
@@ -112,6 +123,25 @@ crossings:
 	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 \
 	    --out build/crossings/$$bench | tee build/crossings/$$bench.log; \
 	done
+
+# ------------------------------------------------------------------------------
+# Model records and datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+
+# The model bench fits the model at each corner, and the sweeps then run on
+# the fitted model. doc/model_records.rst and the PNG plots are written here.
+RECORD_CORNERS := tt,slow,slow_hot,fast
+
+records: setup layout cosim model
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[plots]"
+	rm -rf build/records
+	mkdir -p build/records
+	$(SIGNOFF) sim signoff/mastic.toml model --corner $(RECORD_CORNERS) -j 4 \
+	  --out build/records/fit | tee build/records/fit.log
+	$(SIGNOFF) sim signoff/mastic.toml input_ac --corner $(RECORD_CORNERS) -j 4 \
+	  --out build/records/input_ac | tee build/records/input_ac.log
+	$(PYTHON) -m mastic.records build/records/fit build/records/input_ac build/records doc \
+	  | tee build/records/records.log
 
 clean:
 	rm -rf build

@@ -60,8 +60,8 @@ sign-off configuration.
      - serious
      - The word is registered at reset release and held. The code is loaded
        once and done rises a cycle later.
-     - function bench; the word-change case of the logic's own bench is not
-       built yet
+     - function bench, and the logic testbench's cases that change the word
+       after clock edges 1 to 4
    * - R5
      - With the zero at code 32 the capture window was written with the wrong
        sign, and an offset of +42 mV gave c0 = 0 and a residual near 8 mV.
@@ -95,21 +95,22 @@ sign-off configuration.
        extremes are at ss 70 C and ff -30 C, which no corner covered.
      - serious
      - A fourth corner, slow_hot, and the crossing runs outside CI.
-     - every row at slow_hot; the crossing runs are not made yet
+     - every row at slow_hot, and the crossing runs of ``make crossings``
+       recorded in the design notes
    * - R10
      - Comparing model and transistor delays passes a walk that is off by
        0.4 ns and fails a correct one with a constant offset.
      - serious
      - walk_error_ns compares walk referred to 100 mV, with a transistor run
        in the model bench.
-     - model bench, not built yet
+     - model testbench at every corner
    * - R11
      - A drawn core judged only in the models configuration would never see
        DRC or LVS.
      - serious
      - A configuration of kind analog for the drawn core with its own locked
        row (trim step).
-     - core configuration, not built yet
+     - core configuration (DRC, LVS, extraction and the trim step row)
    * - S1
      - A mismatch sample with V = -60 mV and a 1.25 mV step calibrates to
        c0 = 83 and passes at word 0, but word 15 then saturates at code 127
@@ -186,8 +187,8 @@ changed plan added findings D1 to D5.
      - The noise row reads v(gp, gn) and leaves out the comparator's own
        input-referred noise.
      - minor
-     - The datasheet will give the comparator's noise beside the path's.
-     - the datasheet, not written yet
+     - The datasheet gives the comparator's noise beside the path's.
+     - the datasheet's noise table
    * - D1
      - No comparator can meet a 2.2 mV bound at code 100, where the switching
        point lies at 97 % of the bench pulse's rounded peak.
@@ -221,12 +222,13 @@ changed plan added findings D1 to D5.
      - serious
      - The model's comparator is a finite gain with poles, and the project
        adds a 0.05 ns walk error row.
-     - model testbench, not built yet
+     - model testbench, the row walk_error at every corner, and the planted
+       circuit fault that moves the model's path gain
    * - D5
      - The testbenches released rst_n on the clock's rising edge at 100 ns,
        a recovery race, and the word's capture edge was not stated.
      - moderate
      - rst_n is released at 110 ns, halfway between clock edges, and word is
        registered at the third rising edge after the release.
-     - every channel testbench; the word-change case of the logic testbench
-       is not built yet
+     - every channel testbench, and the word-change cases of the logic
+       testbench

@@ -17,8 +17,9 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-SAVED = ["v(out)", "v(done)", "v(sat)", "v(in)", "v(xchannel.gp)", "v(xchannel.gn)"] + [
+LOGIC_SAVED = ["v(out)", "v(done)", "v(sat)", "v(in)"] + [
     f"v(code{bit})" for bit in range(6, -1, -1)]
+SAVED = LOGIC_SAVED + ["v(xchannel.gp)", "v(xchannel.gn)"]
 
 
 def pwl(corners):
@@ -26,16 +27,22 @@ def pwl(corners):
     return f"pwl({points})"
 
 
-def channel_deck(word, release, anode_corners, control):
-    """A whole channel deck: kit header, leaf cells, analog top and harness."""
+def channel_deck(word, release, anode_corners, control, frontend=None):
+    """A whole channel deck: kit header, leaf cells, analog top and harness.
+
+    frontend replaces the transistor analog top by other lines that define
+    mastic_frontend, such as the behavioural model.
+    """
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     harness = (ROOT / "benches" / "channel.inc").read_text().replace("$ROOT", str(ROOT))
+    if frontend is None:
+        frontend = f".include {ROOT / 'spice' / 'mastic_frontend.spice'}"
     return "\n".join([
         "MASTIC channel command bench",
         header,
         netlist,
-        f".include {ROOT / 'spice' / 'mastic_frontend.spice'}",
+        frontend,
         harness,
         f".param word = {word}",
         f".param t_release = {release:.6e}",
@@ -50,8 +57,8 @@ def channel_deck(word, release, anode_corners, control):
     ])
 
 
-def transient(stop, raw_name):
-    saved = " ".join(SAVED)
+def transient(stop, raw_name, saved=SAVED):
+    saved = " ".join(saved)
     return [f"save {saved}", f"tran 0.1n {stop:.6e} 0 0.5n", f"write {raw_name} {saved}"]
 
 
@@ -61,10 +68,11 @@ def small_signal(frequency, raw_name):
             f"write {raw_name} {saved}"]
 
 
-def run(folder, name, text, timeout=1800):
+def run(folder, name, text, timeout=1800, osdi=()):
     """Run one deck in folder; a failed or silent ngspice run raises."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    init = SPICE_INIT + "".join(f"osdi {Path(path).resolve()}\n" for path in osdi)
+    (folder / ".spiceinit").write_text(init)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"

@@ -34,9 +34,11 @@ def pulses(amplitudes, start, spacing):
     return corners, starts
 
 
-def simulate(folder, name, word, corners, stop, vdd):
-    text = deck.channel_deck(word, RELEASE, corners, deck.transient(stop, f"{name}.raw"))
-    deck.run(folder, name, text)
+def simulate(folder, name, word, corners, stop, vdd, frontend=None, osdi=()):
+    saved = deck.SAVED if frontend is None else deck.LOGIC_SAVED
+    text = deck.channel_deck(word, RELEASE, corners, deck.transient(stop, f"{name}.raw", saved),
+                             frontend)
+    deck.run(folder, name, text, osdi=osdi)
     traces = read_raw(folder / f"{name}.raw", ["time", "v(out)", "v(done)", "v(sat)"]
                       + [f"v(code{bit})" for bit in range(7)])
     time = np.abs(traces["time"])
@@ -45,7 +47,7 @@ def simulate(folder, name, word, corners, stop, vdd):
         raise MeasureError(f"{name}: done did not rise before the pulses")
     if result["sat"]:
         raise MeasureError(f"{name}: sat raised")
-    return time, traces["v(out)"]
+    return time, traces["v(out)"], result
 
 
 def threshold(time, out, vdd, amplitudes, starts, spacing):
@@ -57,58 +59,75 @@ def threshold(time, out, vdd, amplitudes, starts, spacing):
     return point
 
 
+def line_walk(folder, vdd, amplitudes, prefix="", frontend=None, osdi=()):
+    """Delays at each amplitude at the word nearest a 10 mV line threshold.
+
+    The line threshold is measured at two words, the word nearest 10 mV is
+    taken, and a word whose own threshold lies more than half a count from
+    10 mV is moved once. frontend and osdi put another analog top in the
+    channel harness.
+    """
+    def run(name, word, corners, stop):
+        return simulate(folder, prefix + name, word, corners, stop, vdd, frontend, osdi)
+
+    # Line threshold at two words
+    measured = {}
+    for word, stair in ((HIGH_WORD, HIGH_STAIR), (LOW_WORD, LOW_STAIR)):
+        corners, starts = pulses(stair, START, STAIR_SPACING)
+        stop = starts[-1] + STAIR_SPACING
+        time, out, _ = run(f"threshold_word{word}", word, corners, stop)
+        measured[word] = threshold(time, out, vdd, stair, starts, STAIR_SPACING)
+    per_count = (measured[HIGH_WORD] - measured[LOW_WORD]) / (HIGH_WORD - LOW_WORD)
+    if per_count <= 0:
+        raise MeasureError("line threshold does not rise with the word")
+    offset = measured[HIGH_WORD] - HIGH_WORD * per_count
+    word = int(np.clip(round((TARGET - offset) / per_count), 0, 15))
+
+    # Pulses at the chosen word, after its own threshold staircase
+    corners, stair_starts = pulses(FINAL_STAIR, START, STAIR_SPACING)
+    walk_start = stair_starts[-1] + STAIR_SPACING
+    walk_corners, walk_starts = pulses(amplitudes, walk_start, WALK_SPACING)
+    corners += walk_corners[1:]
+    stop = walk_starts[-1] + WALK_SPACING
+
+    def run_at(word):
+        time, out, result = run(f"walk_word{word}", word, corners, stop)
+        point = threshold(time, out, vdd, FINAL_STAIR, stair_starts, STAIR_SPACING)
+        return point, time, out, result["code"]
+
+    tried = {word: run_at(word)}
+    error = tried[word][0] - TARGET
+    neighbour = int(np.clip(word - np.sign(error), 0, 15))
+    if abs(error) > per_count / 2 and neighbour != word:
+        tried[neighbour] = run_at(neighbour)
+    word = min(tried, key=lambda key: abs(tried[key][0] - TARGET))
+    line_threshold, time, out, code = tried[word]
+
+    delays = []
+    for amplitude, start in zip(amplitudes, walk_starts):
+        rising, falling = edges(time, out, vdd, start, start + WALK_SPACING - 2e-9)
+        if rising.size != 1 or falling.size != 1:
+            raise MeasureError(
+                f"{prefix}{amplitude * 1e3:g} mV pulse gave {rising.size} rising and "
+                f"{falling.size} falling edges")
+        delays.append(rising[0] - pulse_midpoint(start))
+    return {"thresholds": measured, "per_count": per_count, "word": word, "code": code,
+            "threshold": line_threshold, "delays": delays}
+
+
 def main():
     folder = run_folder()
     vdd = supply()
     try:
-        # Line threshold at two words, then the word nearest 10 mV
-        measured = {}
-        for word, amplitudes in ((HIGH_WORD, HIGH_STAIR), (LOW_WORD, LOW_STAIR)):
-            corners, starts = pulses(amplitudes, START, STAIR_SPACING)
-            stop = starts[-1] + STAIR_SPACING
-            time, out = simulate(folder, f"threshold_word{word}", word, corners, stop, vdd)
-            measured[word] = threshold(time, out, vdd, amplitudes, starts, STAIR_SPACING)
-            report(f"threshold_word{word}_mv", measured[word], 1e3)
-        per_count = (measured[HIGH_WORD] - measured[LOW_WORD]) / (HIGH_WORD - LOW_WORD)
-        if per_count <= 0:
-            raise MeasureError("line threshold does not rise with the word")
-        offset = measured[HIGH_WORD] - HIGH_WORD * per_count
-        word = int(np.clip(round((TARGET - offset) / per_count), 0, 15))
-        report("per_count_mv", per_count, 1e3)
-
-        # Walk at the chosen word, with its own threshold staircase; a word
-        # whose threshold lies more than half a count from 10 mV is moved once
-        corners, stair_starts = pulses(FINAL_STAIR, START, STAIR_SPACING)
-        walk_start = stair_starts[-1] + STAIR_SPACING
-        walk_corners, walk_starts = pulses(AMPLITUDES, walk_start, WALK_SPACING)
-        corners += walk_corners[1:]
-        stop = walk_starts[-1] + WALK_SPACING
-
-        def run_at(word):
-            time, out = simulate(folder, f"walk_word{word}", word, corners, stop, vdd)
-            return threshold(time, out, vdd, FINAL_STAIR, stair_starts, STAIR_SPACING), time, out
-
-        tried = {word: run_at(word)}
-        error = tried[word][0] - TARGET
-        neighbour = int(np.clip(word - np.sign(error), 0, 15))
-        if abs(error) > per_count / 2 and neighbour != word:
-            tried[neighbour] = run_at(neighbour)
-        word = min(tried, key=lambda key: abs(tried[key][0] - TARGET))
-        line_threshold, time, out = tried[word]
-        report("word", word)
-        report("threshold_mv", line_threshold, 1e3)
-
-        delays = []
-        for amplitude, start in zip(AMPLITUDES, walk_starts):
-            rising, falling = edges(time, out, vdd, start, start + WALK_SPACING - 2e-9)
-            if rising.size != 1 or falling.size != 1:
-                raise MeasureError(
-                    f"{amplitude * 1e3:g} mV pulse gave {rising.size} rising and "
-                    f"{falling.size} falling edges")
-            delay = rising[0] - pulse_midpoint(start)
-            delays.append(delay)
+        result = line_walk(folder, vdd, AMPLITUDES)
+        for word, value in result["thresholds"].items():
+            report(f"threshold_word{word}_mv", value, 1e3)
+        report("per_count_mv", result["per_count"], 1e3)
+        report("word", result["word"])
+        report("threshold_mv", result["threshold"], 1e3)
+        for amplitude, delay in zip(AMPLITUDES, result["delays"]):
             report(f"delay_{amplitude * 1e3:.0f}mv_ns", delay, 1e9)
-        report("walk_ns", walk(delays), 1e9)
+        report("walk_ns", walk(result["delays"]), 1e9)
     except (MeasureError, RawFileError, RuntimeError) as error:
         fail(str(error))
 

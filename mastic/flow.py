@@ -1,0 +1,187 @@
+# ------------------------------------------------------------------------------
+# flow.py   stock OpenROAD flow of the calibration logic
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from mastic.channel import fail, report, run_folder
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "constraint.sdc"
+TIMING_SCRIPT = ROOT / "flow" / "timing.tcl"
+CORES = 2
+CORNERS = ("slow", "fast")
+VARIABLES = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "OPENROAD_EXE"] + [
+    f"{corner.upper()}_{kind}" for corner in CORNERS for kind in ("LIB_FILES", "RCX_RULES")]
+
+# OpenSTA prints INF for a slack when no path was timed. A slack this large
+# is taken the same way.
+NO_PATHS = 1e29
+
+VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
+VARIABLE_LINE = re.compile(r"^([A-Z_]+): (.*)$", re.MULTILINE)
+
+
+class FlowError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Report parsing
+# ------------------------------------------------------------------------------
+
+def read_report(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise FlowError(f"{path}: cannot be read ({error.strerror})") from None
+
+
+def flow_variables(text, names):
+    """Values that ORFS prints for its print-NAME targets."""
+    found = dict(VARIABLE_LINE.findall(text))
+    values = {}
+    for name in names:
+        value = found.get(name, "").strip()
+        if not value:
+            raise FlowError(f"the flow gives no value for {name}")
+        values[name] = value
+    return values
+
+
+def route_violations(text):
+    """Violation count after the last pass of the detailed router."""
+    lines = [line for line in text.splitlines() if "DRT-0199" in line]
+    if not lines:
+        raise FlowError("the detailed router's log gives no violation count")
+    match = VIOLATIONS_LINE.search(lines[-1])
+    if not match:
+        raise FlowError(f"the router's last count cannot be read: {lines[-1].strip()}")
+    return int(match.group(1))
+
+
+def listed_violations(text):
+    """Violations listed in the router's DRC report, which is empty when clean."""
+    return len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+
+
+def worst_slacks(text):
+    """Setup (max) and hold (min) slack of one corner's report, in ns."""
+    slacks = {}
+    for kind, value in SLACK_LINE.findall(text):
+        if kind in slacks:
+            raise FlowError(f"the report gives the {kind} slack twice")
+        try:
+            slacks[kind] = float(value)
+        except ValueError:
+            raise FlowError(f"the {kind} slack '{value}' is not a number") from None
+    for kind in ("max", "min"):
+        if kind not in slacks:
+            raise FlowError(f"the report gives no {kind} slack")
+        if not math.isfinite(slacks[kind]) or abs(slacks[kind]) >= NO_PATHS:
+            raise FlowError(f"no {kind} path was timed")
+    return slacks
+
+
+def worst(values):
+    """Corner and value of the smallest slack."""
+    if not values:
+        raise FlowError("no corner was timed")
+    corner = min(values, key=values.get)
+    return corner, values[corner]
+
+
+# ------------------------------------------------------------------------------
+# Tool runs
+# ------------------------------------------------------------------------------
+
+def run_logged(command, log, env=None):
+    with open(log, "w") as stream:
+        result = subprocess.run([str(part) for part in command], stdout=stream,
+                                stderr=subprocess.STDOUT, env=env, cwd=ROOT)
+    return result.returncode
+
+
+def make_command(flow_home, work):
+    return ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+            f"NUM_CORES={CORES}"]
+
+
+def time_corner(folder, openroad, odb, corner, variables):
+    timing_report = folder / f"timing_{corner}.rpt"
+    timing_report.unlink(missing_ok=True)
+    env = dict(os.environ,
+               TIMING_CORNER=corner,
+               TIMING_LIB=variables[f"{corner.upper()}_LIB_FILES"],
+               TIMING_RULES=variables[f"{corner.upper()}_RCX_RULES"],
+               TIMING_ODB=str(odb),
+               TIMING_SDC=str(SDC),
+               TIMING_SPEF=str(folder / f"timing_{corner}.spef"),
+               TIMING_REPORT=str(timing_report))
+    log = folder / f"timing_{corner}.log"
+    command = [openroad, "-no_init", "-no_splash", "-threads", CORES, "-exit", TIMING_SCRIPT]
+    status = run_logged(command, log, env)
+    if status:
+        raise FlowError(f"timing at {corner} stopped with exit {status}, see {log}")
+    return worst_slacks(read_report(timing_report))
+
+
+def main():
+    folder = run_folder().resolve()
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        fail("FLOW_HOME is not set")
+    work = folder / "orfs"
+    shutil.rmtree(work, ignore_errors=True)
+
+    try:
+        # Stock flow
+        log = folder / "flow.log"
+        status = run_logged(make_command(flow_home, work) + ["finish"], log)
+        if status:
+            raise FlowError(f"the flow stopped with exit {status}, see {log}")
+
+        printed = subprocess.run(make_command(flow_home, work)
+                                 + [f"print-{name}" for name in VARIABLES],
+                                 capture_output=True, text=True, cwd=ROOT)
+        if printed.returncode:
+            raise FlowError(f"the flow's variables cannot be printed: {printed.stderr.strip()}")
+        variables = flow_variables(printed.stdout, VARIABLES)
+
+        # Routing violations
+        violations = route_violations(read_report(Path(variables["LOG_DIR"]) / "5_2_route.log"))
+        listed = listed_violations(read_report(Path(variables["REPORTS_DIR"]) / "5_route_drc.rpt"))
+        if listed != violations:
+            raise FlowError(f"the router counts {violations} violations and its report "
+                            f"lists {listed}")
+
+        # Timing, one corner a session
+        odb = Path(variables["RESULTS_DIR"]) / "6_final.odb"
+        if not odb.is_file():
+            raise FlowError(f"{odb} is missing")
+        setup, hold = {}, {}
+        for corner in CORNERS:
+            slacks = time_corner(folder, variables["OPENROAD_EXE"], odb, corner, variables)
+            setup[corner], hold[corner] = slacks["max"], slacks["min"]
+            print(f"{corner}: setup slack {setup[corner]:.4f} ns, "
+                  f"hold slack {hold[corner]:.4f} ns", file=sys.stderr)
+        _, setup_slack = worst(setup)
+        _, hold_slack = worst(hold)
+    except FlowError as error:
+        fail(str(error))
+
+    report("setup_slack_ns", setup_slack)
+    report("hold_slack_ns", hold_slack)
+    report("violations", violations)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# test_flow.py   flow report parsing and worst-corner choice
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from mastic.flow import (
+    FlowError, flow_variables, listed_violations, read_report, route_violations, worst,
+    worst_slacks,
+)
+
+ROUTE_LOG = """\
+[INFO DRT-0195] Start 0th optimization iteration.
+    Completing 100% with 54 violations.
+    elapsed time = 00:00:03, memory = 251.62 (MB).
+[INFO DRT-0199]   Number of violations = 93.
+Viol/Layer        met1    via   met2   met4
+Metal Spacing       14      0     10      1
+[INFO DRT-0195] Start 1st optimization iteration.
+    Completing 100% with 20 violations.
+[INFO DRT-0199]   Number of violations = 20.
+[INFO DRT-0195] Start 3rd optimization iteration.
+    Completing 100% with {last} violations.
+[INFO DRT-0199]   Number of violations = {last}.
+[INFO DRT-0267] cpu time = 00:00:00, elapsed time = 00:00:00, memory = 609.79 (MB)
+"""
+
+DRC_REPORT = """\
+violation type: Metal Spacing
+\tsrcs: net:clknet_0_clk
+\tbbox = (34.3400, 27.4700) - (34.5900, 27.7250) on Layer met2
+violation type: Short
+\tsrcs: net:phase\\[1\\] net:state\\[0\\]
+\tbbox = (34.5850, 23.4050) - (34.8750, 23.5000) on Layer met1
+violation type: Metal Spacing
+\tsrcs: net:state\\[0\\]
+\tbbox = (27.2250, 9.4650) - (27.5150, 9.5600) on Layer met1
+"""
+
+TIMING_REPORT = """\
+corner fast
+Startpoint: comp (input port clocked by clk)
+Endpoint: comp_pipe[0]$_DFF_PN0_
+                                        0.9354   data required time
+                                       -1.3257   data arrival time
+-------------------------------------------------------------------------------------
+                                        0.3904   slack (MET)
+
+
+worst slack max {setup}
+worst slack min {hold}
+"""
+
+MAKE_OUTPUT = """\
+make: Entering directory '/opt/orfs/flow'
+RESULTS_DIR: /tmp/run/orfs/results/sky130hd/mastic_cal/base
+SLOW_LIB_FILES: /pdk/sky130_fd_sc_hd__ss_100C_1v60.lib
+EMPTY_FILES: 
+make: Leaving directory '/opt/orfs/flow'
+"""
+
+
+# ------------------------------------------------------------------------------
+# Routing violations
+# ------------------------------------------------------------------------------
+
+def test_last_router_pass_gives_the_count():
+    assert route_violations(ROUTE_LOG.format(last=0)) == 0
+    assert route_violations(ROUTE_LOG.format(last=7)) == 7
+
+
+def test_router_log_without_count_fails():
+    with pytest.raises(FlowError):
+        route_violations("[INFO DRT-0195] Start 0th optimization iteration.\n")
+    with pytest.raises(FlowError):
+        route_violations(ROUTE_LOG.format(last="many"))
+
+
+def test_drc_report_lists_each_violation_once():
+    assert listed_violations(DRC_REPORT) == 3
+    assert listed_violations("") == 0
+
+
+# ------------------------------------------------------------------------------
+# Slack
+# ------------------------------------------------------------------------------
+
+def test_report_gives_setup_and_hold_slack():
+    slacks = worst_slacks(TIMING_REPORT.format(setup="31.0305", hold="0.1592"))
+    assert slacks["max"] == pytest.approx(31.0305)
+    assert slacks["min"] == pytest.approx(0.1592)
+
+
+def test_negative_slack_keeps_its_sign():
+    slacks = worst_slacks(TIMING_REPORT.format(setup="-2.5000", hold="-0.0300"))
+    assert slacks["max"] == pytest.approx(-2.5)
+    assert slacks["min"] == pytest.approx(-0.03)
+
+
+def test_missing_slack_line_fails():
+    text = TIMING_REPORT.format(setup="31.0305", hold="0.1592")
+    for line in ("worst slack max 31.0305\n", "worst slack min 0.1592\n"):
+        with pytest.raises(FlowError):
+            worst_slacks(text.replace(line, ""))
+    with pytest.raises(FlowError):
+        worst_slacks("")
+
+
+def test_garbled_or_untimed_slack_fails():
+    for setup in ("31.03.05", "INF", "nan", "1e+30"):
+        with pytest.raises(FlowError):
+            worst_slacks(TIMING_REPORT.format(setup=setup, hold="0.1592"))
+
+
+def test_repeated_slack_line_fails():
+    text = TIMING_REPORT.format(setup="31.0305", hold="0.1592") + "worst slack min 5.0\n"
+    with pytest.raises(FlowError):
+        worst_slacks(text)
+
+
+def test_worst_corner_is_the_smallest_slack_in_either_order():
+    assert worst({"slow": 0.39, "fast": 0.16}) == ("fast", 0.16)
+    assert worst({"slow": 0.16, "fast": 0.39}) == ("slow", 0.16)
+    assert worst({"slow": -1.2, "fast": 0.4}) == ("slow", -1.2)
+    assert worst({"slow": 0.4, "fast": -1.2}) == ("fast", -1.2)
+
+
+def test_no_corner_fails():
+    with pytest.raises(FlowError):
+        worst({})
+
+
+# ------------------------------------------------------------------------------
+# Flow variables and files
+# ------------------------------------------------------------------------------
+
+def test_flow_variables_are_read_from_make():
+    values = flow_variables(MAKE_OUTPUT, ["RESULTS_DIR", "SLOW_LIB_FILES"])
+    assert values["RESULTS_DIR"] == "/tmp/run/orfs/results/sky130hd/mastic_cal/base"
+    assert values["SLOW_LIB_FILES"].endswith("ss_100C_1v60.lib")
+
+
+def test_missing_or_empty_flow_variable_fails():
+    for name in ("FAST_LIB_FILES", "EMPTY_FILES"):
+        with pytest.raises(FlowError):
+            flow_variables(MAKE_OUTPUT, [name])
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(FlowError):
+        read_report(tmp_path / "5_route_drc.rpt")
