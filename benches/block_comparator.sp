@@ -24,10 +24,15 @@ Xbias iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
 * Differential input
 * ------------------------------------------------------------------------------
 
+* The baseline ramps from vbase at the gain of eramp in mV/ns, because vslope
+* rises 1 V a microsecond
+Vbase   start 0     0
+Vslope  slope 0     pwl(0 0 10u 10)
+Eramp   base  start slope 0 0
+
 * Baseline plus one unit pulse (0.5 ns edges, 0.5 ns top) scaled by its gain,
 * rounded by 1 GHz of front-end bandwidth, then split about the common mode and
 * fed through the gain stage output resistance
-Vbase   base  0     0
 Vshape  unit  0     pwl(0 0 1n 0 1.5n 1 2n 1 2.5n 0)
 Epulse  sum   base  unit 0 0
 Rround  sum   diff  1k
@@ -62,8 +67,15 @@ Vcode6 code6 0 0
 * Measurements
 * ------------------------------------------------------------------------------
 
-* The switching point S(c) comes from a coarse and a fine DC sweep. The
-* baseline then sits 1.5 mV (one step at its largest) under S(c), and the
+* The switching point S(c) is the input at which out rises through vdd/2 on a
+* slow ramp of the baseline. Ramps replace DC sweeps, whose points near the
+* trip fell back to gmin stepping under the HSPICE compatibility mode. A coarse
+* ramp at 0.05 mV/ns across 60 mV finds S(c), and a fine ramp at 0.001 mV/ns
+* across 1.2 mV places it. The coarse crossing reads up to 0.18 mV high, inside
+* the fine window. The fine one reads under 10 uV high (8 to 10 uV at the slow
+* corner and 2 uV at tt against DC sweeps in 5 uV steps). The step limit of
+* 2 ns holds the crossing within 1 uV of a finer limit.
+* The baseline then sits 1.5 mV (one step at its largest) under S(c), and the
 * smallest firing pulse is found by bisection on its peak to 0.05 mV. The
 * quiet bound is a pulse that peaks at S(c), and the firing bound is found by
 * doubling from 4 mV above it, up to 128 mV.
@@ -83,6 +95,8 @@ set level = "$&supply"
 let middle = supply / 2
 set half = "$&middle"
 set ratio = 0.987
+set coarse_rate = 0.05
+set fine_rate = 0.001
 set baseline34 = 0
 set baseline_valid = 0
 set core = 999
@@ -99,15 +113,20 @@ foreach code 1 34 67 100
 
 * Switching point
   let low = ($code - 34) * 1.25e-3 - 0.03
-  let high = ($code - 34) * 1.25e-3 + 0.03
-  dc vbase $&low $&high 0.5m
+  let stop = 60m / $coarse_rate * 1u
+  alter vbase dc = $&low
+  alter eramp gain = $coarse_rate
+  tran 1n $&stop 0 2n
   let coarse = 1
-  meas dc coarse when v(out)=$half cross=1
+  meas tran coarse find v(diff) when v(out)=$half rise=1
   let low = coarse - 0.6m
-  let high = coarse + 0.6m
-  dc vbase $&low $&high 5u
+  let stop = 1.2m / $fine_rate * 1u
+  alter vbase dc = $&low
+  alter eramp gain = $fine_rate
+  tran 1n $&stop 0 2n
   let fine = 1
-  meas dc fine when v(out)=$half cross=1
+  meas tran fine find v(diff) when v(out)=$half rise=1
+  alter eramp gain = 0
   set switching = "$&fine"
   set valid = 1
   if fine = 1

@@ -1,6 +1,6 @@
 MASTIC core trim step
 * ------------------------------------------------------------------------------
-* core_step.sp   trim step of the comparator core by DC sweeps
+* core_step.sp   trim step of the comparator core by input ramps
 * ------------------------------------------------------------------------------
 
 * Bin MOSFETs by finger width, as the HSPICE mode of sign-off already does. Plain
@@ -23,12 +23,17 @@ Xbias iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
 * Differential input through the gain stage impedance
 * ------------------------------------------------------------------------------
 
-Vcm    cm   0 {vdd - 0.5}
-Vdiff  diff 0 0
-Ep     srcp cm diff 0  0.5
-En     srcn cm diff 0 -0.5
-Rsrcp  srcp inp 1.4k
-Rsrcn  srcn inn 1.4k
+* The input ramps from vstart at the gain of eramp in mV/ns, because vslope
+* rises 1 V a microsecond
+Vstart start 0     0
+Vslope slope 0     pwl(0 0 10u 10)
+Eramp  diff  start slope 0 0
+
+Vcm    cm    0     {vdd - 0.5}
+Ep     srcp  cm    diff 0  0.5
+En     srcn  cm    diff 0 -0.5
+Rsrcp  srcp  inp   1.4k
+Rsrcn  srcn  inn   1.4k
 
 * ------------------------------------------------------------------------------
 * Core and code pins
@@ -44,17 +49,22 @@ Vcode4 code4 0 0
 Vcode5 code5 0 0
 Vcode6 code6 0 0
 
-.save v(out) v(vdd)
+.save v(out) v(vdd) v(diff)
 
 * ------------------------------------------------------------------------------
 * Switching point against code
 * ------------------------------------------------------------------------------
 
-* A coarse sweep of 60 mV centred on the nominal S(c) finds the crossing, and a
-* fine sweep of 2 mV around it in 20 uV steps places it. Points are kept few
-* because many DC points fall back to gmin stepping under the HSPICE
-* compatibility mode that sign-off sets. A failed measure leaves the 1 V marker
-* in place, which puts every step that uses it far out of range.
+* S(c) is the input at which out rises through vdd/2 on a slow ramp. Ramps
+* replace DC sweeps, whose points near the trip fell back to gmin stepping
+* under the HSPICE compatibility mode that sign-off sets.
+* A coarse ramp at 0.05 mV/ns across 60 mV centred on the nominal S(c) finds
+* the crossing, and a fine ramp at 0.002 mV/ns across 2 mV around it places it.
+* The core's lag reads the fine crossing under 15 uV high (14 uV at the slow
+* corner and 4 uV at tt against DC sweeps in 5 uV steps), and a lag common to
+* every code cancels in the steps. The 2 ns step limit holds the crossing
+* within 1 uV of a finer limit. A failed measure leaves the 1 V marker in
+* place, which puts every step that uses it far out of range.
 
 .control
 op
@@ -62,6 +72,8 @@ let supply = v(vdd)
 set level = "$&supply"
 let middle = supply / 2
 set half = "$&middle"
+set coarse_rate = 0.05
+set fine_rate = 0.002
 set points = ( )
 set failures = 0
 
@@ -75,16 +87,20 @@ foreach code 0 16 31 32 34 63 64 67 100 127
   end
 
   let low = ($code - 34) * 1.25e-3 - 0.03
-  let high = ($code - 34) * 1.25e-3 + 0.03
-  dc vdiff $&low $&high 1m
+  let stop = 60m / $coarse_rate * 1u
+  alter vstart dc = $&low
+  alter eramp gain = $coarse_rate
+  tran 1n $&stop 0 2n
   let coarse = 1
-  meas dc coarse when v(out)=$half cross=1
+  meas tran coarse find v(diff) when v(out)=$half rise=1
 
   let low = coarse - 1m
-  let high = coarse + 1m
-  dc vdiff $&low $&high 20u
+  let stop = 2m / $fine_rate * 1u
+  alter vstart dc = $&low
+  alter eramp gain = $fine_rate
+  tran 1n $&stop 0 2n
   let fine = 1
-  meas dc fine when v(out)=$half cross=1
+  meas tran fine find v(diff) when v(out)=$half rise=1
 
   if fine = 1
     let count = $failures + 1

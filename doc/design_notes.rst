@@ -280,8 +280,14 @@ The drawn core met the failures below on its way to a clean DRC and LVS.
      - The coarse sweep spans 60 mV and the fine sweep uses 20 uV steps,
        which brought it to about 9 minutes a corner in the CI run. The core
        holds 657 devices once extracted, against about 120 in its schematic,
-       because the DAC's unit cells are not merged, so its DC sweeps stay the
-       longest part of CI.
+       because the DAC's unit cells are not merged. The sweeps of core_step
+       and block_comparator were later replaced by slow input ramps, a coarse
+       one at 0.05 mV/ns and a fine one at 0.002 mV/ns (0.001 mV/ns in
+       block_comparator), which read the switching point at most 15 uV high.
+       A ramp of 0.2 mV/ns had read it 0.26 mV high at tt. The testbenches
+       then took 1.5 to 2 and 4.5 to 5.3 minutes a corner, and their figures
+       moved by under 20 uV, apart from two overdrive values at slow that
+       moved by one bisection step (31 uV).
 
 2. Power-up run
 ===============
@@ -735,3 +741,142 @@ channel's sign-off configuration.
      - 1.35 at typical
      - The replica carries 156 uA at tt, 4 % above 150 uA, from the bias
        block's sink unit.
+
+4. Behavioural model
+====================
+
+The model (model/mastic_channel.va) is fitted by the model testbench at each
+corner. The path gain and two front-end poles come from an AC run of the
+channel from in to gp - gn, fitted over 1 MHz to 3 GHz. The step, the zero
+and the gain at the trip come from slow input ramps of the extracted core at
+the channel's code and 16 codes away. The comparator's linear range and two
+poles are fitted to the core's delays for three pulses shaped by the fitted
+front end, with peaks of the path gain times 40, 100 and 200 mV and the
+baseline at the channel's rest level. The fit matches the walk of those pulses
+and the fixed delay takes up the mean difference. The later gains are set so
+that the small-signal gain at the trip equals the core's.
+
+The first fit, on the tt corner, met the walk error row with 0.017 ns, and no
+second attempt was needed. The fitted parameters and errors at each corner
+are given in the following table, from the model testbench runs made by
+``make records`` on 23 December 2026 (extracted core, schematic front end).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Path gain G
+     - -5.46
+     - -6.93
+     - -3.88
+     - -4.34
+   * - Front-end poles (ps)
+     - 177, 74
+     - 203, 74
+     - 155, 74
+     - 155, 69
+   * - Step at the comparator input (mV)
+     - 1.174
+     - 1.136
+     - 1.131
+     - 1.180
+   * - Channel offset at the comparator input (mV)
+     - 1.52
+     - 7.21
+     - 6.13
+     - -5.50
+   * - Gain at the trip
+     - 24400
+     - 22900
+     - 21200
+     - 18500
+   * - Comparator linear range (mV)
+     - 787
+     - 1113
+     - 280
+     - 1575
+   * - Comparator poles (ps)
+     - 644, 5
+     - 766, 24
+     - 787, 20
+     - 526, 59
+   * - Fixed delay (ns)
+     - 0.233
+     - 0.281
+     - 0.313
+     - 0.163
+   * - Walk mismatch on the block pulses (ps)
+     - 1.5
+     - 3.3
+     - 2.5
+     - 0.6
+   * - Walk error at 40 mV (ns)
+     - 0.017
+     - 0.006
+     - 0.021
+     - 0.020
+   * - Walk error at 200 mV (ns)
+     - 0.000
+     - 0.012
+     - 0.004
+     - 0.001
+   * - Delay error at 100 mV (ns)
+     - -0.025
+     - -0.014
+     - -0.033
+     - -0.025
+
+The linear range is weakly set by the fit. Over the pulses of the channel the
+first stage's pole does most of the work, and ranges from 0.3 to 1.6 V give
+walks within a few picoseconds of each other. The model's own calibration
+settles on the word below the transistors' at three corners, with a line
+threshold 0.5 mV lower.
+
+Two circuit slips were tried as the fault that moves a figure of the model.
+Neither fails the walk error row, because the model testbench refits the
+model to the faulty blocks and the model then follows them. Both were run by
+``signoff sim`` at tt on a patched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Slip
+     - Model testbench
+     - Outcome
+   * - Degeneration resistors at l = 1.98 in place of 19.8
+     - gain -11.6, word 15, walk error 0.008 ns
+     - The walk testbench's threshold per count falls to 0.56 mV, under the
+       0.6 mV row. Kept as the planted fault degeneration_length.
+   * - Gain stage tail at l = 4 in place of 1
+     - gain -3.93, walk error 0.019 ns
+     - The threshold per count stays inside its row. Not kept.
+
+5. Calibration logic
+====================
+
+The logic testbench runs 60 cases through d_cosim, with the behavioural model
+as the comparator. Its Icarus reset test samples code, done and sat 226 times
+after reset is asserted and released, with every input unknown while reset is
+held. Two faults of the testbench itself were mended on the way: a relative
+run folder that broke the path to vvp, and a check that refused code 127
+without sat. The logic needed no change. Eight slips were tried on
+scratch copies of the logic. Seven were caught, among them the word captured
+at the second edge (one failing case) and sat left out of the reset (226
+unknown outputs). A comparator synchroniser cut to one flop was not caught,
+because the event-free model and d_cosim have no metastability. The planted
+fault sat_at_full_scale (a sum of exactly 127 taken as out of range) fails
+three cases.
+
+The stock OpenROAD flow places and routes mastic_cal on sky130hd with
+CORNERS = slow fast, using the kit's views at ss 100 C 1.60 V and ff -40 C
+1.95 V because the kit has none at 1.62 V or 1.98 V. The SDC derates cell and
+net delays by 5 % (0.95 early, 1.05 late). rst_n clears every register
+directly, so its input window of 1 to 12 ns after the clock edge is what keeps
+the release out of the recovery and removal windows, and the flow adds a delay
+cell on rst_n to meet removal at the fast corner. Synthesis gives 180 cells
+with 37 flops.

@@ -24,21 +24,50 @@ FIT_BAND = (1e6, 3e9)
 POLE_GRID = np.geomspace(5e-12, 2e-9, 90)
 
 # Comparator block runs
+# A ramp reads the switching point late by the core's delay times its rate,
+# 0.26 mV at 0.2 mV/ns at tt, so a fine ramp at 0.002 mV/ns (under 15 uV)
+# follows the coarse one across a window below its crossing.
 RAMP_SPAN = 25e-3
-RAMP_TIME = 250e-9
+COARSE_RATE = 0.2e-3 / 1e-9
+FINE_RATE = 0.002e-3 / 1e-9
+FINE_WINDOW = (0.5e-3, 0.1e-3)
 RAMP_LEAD = 20e-9
+COARSE_STEP = 0.2e-9
+FINE_STEP = 1e-9
 CODE_SPAN = 16
 PULSE_STARTS = [5e-9, 25e-9, 45e-9]
 PULSE_STOP = 65e-9
 
-# Comparator fit grid, coarse and then about the best point
-LINEAR_RANGES = np.geomspace(20e-3, 2.0, 9)
-FIRST_POLES = np.geomspace(100e-12, 2e-9, 9)
-SECOND_POLES = [5e-12, 20e-12, 60e-12]
-REFINE = np.geomspace(0.7, 1.4, 5)
+# Firing threshold of the core for one shaped pulse, by bisection
+THRESHOLD_PULSE = 5e-9
+THRESHOLD_STOP = 12e-9
+THRESHOLD_SPAN = (1.0, 3.0)
+BISECTIONS = 9
+
+# Comparator fit grid, coarse and then about the chosen point. split is the
+# share of the gain at the trip taken by the second stage against the edge.
+LINEAR_RANGES = [0.1, 0.3, 1.0]
+FIRST_POLES = np.geomspace(50e-12, 1.5e-9, 10)
+SECOND_POLES = [5e-12, 20e-12, 80e-12, 300e-12]
+SPLITS = [0.003, 0.03, 0.3, 3.0]
+REFINE = [0.8, 1.0, 1.25]
+REFINE_SPLIT = [0.5, 1.0, 2.0]
 FIT_DELAY = 0.3e-9
 
+# Walk fits within this of the best are told apart by their firing threshold
+WALK_TOLERANCE = 2e-12
+SHORTLIST = 12
+
 MODEL_CARD = "mastic_channel_model"
+
+# Stiff candidates take steps far below the print step, and hundreds of them
+# in one run gave a raw file that took 15 GB to read. The output is therefore
+# interpolated onto the print step.
+INTERPOLATED = ".options interp"
+
+# spicelib needs memory that grows faster than the trace count, so candidates
+# are run in batches.
+BATCH = 40
 
 
 def env_text(name):
@@ -149,43 +178,53 @@ def code_steps(codes, times, vdd):
     return result
 
 
-def switching_points(folder, front, codes, vdd):
-    """DC switching point at each code from slow ramps, and the gain at the
-    trip of the first, taken from its 10 to 90 % output edge."""
-    period = RAMP_TIME + 2 * RAMP_LEAD
-    corners, times, expected = [], [], []
-    for index, code in enumerate(codes):
-        begin = index * period
-        centre = (code - 34) * 1.2e-3
-        low, high = centre - RAMP_SPAN, centre + RAMP_SPAN
+def ramps(folder, name, front, codes, windows, rate, step, vdd):
+    """Input at which out rises on a ramp across each code's window, and the
+    input span of the first ramp's 10 to 90 % output edge."""
+    corners, times, expected = [(0.0, windows[0][0])], [], []
+    begin = 0.0
+    for low, high in windows:
+        length = (high - low) / rate
         corners += [(begin + 1e-12, low), (begin + RAMP_LEAD, low),
-                    (begin + RAMP_LEAD + RAMP_TIME, high), (begin + period, high)]
+                    (begin + RAMP_LEAD + length, high), (begin + length + 2 * RAMP_LEAD, high)]
         times.append(begin)
-        expected.append((begin + RAMP_LEAD, begin + RAMP_LEAD + RAMP_TIME))
-    corners[0] = (0.0, corners[0][1])
-    stop = len(codes) * period
-    control = ["save v(out) v(diff)", f"tran 0.1n {stop:.6e} 0 0.2n",
-               "write ramp.raw v(out) v(diff)"]
+        expected.append((begin + RAMP_LEAD, begin + RAMP_LEAD + length))
+        begin += length + 2 * RAMP_LEAD
+    control = ["save v(out) v(diff)", f"tran 0.1n {begin:.6e} 0 {step:.6e}",
+               f"write {name}.raw v(out) v(diff)"]
     text = core_deck("MASTIC core switching points", deck.pwl(corners), front,
                      code_steps(codes, times, vdd), control, vdd)
-    deck.run(folder, "ramp", text)
-    traces = read_raw(folder / "ramp.raw", ["time", "v(out)", "v(diff)"])
+    deck.run(folder, name, text)
+    traces = read_raw(folder / f"{name}.raw", ["time", "v(out)", "v(diff)"])
     time, out, diff = np.abs(traces["time"]), traces["v(out)"], traces["v(diff)"]
     points = []
     for start, stop in expected:
         found = crossings(time, out, vdd / 2, "rise", start=start, stop=stop)
         if found.size != 1:
-            raise MeasureError(f"ramp from {start:g} s gave {found.size} rising edges")
+            raise MeasureError(f"{name}: ramp from {start:g} s gave {found.size} rising edges")
         points.append(float(np.interp(found[0], time, diff)))
     start, stop = expected[0]
     low = crossings(time, out, 0.1 * vdd, "rise", start=start, stop=stop)
     high = crossings(time, out, 0.9 * vdd, "rise", start=start, stop=stop)
     if low.size != 1 or high.size != 1:
-        raise MeasureError("first ramp has no single 10 to 90 % output edge")
+        raise MeasureError(f"{name}: first ramp has no single 10 to 90 % output edge")
     width = float(np.interp(high[0], time, diff) - np.interp(low[0], time, diff))
     if width <= 0:
-        raise MeasureError("first ramp's output edge has no width")
-    return points, 0.8 * vdd / width
+        raise MeasureError(f"{name}: first ramp's output edge has no width")
+    return points, width
+
+
+def switching_points(folder, front, codes, vdd):
+    """DC switching point at each code, and the gain at the trip seen by the
+    coarse ramp from its 10 to 90 % output edge. That gain is a figure of the
+    ramp rate and time step, not a DC gain, and only needs to be large."""
+    windows = [((code - 34) * 1.2e-3 - RAMP_SPAN, (code - 34) * 1.2e-3 + RAMP_SPAN)
+               for code in codes]
+    coarse, width = ramps(folder, "ramp_coarse", front, codes, windows, COARSE_RATE,
+                          COARSE_STEP, vdd)
+    windows = [(point - FINE_WINDOW[0], point + FINE_WINDOW[1]) for point in coarse]
+    fine, _ = ramps(folder, "ramp_fine", front, codes, windows, FINE_RATE, FINE_STEP, vdd)
+    return fine, 0.8 * vdd / width
 
 
 def delays_at(time, out, vdd, starts):
@@ -211,28 +250,77 @@ def block_pulses(folder, front, code, base, heights, vdd):
     return delays
 
 
+def fires(time, out, vdd):
+    return crossings(time, out, vdd / 2, "rise", start=THRESHOLD_PULSE,
+                     stop=THRESHOLD_STOP).size > 0
+
+
+def block_threshold(folder, front, code, switching, base, vdd):
+    """Smallest shaped pulse above the rest level that fires the core, as a
+    share of the rest level's distance to the switching point."""
+    distance = switching - base
+    if distance <= 0:
+        raise MeasureError("the rest level lies above the switching point")
+    codes = [(bit, [(0.0, vdd * ((code >> bit) & 1))]) for bit in range(7)]
+
+    def trial(share):
+        source = deck.pwl(standard_pulses([THRESHOLD_PULSE], [share * distance], base))
+        control = ["save v(out)", f"tran 5p {THRESHOLD_STOP:.6e} 0 10p",
+                   "write threshold.raw v(out)"]
+        deck.run(folder, "threshold", core_deck("MASTIC core threshold", source, front,
+                                                codes, control, vdd))
+        traces = read_raw(folder / "threshold.raw", ["time", "v(out)"])
+        return fires(np.abs(traces["time"]), traces["v(out)"], vdd)
+
+    low, high = THRESHOLD_SPAN
+    if trial(low) or not trial(high):
+        raise MeasureError(f"core threshold lies outside {low} to {high} times the distance")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if trial(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
 # ------------------------------------------------------------------------------
 # Comparator fit
 # ------------------------------------------------------------------------------
 
-def comparator_sets(ranges, first_poles, second_poles, gain_at_trip, vdd):
+def comparator_sets(ranges, first_poles, second_poles, splits, gain_at_trip, vdd):
     """Parameter sets whose small-signal gain at the trip equals the core's."""
     sets = []
-    for linear_range, tau_first, tau_second in itertools.product(ranges, first_poles,
-                                                                 second_poles):
-        later = float(np.sqrt(2 * gain_at_trip * linear_range / vdd))
+    for linear_range, tau_first, tau_second, split in itertools.product(
+            ranges, first_poles, second_poles, splits):
+        later = 2 * gain_at_trip * linear_range / vdd
+        stage_gain = float(np.sqrt(later * split))
         sets.append({"linear_range": linear_range, "tau_first": tau_first,
-                     "tau_second": tau_second, "stage_gain": later, "edge_gain": later})
+                     "tau_second": tau_second, "stage_gain": stage_gain,
+                     "edge_gain": later / stage_gain})
     return sets
 
 
+def fit_card(front, switching):
+    return {"gain": 1.0, "tau_front": front["tau_front"], "tau_front2": front["tau_front2"],
+            "zero_code": 0, "offset": switching, "delay": FIT_DELAY}
+
+
 def model_delays(folder, name, front, switching, base, heights, sets, vdd):
-    """Delays of many model comparators on the block pulses, in one run."""
+    """Delays of many model comparators on the block pulses, a batch a run."""
+    delays = []
+    for first in range(0, len(sets), BATCH):
+        batch = sets[first:first + BATCH]
+        delays += model_batch(folder, f"{name}_{first // BATCH}", front, switching, base,
+                              heights, batch, vdd)
+    return delays
+
+
+def model_batch(folder, name, front, switching, base, heights, sets, vdd):
     source = deck.pwl(standard_pulses(PULSE_STARTS, heights, base))
-    fixed = {"gain": 1.0, "tau_front": front["tau_front"], "tau_front2": front["tau_front2"],
-             "zero_code": 0, "offset": switching, "delay": FIT_DELAY}
-    lines = ["MASTIC model comparator fit", f"Vsupply vdd 0 {vdd}", f"Vin in 0 {source}",
-             *code_sources(0, vdd)]
+    fixed = fit_card(front, switching)
+    lines = ["MASTIC model comparator fit", INTERPOLATED, f"Vsupply vdd 0 {vdd}",
+             f"Vin in 0 {source}", *code_sources(0, vdd)]
     outs = []
     for index, parameters in enumerate(sets):
         lines.append(model_card(f"candidate{index}", {**fixed, **parameters}))
@@ -248,6 +336,43 @@ def model_delays(folder, name, front, switching, base, heights, sets, vdd):
     return [delays_at(time, traces[out], vdd, PULSE_STARTS) for out in outs]
 
 
+def model_thresholds(folder, front, switching, base, sets, vdd):
+    """Firing threshold of many model comparators, bisected side by side,
+    each on its own input."""
+    distance = switching - base
+    fixed = fit_card(front, switching)
+    low = np.full(len(sets), THRESHOLD_SPAN[0])
+    high = np.full(len(sets), THRESHOLD_SPAN[1])
+    for step in range(BISECTIONS + 1):
+        trial = high if step == 0 else (low + high) / 2
+        lines = ["MASTIC model threshold fit", INTERPOLATED, f"Vsupply vdd 0 {vdd}",
+                 *code_sources(0, vdd)]
+        outs = []
+        for index, parameters in enumerate(sets):
+            corners = standard_pulses([THRESHOLD_PULSE], [trial[index] * distance], base)
+            lines += [f"Vin{index} in{index} 0 {deck.pwl(corners)}",
+                      model_card(f"candidate{index}", {**fixed, **parameters}),
+                      f"N{index} in{index} out{index} iref{index} code6 code5 code4 code3 "
+                      f"code2 code1 code0 vdd 0 candidate{index}"]
+            outs.append(f"v(out{index})")
+        saved = " ".join(outs)
+        lines += [".control", f"save {saved}", f"tran 5p {THRESHOLD_STOP:.6e} 0 5p",
+                  f"write fit_threshold.raw {saved}", ".endc", ".end", ""]
+        deck.run(folder, "fit_threshold", "\n".join(lines), osdi=[OSDI])
+        traces = read_raw(folder / "fit_threshold.raw", ["time"] + outs)
+        time = np.abs(traces["time"])
+        for index, out in enumerate(outs):
+            fired = fires(time, traces[out], vdd)
+            if step == 0:
+                if not fired:
+                    low[index] = high[index] = np.inf
+            elif fired:
+                high[index] = trial[index]
+            else:
+                low[index] = trial[index]
+    return (low + high) / 2
+
+
 def walk_mismatch(candidate, target):
     """Largest walk error of a candidate on the block pulses, walk referred
     to the reference pulse."""
@@ -257,26 +382,43 @@ def walk_mismatch(candidate, target):
                                - (target - target[REFERENCE]))))
 
 
-def fit_comparator(folder, front, switching, base, heights, target, gain_at_trip, vdd):
-    sets = comparator_sets(LINEAR_RANGES, FIRST_POLES, SECOND_POLES, gain_at_trip, vdd)
-    delays = model_delays(folder, "fit_coarse", front, switching, base, heights, sets, vdd)
-    scores = [walk_mismatch(candidate, target) for candidate in delays]
-    best = sets[int(np.argmin(scores))]
-
-    sets = comparator_sets(best["linear_range"] * REFINE, best["tau_first"] * REFINE,
-                           best["tau_second"] * REFINE, gain_at_trip, vdd)
-    delays = model_delays(folder, "fit_fine", front, switching, base, heights, sets, vdd)
-    scores = [walk_mismatch(candidate, target) for candidate in delays]
-    index = int(np.argmin(scores))
-    if not np.isfinite(scores[index]):
+def choose(folder, name, front, switching, base, heights, target, threshold, sets, vdd):
+    """Among the sets whose walk on the block pulses is within tolerance of
+    the best, the one whose firing threshold lies nearest the core's."""
+    delays = model_delays(folder, name, front, switching, base, heights, sets, vdd)
+    scores = np.array([walk_mismatch(candidate, target) for candidate in delays])
+    best = float(np.min(scores))
+    if not np.isfinite(best):
         raise MeasureError("no model comparator fired on every block pulse")
+    order = [index for index in np.argsort(scores) if scores[index] <= best + WALK_TOLERANCE]
+    order = order[:SHORTLIST]
+    shares = model_thresholds(folder, front, switching, base, [sets[index] for index in order],
+                              vdd)
+    errors = np.abs(shares / threshold - 1)
+    pick = order[int(np.argmin(errors))]
+    return sets[pick], delays[pick], float(scores[pick]), float(np.min(errors))
+
+
+def fit_comparator(folder, front, switching, base, heights, target, threshold, gain_at_trip,
+                   vdd):
+    sets = comparator_sets(LINEAR_RANGES, FIRST_POLES, SECOND_POLES, SPLITS, gain_at_trip, vdd)
+    coarse, _, _, _ = choose(folder, "fit_coarse", front, switching, base, heights, target,
+                             threshold, sets, vdd)
+
+    split = coarse["stage_gain"] ** 2 / (2 * gain_at_trip * coarse["linear_range"] / vdd)
+    sets = comparator_sets([coarse["linear_range"] * scale for scale in REFINE],
+                           [coarse["tau_first"] * scale for scale in REFINE],
+                           [coarse["tau_second"] * scale for scale in REFINE],
+                           [split * scale for scale in REFINE_SPLIT], gain_at_trip, vdd)
+    chosen, delays, walk_error, threshold_error = choose(
+        folder, "fit_fine", front, switching, base, heights, target, threshold, sets, vdd)
 
     # The fixed delay takes up the mean difference
-    parameters = dict(sets[index])
-    parameters["delay"] = FIT_DELAY + float(np.mean(target - delays[index]))
+    parameters = dict(chosen)
+    parameters["delay"] = FIT_DELAY + float(np.mean(target - delays))
     if parameters["delay"] <= 0:
         raise MeasureError(f"fitted fixed delay {parameters['delay']:.3e} s is not positive")
-    return parameters, scores[index]
+    return parameters, walk_error, threshold_error
 
 
 # ------------------------------------------------------------------------------
@@ -326,8 +468,10 @@ def main():
         step = (switching - other_switching) / (code - other)
         heights = [abs(front["gain"]) * amplitude for amplitude in AMPLITUDES]
         target = block_pulses(folder, front, code, front["base"], heights, vdd)
-        comparator, fit_error = fit_comparator(folder, front, switching, front["base"],
-                                               heights, target, gain_at_trip, vdd)
+        threshold = block_threshold(folder, front, code, switching, front["base"], vdd)
+        comparator, fit_error, threshold_error = fit_comparator(
+            folder, front, switching, front["base"], heights, target, threshold,
+            gain_at_trip, vdd)
 
         parameters = {"gain": front["gain"], "tau_front": front["tau_front"],
                       "tau_front2": front["tau_front2"], "step": step, "zero_code": 34,
@@ -345,6 +489,8 @@ def main():
         report("edge_gain", comparator["edge_gain"])
         report("fixed_delay_ns", comparator["delay"], 1e9)
         report("fit_error_ps", fit_error, 1e12)
+        report("block_threshold", threshold)
+        report("threshold_error_pct", threshold_error, 100)
 
         # Model channel
         model = line_walk(folder, vdd, AMPLITUDES, prefix="model_",

@@ -97,6 +97,15 @@ def test_standard_pulse_corners():
 
 
 def test_comparator_sets_hold_the_gain_at_the_trip():
-    for parameters in comparator_sets([0.05, 0.5], [300e-12], [20e-12], 2e4, 1.8):
+    for parameters in comparator_sets([0.05, 0.5], [300e-12], [20e-12], [0.01, 1.0], 2e4, 1.8):
         gain = 1.8 / 2 * parameters["stage_gain"] * parameters["edge_gain"]
         assert gain / parameters["linear_range"] == pytest.approx(2e4)
+
+
+def test_comparator_sets_split_the_later_gain():
+    low, high = comparator_sets([0.1], [300e-12], [20e-12], [0.01, 4.0], 2e4, 1.8)
+    assert low["stage_gain"] < high["stage_gain"]
+    assert low["edge_gain"] > high["edge_gain"]
+    later = 2 * 2e4 * 0.1 / 1.8
+    assert high["stage_gain"] ** 2 / later == pytest.approx(4.0)
+    assert low["stage_gain"] ** 2 / later == pytest.approx(0.01)

@@ -116,23 +116,32 @@ Two commands do all the set-up on a fresh machine:
 | `make sim` | Builds the calibration logic for d_cosim and runs the function bench at the typical corner, printing its figures. |
 | `make check` | Runs what CI runs: the Python tests and `signoff run` whole on each configuration in signoff/, then prints the pending list. |
 
-`make layout` draws the core into build/gds/, and `make check` runs it
-before sign-off. `make crossings` runs each block's shortest testbench at the
+`make layout` draws the core into build/gds/, `make model` compiles the
+behavioural model with OpenVAF into build/model/, and `make check` runs both
+before sign-off. `make records` fits the model at each corner and records the
+walk from 30 to 500 mV and the line threshold at every code, with the plots
+of the datasheet, outside CI. `make crossings` runs each block's shortest testbench at the
 five crossing corners outside CI, with the results recorded in the design
 notes. `make power-up` runs the power-up case outside CI (vdd ramped from zero,
 reset held for 10 us, calibration and pulses). Its last result is in the
 design notes.
 
 Noise is an estimate from `.noise`, because ngspice has no periodic noise
-analysis and its devices are silent in transient. Sign-off plants three faults
-of `tests/faults/` in copies of the project. The gain stage's pair drains
-exchanged must fail the channel's function row. The input pair's inn drains
-strapped to trimp in the layout script, and the DAC code order reversed in
-the core's schematic, must each fail the core's LVS.
+analysis and its devices are silent in transient. Sign-off plants five faults
+of `tests/faults/` in copies of the project, and each must fail its item.
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| gain_polarity | The gain stage's pair drains exchanged | function row |
+| degeneration_length | The gain stage's degeneration resistors at l = 1.98 in place of 19.8 | threshold_per_count row |
+| sat_at_full_scale | A sum of exactly 127 taken as out of range by the logic | logic_bench row |
+| pair_drain_swapped | The input pair's inn drains strapped to trimp in the layout script | core LVS |
+| dac_code_reversed | The DAC code order reversed in the core's schematic | core LVS |
 
 The Python package `mastic` holds the measurements (interpolated crossings,
-return loss from .ac, the calibration residual) and the command benches that
-must choose a threshold word. ngspice raw files are read with spicelib's
+return loss from .ac, the calibration residual), the command benches that
+must choose a threshold word, the model fit, the logic testbench and the flow
+script. ngspice raw files are read with spicelib's
 `RawRead`, checked against the point count of their header.
 
 ## 4 Layout of the repository
@@ -142,8 +151,10 @@ must choose a threshold word. ngspice raw files are read with spicelib's
 | spice/ | One hand-written subcircuit a block, and mastic_core and mastic_frontend above them |
 | layout/ | The drawing script of mastic_core and the picture script |
 | rtl/ | Calibration logic and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks, the channel testbench harness and the power-up deck |
+| model/ | Verilog-A behavioural model of the channel |
+| flow/ | OpenROAD flow configuration, constraints and timing script of the logic |
+| benches/ | ngspice decks, the channel and logic testbench harnesses, the Icarus reset testbench and the power-up deck |
 | mastic/ | Measurement code and command benches |
 | signoff/ | Sign-off configurations of the channel and the drawn core, the copied locked limits and the pending list |
 | tests/ | Tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design review findings and design notes |
+| doc/ | Datasheet, design review findings, design notes, model records and plots |
