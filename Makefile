@@ -83,12 +83,18 @@ sim: setup cosim
 test: setup
 	$(PYTHON) -m pytest -q
 
-# Every configuration is run whole; SIGNOFF FAIL or ERROR stops the build.
+# Every configuration is run whole, all of them at once, and SIGNOFF FAIL or
+# ERROR in any stops the build. The core's configuration is small, so it
+# shares the machine with the channel's rather than waiting for it.
 signoff: setup layout cosim model
+	status=0; runs=(); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config | tee build/$$name.signoff.log; \
-	done
+	  $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1 & runs+=($$!); \
+	done; \
+	for run in "$${runs[@]}"; do wait $$run || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 

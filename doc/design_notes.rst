@@ -747,19 +747,52 @@ channel's sign-off configuration.
 
 The model (model/mastic_channel.va) is fitted by the model testbench at each
 corner. The path gain and two front-end poles come from an AC run of the
-channel from in to gp - gn, fitted over 1 MHz to 3 GHz. The step, the zero
-and the gain at the trip come from slow input ramps of the extracted core at
-the channel's code and 16 codes away. The comparator's linear range and two
-poles are fitted to the core's delays for three pulses shaped by the fitted
-front end, with peaks of the path gain times 40, 100 and 200 mV and the
-baseline at the channel's rest level. The fit matches the walk of those pulses
-and the fixed delay takes up the mean difference. The later gains are set so
-that the small-signal gain at the trip equals the core's.
+channel from in to gp - gn, fitted over 1 MHz to 3 GHz. The step and the zero
+come from slow input ramps of the extracted core at the channel's code and 16
+codes away, and the gain at the trip from the output edge of the coarse ramp.
+The comparator's linear range, two poles and the share of the later gain
+between its second stage and its edge are fitted to the core's delays for
+three pulses shaped by the fitted front end, with peaks of the path gain times
+40, 100 and 200 mV and the baseline at the channel's rest level. The fixed
+delay takes up the mean difference. Among the fits whose walk on those pulses
+lies within 2 ps of the best, the one whose firing threshold (the smallest
+shaped pulse that fires, found by bisection) lies nearest the core's is
+taken.
 
-The first fit, on the tt corner, met the walk error row with 0.017 ns, and no
-second attempt was needed. The fitted parameters and errors at each corner
-are given in the following table, from the model testbench runs made by
-``make records`` on 23 December 2026 (extracted core, schematic front end).
+The fit took the two attempts below. Each ran the model testbench at all four
+corners through ``signoff sim`` on 23 December 2026.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Attempt
+     - Result
+     - Cause and change
+   * - 1. Walk alone, later gains equal, second pole up to 60 ps, switching
+       points from one ramp at 0.2 mV/ns
+     - walk error 0.006 to 0.021 ns, met. The model's line threshold per word
+       count came out 9 % (tt) to 18 % (slow_hot) above the transistors', and
+       its own calibration took the word below theirs at three corners.
+     - A first stage slow enough to give the walk also took a pulse's peak
+       down, so the model needed more pulse to fire. The later gains and a
+       slower second pole were freed, and the firing threshold chooses among
+       equal walk fits. A ramp of 0.2 mV/ns also read the switching point
+       0.26 mV high at tt, so a fine ramp at 0.002 mV/ns follows it.
+   * - 2. As built
+     - walk error 0.005 to 0.008 ns, the same word as the transistors at every
+       corner, firing threshold within 6.6 to 13.3 % of the core's
+     - kept
+
+The first run of attempt 2 ran out of memory. spicelib needed 15 GB to read
+one raw file of 480 candidates, so the candidates now run 40 to a file, with
+the output interpolated onto the print step. In the threshold sweep of ``make
+records``, whose print step lay below its largest step, the interpolation gave
+outputs of up to 115 V. That sweep now runs without it, and every model
+output of the fit and the sweep is checked against its rails.
+
+The fitted parameters and errors of attempt 2 are given in the following
+table (extracted core, schematic front end).
 
 .. list-table::
    :header-rows: 1
@@ -780,66 +813,80 @@ are given in the following table, from the model testbench runs made by
      - 155, 74
      - 155, 69
    * - Step at the comparator input (mV)
-     - 1.174
-     - 1.136
+     - 1.175
+     - 1.137
      - 1.131
      - 1.180
    * - Channel offset at the comparator input (mV)
-     - 1.52
-     - 7.21
-     - 6.13
-     - -5.50
-   * - Gain at the trip
+     - 1.26
+     - 6.72
+     - 5.78
+     - -5.70
+   * - Gain at the trip (coarse ramp)
      - 24400
      - 22900
      - 21200
      - 18500
    * - Comparator linear range (mV)
-     - 787
-     - 1113
-     - 280
-     - 1575
+     - 800
+     - 800
+     - 375
+     - 800
    * - Comparator poles (ps)
-     - 644, 5
-     - 766, 24
-     - 787, 20
-     - 526, 59
+     - 331, 300
+     - 704, 5
+     - 386, 375
+     - 483, 80
+   * - Second stage and edge gains
+     - 5.7, 3800
+     - 11.7, 1940
+     - 3.8, 2560
+     - 4.7, 3150
    * - Fixed delay (ns)
-     - 0.233
-     - 0.281
-     - 0.313
-     - 0.163
+     - 0.138
+     - 0.309
+     - 0.212
+     - 0.153
    * - Walk mismatch on the block pulses (ps)
-     - 1.5
-     - 3.3
-     - 2.5
-     - 0.6
+     - 1.1
+     - 1.7
+     - 2.9
+     - 0.5
+   * - Core's firing threshold over its distance to the trip
+     - 1.303
+     - 1.412
+     - 1.369
+     - 1.236
+   * - Model's firing threshold error (%)
+     - 6.6
+     - 13.3
+     - 9.1
+     - 10.1
    * - Walk error at 40 mV (ns)
-     - 0.017
+     - 0.007
+     - 0.008
+     - 0.005
      - 0.006
-     - 0.021
-     - 0.020
    * - Walk error at 200 mV (ns)
-     - 0.000
-     - 0.012
-     - 0.004
      - 0.001
+     - 0.005
+     - 0.000
+     - 0.003
    * - Delay error at 100 mV (ns)
-     - -0.025
-     - -0.014
-     - -0.033
-     - -0.025
+     - -0.007
+     - -0.011
+     - -0.006
+     - -0.008
 
-The linear range is weakly set by the fit. Over the pulses of the channel the
-first stage's pole does most of the work, and ranges from 0.3 to 1.6 V give
-walks within a few picoseconds of each other. The model's own calibration
-settles on the word below the transistors' at three corners, with a line
-threshold 0.5 mV lower.
+The poles and gains differ between corners more than the circuit does,
+because several sets give walks within a picosecond of each other. The set
+chosen is the one whose firing threshold fits best, and the walk is what the
+testbench judges.
 
-Two circuit slips were tried as the fault that moves a figure of the model.
-Neither fails the walk error row, because the model testbench refits the
-model to the faulty blocks and the model then follows them. Both were run by
-``signoff sim`` at tt on a patched copy.
+Two circuit slips were tried as the fault that moves a figure of the model,
+with the model of attempt 1. Neither fails the walk error row, because the
+model testbench refits the model to the faulty blocks and the model then
+follows them. Both were run by ``signoff sim`` at tt on a patched copy.
 
 .. list-table::
    :header-rows: 1

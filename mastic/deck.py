@@ -71,8 +71,12 @@ def small_signal(frequency, raw_name):
 def run(folder, name, text, timeout=1800, osdi=()):
     """Run one deck in folder; a failed or silent ngspice run raises."""
     folder = Path(folder)
+    # Runs in one folder can start together, so the settings file is replaced
+    # whole, never rewritten in place.
     init = SPICE_INIT + "".join(f"osdi {Path(path).resolve()}\n" for path in osdi)
-    (folder / ".spiceinit").write_text(init)
+    scratch = folder / f".spiceinit.{name}"
+    scratch.write_text(init)
+    os.replace(scratch, folder / ".spiceinit")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"

@@ -62,8 +62,10 @@ MODEL_CARD = "mastic_channel_model"
 
 # Stiff candidates take steps far below the print step, and hundreds of them
 # in one run gave a raw file that took 15 GB to read. The output is therefore
-# interpolated onto the print step.
+# interpolated onto the print step, which equals the largest step. With a
+# print step below the largest step, interp gave outputs of +-100 V here.
 INTERPOLATED = ".options interp"
+RAIL_MARGIN = 0.1
 
 # spicelib needs memory that grows faster than the trace count, so candidates
 # are run in batches.
@@ -227,6 +229,13 @@ def switching_points(folder, front, codes, vdd):
     return fine, 0.8 * vdd / width
 
 
+def within_rails(trace, vdd, name):
+    """A model output beyond its rails is a failed run, never a result."""
+    if np.max(trace) > vdd + RAIL_MARGIN or np.min(trace) < -RAIL_MARGIN:
+        raise MeasureError(f"{name} leaves the rails ({np.min(trace):.3g} to "
+                           f"{np.max(trace):.3g} V)")
+
+
 def delays_at(time, out, vdd, starts):
     result = []
     for start in starts:
@@ -333,6 +342,8 @@ def model_batch(folder, name, front, switching, base, heights, sets, vdd):
     deck.run(folder, name, "\n".join(lines), osdi=[OSDI])
     traces = read_raw(folder / f"{name}.raw", ["time"] + outs)
     time = np.abs(traces["time"])
+    for out in outs:
+        within_rails(traces[out], vdd, f"{name} {out}")
     return [delays_at(time, traces[out], vdd, PULSE_STARTS) for out in outs]
 
 
@@ -362,6 +373,7 @@ def model_thresholds(folder, front, switching, base, sets, vdd):
         traces = read_raw(folder / "fit_threshold.raw", ["time"] + outs)
         time = np.abs(traces["time"])
         for index, out in enumerate(outs):
+            within_rails(traces[out], vdd, f"fit_threshold {out}")
             fired = fires(time, traces[out], vdd)
             if step == 0:
                 if not fired:

@@ -13,7 +13,7 @@ import numpy as np
 from mastic import deck
 from mastic.channel import anode_pulse, edges
 from mastic.measure import MeasureError
-from mastic.model import INTERPOLATED, OSDI, model_card, model_frontend
+from mastic.model import OSDI, model_card, model_frontend, within_rails
 from mastic.rawfile import read_raw
 from mastic.walk import line_walk
 
@@ -44,6 +44,7 @@ PARAMETERS = {
     "fixed_delay_ns":  ("delay", 1e-9),
 }
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+PNG_METADATA = {"Software": "make records (mastic/records.py)"}
 
 
 # ------------------------------------------------------------------------------
@@ -84,7 +85,7 @@ def threshold_deck(parameters, amplitudes, vdd):
     each code's trial amplitude, drive one model a code. Each of those holds
     its code's switching point in its offset, with its code pins at zero."""
     corners = [(0.0, 0.0)] + anode_pulse(PULSE_START, 1.0)
-    lines = ["MASTIC model threshold against code", INTERPOLATED, f"Vdd vdd 0 {vdd}",
+    lines = ["MASTIC model threshold against code", f"Vdd vdd 0 {vdd}",
              f"Vanode anode 0 {deck.pwl(corners)}", "Rsource anode line_near 50",
              "Ccouple line_near line_a 10n", "Tline line_a 0 line_b 0 z0=50 td=1n",
              "Cpad line_b 0 0.5p", model_card("terminating", parameters),
@@ -120,6 +121,7 @@ def thresholds(folder, parameters, vdd):
         traces = read_raw(folder / "thresholds.raw", ["time"] + saved)
         time = np.abs(traces["time"])
         for index, name in enumerate(saved):
+            within_rails(traces[name], vdd, name)
             rising, falling = edges(time, traces[name], vdd, PULSE_START, PULSE_STOP)
             fired = bool((rising if polarity[index] > 0 else falling).size)
             if round_index == 0:
@@ -164,7 +166,7 @@ def plot_walk(walks, points, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=PNG_METADATA)
     plt.close(figure)
 
 
@@ -182,7 +184,7 @@ def plot_thresholds(curves, path):
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=PNG_METADATA)
     plt.close(figure)
 
 
@@ -204,7 +206,7 @@ def plot_return_loss(losses, path):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=PNG_METADATA)
     plt.close(figure)
 
 

@@ -2,6 +2,8 @@
 # walk.py   time walk at the word nearest a 10 mV line threshold
 # ------------------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from mastic import deck
@@ -70,13 +72,17 @@ def line_walk(folder, vdd, amplitudes, prefix="", frontend=None, osdi=()):
     def run(name, word, corners, stop):
         return simulate(folder, prefix + name, word, corners, stop, vdd, frontend, osdi)
 
-    # Line threshold at two words
-    measured = {}
-    for word, stair in ((HIGH_WORD, HIGH_STAIR), (LOW_WORD, LOW_STAIR)):
+    # Line threshold at two words, in two ngspice runs at once
+    def measure(word, stair):
         corners, starts = pulses(stair, START, STAIR_SPACING)
         stop = starts[-1] + STAIR_SPACING
         time, out, _ = run(f"threshold_word{word}", word, corners, stop)
-        measured[word] = threshold(time, out, vdd, stair, starts, STAIR_SPACING)
+        return threshold(time, out, vdd, stair, starts, STAIR_SPACING)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {word: pool.submit(measure, word, stair)
+                for word, stair in ((HIGH_WORD, HIGH_STAIR), (LOW_WORD, LOW_STAIR))}
+        measured = {word: job.result() for word, job in jobs.items()}
     per_count = (measured[HIGH_WORD] - measured[LOW_WORD]) / (HIGH_WORD - LOW_WORD)
     if per_count <= 0:
         raise MeasureError("line threshold does not rise with the word")

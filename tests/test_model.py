@@ -109,3 +109,12 @@ def test_comparator_sets_split_the_later_gain():
     later = 2 * 2e4 * 0.1 / 1.8
     assert high["stage_gain"] ** 2 / later == pytest.approx(4.0)
     assert low["stage_gain"] ** 2 / later == pytest.approx(0.01)
+
+
+def test_an_output_beyond_its_rails_is_refused():
+    from mastic.model import within_rails
+    within_rails(np.array([0.0, 1.8, 0.9]), 1.8, "out")
+    with pytest.raises(MeasureError):
+        within_rails(np.array([0.0, 54.9, 0.9]), 1.8, "out")
+    with pytest.raises(MeasureError):
+        within_rails(np.array([-13.0, 1.8]), 1.8, "out")
