@@ -287,7 +287,9 @@ The drawn core met the failures below on its way to a clean DRC and LVS.
        A ramp of 0.2 mV/ns had read it 0.26 mV high at tt. The testbenches
        then took 1.5 to 2 and 4.5 to 5.3 minutes a corner, and their figures
        moved by under 20 uV, apart from two overdrive values at slow that
-       moved by one bisection step (31 uV).
+       moved by one bisection step (31 uV). With the two sign-off
+       configurations run at once and the walk's two threshold runs side by
+       side, the fresh-clone CI run of commit 2f1a9c2 took 1377 s.
 
 2. Power-up run
 ===============

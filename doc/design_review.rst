@@ -14,9 +14,7 @@ drawn, and a second reading later added case S1. Cases S2 and S3 came from
 the first circuits, which changed the architecture, and were reviewed in the
 same way. The table below holds each
 finding with its failing case, its severity, the fix taken into the
-architecture and the test or run that covers it. Rows whose covering part is
-not built yet say so, and that part is listed in the pending list of the
-sign-off configuration.
+architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,639 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst   MASTIC one-channel MCP timing front end
+.. ------------------------------------------------------------------------------
+
+=================================================
+MASTIC one-channel MCP timing front end datasheet
+=================================================
+
+1. Description
+==============
+
+MASTIC is a one-channel leading-edge timing front end for a microchannel-plate
+anode, in SKY130 on 1.8 V devices. It terminates the 50 ohm anode line,
+amplifies the 1 ns pulse by about 5 and fires a continuous-time comparator
+whose rising edge is the START or STOP of an on-chip TDC. A 7-bit current DAC
+on the comparator's first stage sets the switching point. After every reset a
+successive-approximation search finds the code at which the comparator toggles
+on the quiet baseline, and four DAC steps per count of a 4-bit threshold word
+are added on top.
+
+The path is pseudo-differential. The input stage holds eight common-gate
+signal cells and one baseline cell of the same drawing that sees no signal,
+and the gain stage amplifies the difference between the two. Supply,
+temperature and process move both sides alike, so the trim DAC has to remove
+mismatch alone.
+
+The channel contains five blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Function
+   * - mastic_input
+     - Eight common-gate nfet cells with source shunts to vss and poly drain
+       loads, and one baseline cell whose output is filtered to vdd. Input
+       resistance 50 ohm, gain from the line to cg_sig about +2.
+   * - mastic_gain
+     - Degenerated nfet pair with poly loads and a cascoded tail. It inverts,
+       so gp - gn = G x v(in) with G near -5.
+   * - mastic_core
+     - Comparator (degenerated lvt pair, pfet mirror loads with a 13 kohm
+       bridge, pfet gain stage, inverter buffer) with the binary-weighted trim
+       DAC on the pair's drains. This is the drawn block.
+   * - mastic_bias
+     - Cascoded nfet mirror of iref, and a replica input cell that sets vg.
+   * - mastic_cal
+     - Calibration search and threshold add, synthesisable SystemVerilog on
+       clk.
+
+The figures of this datasheet come from the runs named beside them. In every
+channel run the core is the netlist extracted from its layout with wiring
+capacitance, and the input stage, gain stage, bias block and kit cells are
+simulated from their schematics with estimated wire loads. Model figures come
+from the behavioural model of section 9.
+
+2. Pins
+=======
+
+The channel has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Type
+     - Description
+   * - in
+     - analog in
+     - Anode line after the pad. Negative-going pulses, 40 to 200 mV incident
+       amplitude. The DC level is set on chip near 0.25 V, so the line is
+       AC coupled.
+   * - out
+     - digital out
+     - Comparator edge to the TDC, rail to rail, high while the pulse lies
+       above the threshold. It toggles during calibration.
+   * - iref
+     - analog in
+     - 50 uA reference current from vdd into the bias block.
+   * - clk
+     - digital in
+     - 25 MHz calibration clock.
+   * - rst_n
+     - digital in
+     - Active-low reset. Calibration starts when it is released.
+   * - word[3:0]
+     - digital in
+     - Threshold word, about 1 mV at the line per count. Registered after
+       reset release, see section 4.
+   * - done
+     - digital out
+     - High when calibration has finished and the code is final.
+   * - sat
+     - digital out
+     - High when the code saturates or the baseline lies outside the trim
+       range.
+   * - vdd, vss
+     - supply
+     - 1.8 V nominal, one domain for the analog blocks and the logic.
+
+3. Operating conditions
+=======================
+
+The channel is specified and simulated under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 20 15
+
+   * - Parameter
+     - Minimum
+     - Maximum
+     - Unit
+   * - Supply vdd
+     - 1.62
+     - 1.98
+     - V
+   * - Temperature
+     - -30
+     - 70
+     - C
+   * - Reference current iref
+     - 50
+     - 50
+     - uA
+   * - Clock frequency
+     - 25
+     - 25
+     - MHz
+   * - Incident pulse amplitude (1 ns at half height, 0.5 ns edges)
+     - 40
+     - 200
+     - mV
+   * - Anode coupling capacitor (board part)
+     - 10
+     - 10
+     - nF
+
+The testbenches model the anode as a pulse source of twice the incident
+amplitude behind 50 ohm, the 10 nF coupling capacitor, a lossless 50 ohm line
+of 1 ns and the 0.5 pF pad. The TDC input is one kit cell
+sky130_fd_sc_hd__clkbuf_4 with 50 fF of wire, and out reaches the logic
+through a kit buffer.
+
+The four corners of sign-off are given in the following table. Mismatch rows
+run 10 fixed-seed samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 1.62
+     - -30
+     - high
+   * - slow_hot
+     - ss
+     - 1.62
+     - 70
+     - low
+   * - fast
+     - ff
+     - 1.98
+     - 70
+     - low
+
+4. Power-up, reset and word timing
+==================================
+
+After power-up the anode coupling capacitor charges through the input's
+100 ohm with a time constant of 1 us for 10 nF, and until it has settled the
+input sits tens of millivolts off its baseline. rst_n must stay low for at
+least 9 us after vdd is up, or calibration saturates.
+
+rst_n is asserted asynchronously. Its release passes a two-flop synchroniser
+before the search starts, and it must fall between clock edges to stay clear
+of the registers' recovery and removal windows. word is registered at the
+third rising clock edge after the release and held until the next reset, so
+it must be stable from the release until that edge. A word that changes later
+takes effect at the next reset, and the code never changes while the channel
+is in use.
+
+The timing of one calibration is given in the following table, in cycles of
+the 40 ns clock counted from the release of rst_n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Event
+     - Time after release
+   * - Release seen by the search (two-flop synchroniser)
+     - second rising edge
+   * - word registered, search starts with the MSB set
+     - third rising edge
+   * - Seven code bits, four cycles each (set, two to settle, sample)
+     - 28 cycles
+   * - Verify trial at the search result
+     - 4 cycles
+   * - Final code c0 + 4 x word loaded, done one cycle later
+     - 35.8 cycles (limit 64)
+
+out toggles during calibration, so the TDC must ignore it until done is high.
+
+``make power-up`` ramps vdd and iref from zero in 1 us with the coupling
+capacitor empty, holds rst_n low for 11 us and then calibrates. Its last run,
+on the schematic at tt, gave 0 errors, code 73, done after 35.3 cycles and
+6.05 mW (design notes, section 2).
+
+5. Electrical characteristics
+=============================
+
+The characteristics below hold over the four corners of section 3, and where
+marked over 10 fixed-seed mismatch samples at each corner. Typical is tt.
+They come from the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2, with the core extracted and the other blocks
+simulated from their schematics, and the limit of each row is the
+specification's unless marked as a design figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 11 11 11 14 13
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Limit
+     - Unit
+   * - Supply power, idle after calibration, with iref
+     - 5.13
+     - 6.04
+     - 7.19
+     - at most 8 at typical
+     - mW
+   * - Delay, source 50 % point to out at vdd/2, 200 mV pulse (includes the
+       1 ns line)
+     - 1.32
+     - 1.36
+     - 1.50
+     - design figure
+     - ns
+   * - Time walk, 40 to 200 mV at a 10 mV line threshold
+     - 0.249
+     - 0.254
+     - 0.269
+     - at most 1.0
+     - ns
+   * - Delay shift of the second of two 200 mV pulses 40 ns apart
+     - 0.002
+     - 0.003
+     - 0.005
+     - at most 0.3
+     - ns
+   * - Input return loss, 10 to 500 MHz
+     - 22.7
+     - 23.6
+     - 23.8
+     - at least 10
+     - dB
+   * - Noise at the comparator input, 1 MHz to 2 GHz (section 7)
+     - 0.52
+     - 0.55
+     - 0.55
+     - at most 1.5
+     - mV rms
+   * - Residual offset after calibration at word 0 (mismatch)
+     - 0.07
+     -
+     - 2.07
+     - at most 4
+     - mV
+   * - Clock cycles from reset release to done (mismatch)
+     - 35.8
+     - 35.8
+     - 35.8
+     - at most 64
+     - cycles
+   * - Calibrated code c0 at word 0 (mismatch)
+     - 21
+     -
+     - 47
+     - 1 to 67, design figure
+     -
+   * - Offset before trim, -(c0 - 34) x 1.25 mV (mismatch)
+     - -16.3
+     -
+     - 16.3
+     - printed
+     - mV
+   * - Line threshold per word count
+     - 1.00
+     - 1.19
+     - 1.63
+     - 0.6 to 1.7, design figure
+     - mV
+   * - Trim step at the comparator input, 7 segments
+     - 1.13
+     - 1.17
+     - 1.21
+     - 1.0 to 1.5
+     - mV
+   * - Comparator pulse overdrive at codes 1, 34 and 67
+     - 0.50
+     - 0.69
+     - 1.41
+     - at most 2.2, design figure
+     - mV
+   * - Comparator pulse overdrive at code 100
+     - 16.5
+     - 21.1
+     - 26.2
+     - printed
+     - mV
+   * - out edges into the TDC load, 10 to 90 %, rise and fall
+     - 56
+     - 79, 57
+     - 112
+     - under 150, design figure
+     - ps
+   * - Path gain G from in to gp - gn, 1 MHz
+     - -6.93
+     - -5.46
+     - -3.88
+     - 5 +- 30 %, design budget
+     -
+
+The path gain misses its budget of the architecture at slow (-6.93), and the
+core and input stage draw more than their current budgets (1.04 and 1.43 mA
+at tt against 0.6 and 1.35 mA). These budgets are design targets, not limits
+of the specification, and stand in the pending list with their reasons. The
+edges and the overdrive come from the comparator's testbench on the core with
+the TDC load, the path gain from the model testbench's AC run.
+
+6. Line threshold against word
+==============================
+
+The line threshold is the incident amplitude of a standard pulse that just
+fires out. At word w it lies near w counts of 4 s / G above the baseline, so
+it scales with the DAC step over the path gain and moves between corners. The
+walk testbench measures it with staircases of pulses in 0.5 mV steps, after
+calibrations at words 2 and 10, and then uses the word nearest 10 mV. Its
+figures at every corner are given in the following table (the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Line threshold at word 2 (mV)
+     - 2.75
+     - 2.75
+     - 3.75
+     - 3.25
+   * - Line threshold at word 10 (mV)
+     - 12.25
+     - 10.75
+     - 16.75
+     - 14.25
+   * - Line threshold per count (mV)
+     - 1.19
+     - 1.00
+     - 1.63
+     - 1.38
+   * - Word nearest 10 mV
+     - 8
+     - 9
+     - 6
+     - 7
+   * - Line threshold at that word (mV)
+     - 9.75
+     - 9.75
+     - 10.25
+     - 10.25
+
+Word 15 therefore reaches at least 15 mV at every corner. The threshold
+against every word and every code at each corner comes from the model and is
+kept in the model records. The model's threshold per count lies within 1 %
+below and 6 % above the transistors' figures of the table above. The threshold against code
+from the model is plotted below (``make records``).
+
+.. image:: model_threshold.png
+   :width: 70 %
+
+7. Noise
+========
+
+Noise is an estimate from ``.noise``, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The path's figure is the
+noise at the comparator input v(gp, gn), integrated from 1 MHz to 2 GHz with
+the anode line and source in place and the channel at its operating point. It
+holds the input and gain stages' noise. The comparator's own input-referred
+noise is the noise of the core's first stage output (trimp - trimn) from
+1 MHz to 2 GHz, divided by the first stage's low-frequency gain, with the
+inputs driven from sources of no resistance at code 34. It holds the pair,
+loads, degeneration, bridge and trim DAC, and the DAC's cells give 42 % of it
+at tt. The two figures are given side by side in the following table
+(the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2, core extracted). Their sum in quadrature is only a guide,
+because the first stage's own pole limits the core's band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Path noise at the comparator input, v(gp, gn) (mV rms)
+     - 0.55
+     - 0.52
+     - 0.54
+     - 0.55
+   * - Comparator core's own input-referred noise (mV rms)
+     - 0.215
+     - 0.187
+     - 0.227
+     - 0.238
+   * - First stage's low-frequency gain, used to refer it
+     - -5.04
+     - -5.22
+     - -4.90
+     - -4.41
+
+The specification's limit of 1.5 mV applies to the path's figure. The input
+return loss against frequency is plotted below (schematic, ``make
+records``).
+
+.. image:: return_loss.png
+   :width: 70 %
+
+8. Calibration
+==============
+
+The switching point S is the differential voltage gp - gn at which out rises.
+At code c it is S(c) = (c - 34) x s + V, where s is the DAC step and V the
+channel's offset referred to the comparator input. After reset the search
+tests the code bits from the MSB down and keeps a bit when the quiet
+comparator reads high with it set. A verify trial at the result tells code 0
+from code 1, so the calibrated code c0 is the lowest code at which the quiet
+comparator stays low, and the threshold at word 0 lies between 0 and one step
+above the baseline.
+
+The output code is c0 + 4 x word. The outputs after calibration are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Case
+     - code
+     - sat
+   * - 1 <= c0 and c0 + 4 x word <= 127
+     - c0 + 4 x word
+     - low
+   * - c0 + 4 x word > 127
+     - 127
+     - high
+   * - c0 = 0 (the comparator stays low even at code 0)
+     - 4 x word
+     - high
+   * - No code keeps the comparator low
+     - 127
+     - high
+
+c0 must lie from 1 to 67 so that word 15 (60 codes) still fits, which sets
+the capture window to -33 s < V <= 34 s.
+
+9. Behavioural model
+====================
+
+The behavioural model mastic_channel is written in Verilog-A, compiled by
+OpenVAF, and has the pins of the analog top, so it stands in for the channel
+in any testbench. It is event-free. Its equations are given below, with u(k)
+the code pin voltages over vdd, so that the code enters as a continuous
+weighted sum.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Equation
+   * - Line termination
+     - i(in) = v(in) / r_in, with r_in = 50 ohm
+   * - Front end, two poles
+     - tau_front x d(f1)/dt + f1 = G x v(in), and tau_front2 x d(f2)/dt + f2 = f1
+   * - Switching point
+     - S = (sum of 2^k u(k) - 34) x step + offset
+   * - First stage
+     - tau_first x d(y1)/dt + y1 = tanh((f2 - S) / linear_range)
+   * - Second stage
+     - tau_second x d(y2)/dt + y2 = tanh(stage_gain x y1)
+   * - Edge and fixed delay
+     - four equal poles of delay / 3.672 on (1 + tanh(edge_gain x y2)) / 2
+   * - Output
+     - out driven to vdd times the last pole through 100 ohm
+
+A static overdrive term would only move the DC trip, which the model's own
+search then cancels, so the comparator is a finite gain with poles. The model
+testbench fits the parameters at each corner to the transistors, as set out
+in the design notes (section 4), and then runs the model and the transistor
+channel at the word nearest a 10 mV line threshold with 40, 100 and 200 mV
+pulses. Walk is referred to 100 mV, and the walk error is the larger model
+error at 40 and 200 mV. The delay errors are printed and not judged.
+
+The agreement of the model with the transistors is given in the following
+table (the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Walk error at 40 mV (ns)
+     - 0.0072
+     - 0.0075
+     - 0.0054
+     - 0.0058
+   * - Walk error at 200 mV (ns)
+     - 0.0011
+     - 0.0053
+     - 0.0003
+     - 0.0027
+   * - Delay error at 100 mV, printed only (ns)
+     - -0.007
+     - -0.011
+     - -0.006
+     - -0.008
+   * - Word and line threshold, transistors (mV)
+     - 8, 9.75
+     - 9, 9.75
+     - 6, 10.25
+     - 7, 10.25
+   * - Word and line threshold, model (mV)
+     - 8, 9.75
+     - 9, 9.75
+     - 6, 10.75
+     - 7, 10.25
+
+The specification's limit is 0.25 ns, and the project holds the walk error
+to 0.05 ns at every corner. The fitted parameters are listed in the design
+notes (section 4).
+
+The walk against amplitude from 30 to 500 mV and the line threshold against
+every code, from the model at each corner, are recorded by ``make records``
+in the model records, which also hold the plot data. The walk from the model
+with the transistor points is plotted below (``make records``).
+
+.. image:: model_walk.png
+   :width: 70 %
+
+10. Calibration logic
+=====================
+
+mastic_cal is synthesisable SystemVerilog. For ngspice d_cosim it is wrapped
+by mastic_cal_cosim, which packs the inputs {clk, rst_n, comp, word[3:0]} and
+the outputs {code[6:0], done, sat} into one vector each. The code bits reach
+the DAC through dac_bridges into the DAC's own switch inverters, and out
+reaches the logic through a kit buffer and an adc_bridge, each bridge with
+100 ps of delay.
+
+The logic has its own testbench and flow, whose results are given in the
+following table (the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Result
+     - Limit
+   * - Logic testbench cases through d_cosim around the model
+     - 60
+     -
+   * - Failing cases
+     - 0
+     - 0
+   * - Unknown outputs after reset, Icarus reset test (226 samples)
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast library corners, 5 % derate (ns)
+     - 26.28
+     - at least 0
+   * - Worst hold slack, slow and fast library corners, 5 % derate (ns)
+     - 0.161
+     - at least 0
+   * - Routing violations after the stock flow
+     - 0
+     - 0
+   * - Cells after synthesis, of which flops
+     - 180, 37
+     -
+
+The testbench covers baselines across the capture window and beyond it, words
+0 to 15, saturation at both ends, the word changed after clock edges 1 to 4
+(only the changes after edges 1 and 2 may count), and reset asserted during
+the search, the verify trial and after done. The flow times the kit's views
+at ss 100 C 1.60 V and ff -40 C 1.95 V, because the kit has no view at 1.62 V
+or 1.98 V. A comparator synchroniser cut to one flop is not seen by the
+testbench, because the model and d_cosim have no metastability.
+
+11. Layout
+==========
+
+mastic_core, the comparator with its trim DAC, is drawn by one klayout.db
+script and extracted with its wiring capacitance for every channel run. It
+measures 65.7 um by 91.0 um (5972 um2). The DAC is an array of 200 identical
+unit cells in which every bit sits symmetrically about the centre, inside a
+ring of dummy units. The input pair is a common centroid in two rows (ABBA
+over BAAB) with dummy fingers at both ends, the load pair is interdigitated
+and the degeneration resistors lie side by side between dummies. The picture
+below is made from the drawn GDS by ``make picture``.
+
+.. image:: mastic_core_layout.png
+   :width: 60 %
+
+The core passes DRC in the kit's KLayout deck and in Magic's full rules, and
+its extracted netlist matches the schematic in Netgen (core configuration,
+the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2). Extraction is of capacitance only. The input stage, gain stage
+and bias block are not drawn.

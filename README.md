@@ -59,19 +59,26 @@ degeneration resistors lie side by side between dummies. The core measures
 65.7 um by 91.0 um (5972 um2). Its picture, doc/mastic_core_layout.png, is
 made by `make picture` from the drawn GDS.
 
+The channel has an event-free behavioural model in Verilog-A, with the pins
+of the analog top. Its front end is the path gain with two poles, and its
+comparator a limited first stage and two further gains with poles, fitted at
+each corner to the extracted core so that its walk matches the transistors'.
+It serves as the comparator of the calibration logic's own testbench, which
+runs the SystemVerilog through d_cosim. The logic also passes an Icarus reset
+test and the stock OpenROAD flow on sky130hd.
+
 ## 2 Results
 
-The figures below come from the CI run of 23 December 2026 on a fresh clone
-of commit 271dbe3, in which `make check` ran `signoff run` on both sign-off
-configurations. In the channel runs the core (comparator and trim DAC) is the
-netlist extracted from its layout, with wiring capacitance, and the input
-stage, gain stage, bias block and kit cells are simulated from their
-schematics with estimated wire loads. signoff's own table marks the channel
-rows "on the schematic", while the netlists of that run show the extracted
-core in every channel testbench. Mismatch
-rows give the worst of 10 fixed-seed samples at each corner. The corners are
-tt (1.8 V, 27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss,
-1.62 V, 70 C, low R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+The figures below come from the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2, in which `make check` ran
+`signoff run` on both sign-off configurations. In the channel runs the core
+(comparator and trim DAC) is the netlist extracted from its layout, with
+wiring capacitance, and the input stage, gain stage, bias block and kit cells
+are simulated from their schematics with estimated wire loads. signoff's own
+table marks the channel rows "on the schematic", while the netlists of that
+run show the extracted core in every channel testbench. Mismatch rows give the
+worst of 10 fixed-seed samples at each corner. The corners are tt (1.8 V,
+27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss, 1.62 V, 70 C, low
+R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 
 | Row | Limit | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|
@@ -85,22 +92,25 @@ tt (1.8 V, 27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss,
 | Double-pulse delay shift (ns) | at most 0.3 | 0.003 | 0.005 | 0.003 | 0.002 | met |
 | Input return loss, 10 to 500 MHz (dB) | at least 10 (stretch 14) | 23.6 | 22.7 | 23.8 | 23.7 | met, stretch met |
 | Noise at the comparator input, .noise estimate (mV rms) | at most 1.5 | 0.55 | 0.52 | 0.54 | 0.55 | met |
+| Comparator core's own input-referred noise (mV rms) | printed | 0.215 | 0.187 | 0.227 | 0.238 | printed (project row) |
 | Residual offset after calibration, worst sample (mV) | at most 4 | 1.44 | 2.07 | 1.77 | 1.45 | met |
 | Calibration cycles at 25 MHz | at most 64 | 35.8 | 35.8 | 35.8 | 35.8 | met |
 | Offset before trim, -(c0 - 34) x 1.25 mV, range over samples (mV) | printed | -8.8 to 10.0 | -3.8 to 16.3 | -5.0 to 13.8 | -16.3 to 1.3 | printed |
 | Calibrated code c0, range over samples | 1 to 67 | 26 to 41 | 21 to 37 | 23 to 38 | 33 to 47 | met (project row) |
 | Trim step of the extracted core, range over 7 segments (mV) | 1.0 to 1.5 | 1.17 to 1.21 | 1.13 to 1.16 | 1.13 to 1.18 | 1.18 to 1.21 | met (core configuration) |
-| Model walk against transistors (ns) | at most 0.25 | | | | | open, model not built |
-| Logic bench, reset test, flow slack and routing | | | | | | open, not built |
+| Model walk against transistors, 40 and 200 mV (ns) | at most 0.25 (project row 0.05) | 0.0072 | 0.0075 | 0.0054 | 0.0058 | met, project row met |
+| Logic testbench failures (60 cases) | 0 | 0 | | | | met |
+| Unknown outputs after reset, Icarus | 0 | 0 | | | | met |
+| Worst setup and hold slack, slow and fast library corners, 5 % derate (ns) | at least 0 | 26.28 and 0.161 | | | | met |
+| Routing violations after the stock flow | 0 | 0 | | | | met |
 
-The drawn core passes DRC in the kit's KLayout deck and Magic's full rules,
-matches its schematic in LVS, and its two planted faults fail LVS as they
-must, so its configuration's verdict is SIGNOFF PASS. The channel's planted
-fault fails the function row. The whole CI run took 1785 s on 8 cores.
-The channel's verdict is SIGNOFF OPEN. The rows without figures stand in
-`signoff/pending` with their reasons, as do the parts not built yet (the
-Verilog-A model, the logic's bench and flow, and the datasheet) and the design
-budgets of the architecture that are not met yet.
+Both configurations end in SIGNOFF PASS. The drawn core passes DRC in the
+kit's KLayout deck and Magic's full rules and matches its schematic in LVS.
+The five planted faults fail their items as they must. The whole CI run
+took 1377 s on 8 cores, with the two configurations run at once. The design
+budgets of the architecture that are not met yet stand in `signoff/pending`
+with their reasons. These budgets are not rows of the specification and gate
+nothing. The datasheet holds the full characteristics.
 
 ## 3 Use
 
