@@ -141,73 +141,64 @@ def thresholds(folder, parameters, vdd):
 def plain_ticks(axes, ticks):
     from matplotlib.ticker import NullFormatter
 
+    axes.set_xscale("log")
     axes.set_xticks(ticks)
     axes.set_xticklabels([str(tick) for tick in ticks])
     axes.xaxis.set_minor_formatter(NullFormatter())
 
 
-def plot_walk(walks, points, path):
+def plot(path, title, xlabel, ylabel, draw):
+    """One datasheet plot, drawn by draw(axes) and written as PNG."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    for corner, colour in zip(CORNERS, ["C0", "C1", "C2", "C3"]):
-        amplitudes, walk = walks[corner]
-        axes.plot(np.array(amplitudes) * 1e3, np.array(walk) * 1e9, color=colour, label=corner)
-        amplitudes, walk = points[corner]
-        axes.plot(np.array(amplitudes) * 1e3, np.array(walk) * 1e9, "o", color=colour,
-                  markerfacecolor="none")
-    axes.set_xscale("log")
-    plain_ticks(axes, [30, 50, 100, 200, 500])
-    axes.set_xlabel("Incident amplitude (mV)")
-    axes.set_ylabel("Walk from 100 mV (ns)")
-    axes.set_title("Walk at 10 mV threshold: model lines, transistor circles", fontsize=9)
+    draw(axes)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, metadata=PNG_METADATA)
     plt.close(figure)
+
+
+def plot_walk(walks, points, path):
+    def draw(axes):
+        for corner, colour in zip(CORNERS, ["C0", "C1", "C2", "C3"]):
+            amplitudes, walk = walks[corner]
+            axes.plot(np.array(amplitudes) * 1e3, np.array(walk) * 1e9, color=colour,
+                      label=corner)
+            amplitudes, walk = points[corner]
+            axes.plot(np.array(amplitudes) * 1e3, np.array(walk) * 1e9, "o", color=colour,
+                      markerfacecolor="none")
+        plain_ticks(axes, [30, 50, 100, 200, 500])
+
+    plot(path, "Walk at 10 mV threshold: model lines, transistor circles",
+         "Incident amplitude (mV)", "Walk from 100 mV (ns)", draw)
 
 
 def plot_thresholds(curves, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    def draw(axes):
+        for corner in CORNERS:
+            axes.plot(list(CODES), curves[corner] * 1e3, label=corner)
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    for corner in CORNERS:
-        axes.plot(list(CODES), curves[corner] * 1e3, label=corner)
-    axes.set_xlabel("Trim code")
-    axes.set_ylabel("Line threshold (mV)")
-    axes.set_title("Line threshold against code, model", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, metadata=PNG_METADATA)
-    plt.close(figure)
+    plot(path, "Line threshold against code, model", "Trim code", "Line threshold (mV)",
+         draw)
 
 
 def plot_return_loss(losses, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    def draw(axes):
+        for corner in CORNERS:
+            frequency, loss = losses[corner]
+            axes.plot(frequency / 1e6, loss, label=corner)
+        axes.axhline(10, color="k", linewidth=0.8, linestyle="--")
+        plain_ticks(axes, [10, 20, 50, 100, 200, 500])
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    for corner in CORNERS:
-        frequency, loss = losses[corner]
-        axes.plot(frequency / 1e6, loss, label=corner)
-    axes.axhline(10, color="k", linewidth=0.8, linestyle="--")
-    axes.set_xscale("log")
-    plain_ticks(axes, [10, 20, 50, 100, 200, 500])
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Return loss (dB)")
-    axes.set_title("Input return loss at the pad, schematic", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, metadata=PNG_METADATA)
-    plt.close(figure)
+    plot(path, "Input return loss at the pad, schematic", "Frequency (MHz)",
+         "Return loss (dB)", draw)
 
 
 def return_loss(raw):
