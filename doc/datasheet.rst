@@ -224,9 +224,10 @@ on the schematic at tt, gave 0 errors, code 73, done after 35.3 cycles and
 
 The characteristics below hold over the four corners of section 3, and where
 marked over 10 fixed-seed mismatch samples at each corner. Typical is tt.
-They come from the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2, with the core extracted and the other blocks
-simulated from their schematics, and the limit of each row is the
-specification's unless marked as a design figure.
+They come from the CI run of 23 December 2026 on a fresh clone of commit
+1b9b0c3, with the core extracted and the other blocks simulated from their
+schematics, and the limit of each row is the specification's unless marked as
+a design figure.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +352,7 @@ fires out. At word w it lies near w counts of 4 s / G above the baseline, so
 it scales with the DAC step over the path gain and moves between corners. The
 walk testbench measures it with staircases of pulses in 0.5 mV steps, after
 calibrations at words 2 and 10, and then uses the word nearest 10 mV. Its
-figures at every corner are given in the following table (the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2).
+figures at every corner are given in the following table (CI run of commit 1b9b0c3).
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +410,7 @@ noise is the noise of the core's first stage output (trimp - trimn) from
 inputs driven from sources of no resistance at code 34. It holds the pair,
 loads, degeneration, bridge and trim DAC, and the DAC's cells give 42 % of it
 at tt. The two figures are given side by side in the following table
-(the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2, core extracted). Their sum in quadrature is only a guide,
+(CI run of commit 1b9b0c3, core extracted). Their sum in quadrature is only a guide,
 because the first stage's own pole limits the core's band.
 
 .. list-table::
@@ -520,7 +521,7 @@ pulses. Walk is referred to 100 mV, and the walk error is the larger model
 error at 40 and 200 mV. The delay errors are printed and not judged.
 
 The agreement of the model with the transistors is given in the following
-table (the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2).
+table (CI run of commit 1b9b0c3).
 
 .. list-table::
    :header-rows: 1
@@ -579,7 +580,7 @@ reaches the logic through a kit buffer and an adc_bridge, each bridge with
 100 ps of delay.
 
 The logic has its own testbench and flow, whose results are given in the
-following table (the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2).
+following table (CI run of commit 1b9b0c3).
 
 .. list-table::
    :header-rows: 1
@@ -635,5 +636,5 @@ below is made from the drawn GDS by ``make picture``.
 
 The core passes DRC in the kit's KLayout deck and in Magic's full rules, and
 its extracted netlist matches the schematic in Netgen (core configuration,
-the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2). Extraction is of capacitance only. The input stage, gain stage
+CI run of commit 1b9b0c3). Extraction is of capacitance only. The input stage, gain stage
 and bias block are not drawn.

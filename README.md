@@ -69,16 +69,17 @@ test and the stock OpenROAD flow on sky130hd.
 
 ## 2 Results
 
-The figures below come from the CI run of 23 December 2026 on a fresh clone of commit 2f1a9c2, in which `make check` ran
-`signoff run` on both sign-off configurations. In the channel runs the core
-(comparator and trim DAC) is the netlist extracted from its layout, with
-wiring capacitance, and the input stage, gain stage, bias block and kit cells
-are simulated from their schematics with estimated wire loads. signoff's own
-table marks the channel rows "on the schematic", while the netlists of that
-run show the extracted core in every channel testbench. Mismatch rows give the
-worst of 10 fixed-seed samples at each corner. The corners are tt (1.8 V,
-27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss, 1.62 V, 70 C, low
-R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+The figures below come from the CI run of 23 December 2026 on a fresh clone of
+commit 1b9b0c3, in which `make check` ran `signoff run` on both sign-off
+configurations. In the channel runs the core (comparator and trim DAC) is the
+netlist extracted from its layout, with wiring capacitance, and the input
+stage, gain stage, bias block and kit cells are simulated from their
+schematics with estimated wire loads. signoff's own table marks the channel
+rows "on the schematic", while the netlists of that run show the extracted
+core in every channel testbench. Mismatch rows give the worst of 10 fixed-seed
+samples at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V,
+-30 C, high R and C), slow_hot (ss, 1.62 V, 70 C, low R and C) and fast (ff,
+1.98 V, 70 C, low R and C).
 
 | Row | Limit | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|
@@ -107,7 +108,9 @@ R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 Both configurations end in SIGNOFF PASS. The drawn core passes DRC in the
 kit's KLayout deck and Magic's full rules and matches its schematic in LVS.
 The five planted faults fail their items as they must. The whole CI run
-took 1377 s on 8 cores, with the two configurations run at once. The design
+took 1270 s on 8 cores, with the two configurations run at once. Earlier
+fresh-clone runs of commits 2f1a9c2 and 5de993f printed the same figures in
+1377 s and 1188 s. The design
 budgets of the architecture that are not met yet stand in `signoff/pending`
 with their reasons. These budgets are not rows of the specification and gate
 nothing. The datasheet holds the full characteristics.
