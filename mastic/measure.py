@@ -76,11 +76,9 @@ def average(time, signal, start, stop):
 # Return loss
 # ------------------------------------------------------------------------------
 
-def return_loss_db(frequency, voltage, current, impedance=50.0, low=None, high=None):
-    """Worst (smallest) return loss in dB of the port with the given phasors.
-
-    current flows into the port. Returns (worst_db, frequency_of_worst).
-    """
+def return_loss_curve(frequency, voltage, current, impedance=50.0, low=None, high=None):
+    """Return loss in dB of the port with the given phasors, at each frequency
+    of the band. current flows into the port. Returns (frequency, loss_db)."""
     frequency = np.real(np.asarray(frequency))
     voltage = np.asarray(voltage, dtype=complex)
     current = np.asarray(current, dtype=complex)
@@ -98,9 +96,17 @@ def return_loss_db(frequency, voltage, current, impedance=50.0, low=None, high=N
     reflection = np.abs((port - impedance) / (port + impedance))
     if np.any(reflection == 0):
         reflection = np.maximum(reflection, 1e-12)
-    loss = -20.0 * np.log10(reflection)
+    return frequency[mask], -20.0 * np.log10(reflection)
+
+
+def return_loss_db(frequency, voltage, current, impedance=50.0, low=None, high=None):
+    """Worst (smallest) return loss in dB of the port with the given phasors.
+
+    current flows into the port. Returns (worst_db, frequency_of_worst).
+    """
+    band, loss = return_loss_curve(frequency, voltage, current, impedance, low, high)
     worst = int(np.argmin(loss))
-    return float(loss[worst]), float(frequency[mask][worst])
+    return float(loss[worst]), float(band[worst])
 
 
 # ------------------------------------------------------------------------------

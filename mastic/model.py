@@ -76,8 +76,8 @@ def env_text(name):
     return Path(os.environ[name]).read_text()
 
 
-def code_sources(code, vdd, prefix="code"):
-    return [f"V{prefix}{bit} {prefix}{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(7)]
+def code_sources(code, vdd):
+    return [f"Vcode{bit} code{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(7)]
 
 
 def standard_pulses(starts, heights, base):

@@ -12,7 +12,7 @@ import numpy as np
 
 from mastic import deck
 from mastic.channel import anode_pulse, edges
-from mastic.measure import MeasureError
+from mastic.measure import MeasureError, return_loss_curve
 from mastic.model import OSDI, model_card, model_frontend, within_rails
 from mastic.rawfile import read_raw
 from mastic.walk import line_walk
@@ -203,9 +203,7 @@ def plot_return_loss(losses, path):
 
 def return_loss(raw):
     traces = read_raw(raw, ["frequency", "v(in)", "i(vprobe)"])
-    impedance = traces["v(in)"] / traces["i(vprobe)"]
-    reflection = np.abs((impedance - 50) / (impedance + 50))
-    return np.real(traces["frequency"]), -20 * np.log10(reflection)
+    return return_loss_curve(traces["frequency"], traces["v(in)"], traces["i(vprobe)"])
 
 
 def write_record(path, walks, curves, words, bases):

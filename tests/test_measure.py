@@ -162,3 +162,11 @@ def test_offset_before_trim_sign():
     assert offset_untrimmed(40, 1.25) == pytest.approx(-7.5)
     assert offset_untrimmed(28, 1.25) == pytest.approx(7.5)
     assert offset_untrimmed(34, 1.25) == 0
+
+
+def test_return_loss_curve_of_a_75_ohm_port():
+    from mastic.measure import return_loss_curve
+    frequency = np.array([1e6, 1e7, 1e8, 1e9])
+    band, loss = return_loss_curve(frequency, np.full(4, 75.0), np.ones(4), low=5e6, high=5e8)
+    assert band == pytest.approx([1e7, 1e8])
+    assert loss == pytest.approx([20 * np.log10(125 / 25)] * 2)
