@@ -10,7 +10,8 @@ PYTHON  ?= python3
 CORNER  ?= tt
 
 SETUP     := build/python.stamp
-GDS       := build/gds/mastic_core.gds
+BLOCKS    := mastic_input mastic_gain mastic_core mastic_bias
+GDS       := $(BLOCKS:%=build/gds/%.gds)
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mastic_cal_cosim.so
 MODEL     := build/model/mastic_channel.osdi
@@ -35,17 +36,17 @@ $(SETUP): pyproject.toml
 setup: $(SETUP)
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ------------------------------------------------------------------------------
 
-$(GDS): layout/mastic_core.py $(SETUP)
-	$(PYTHON) layout/mastic_core.py
+build/gds/%.gds: layout/%.py layout/devices.py $(SETUP)
+	$(PYTHON) $<
 
 layout: $(GDS)
 
 # The committed picture is made here, never by CI.
 picture: $(GDS)
-	$(PYTHON) layout/picture.py $(GDS) doc/mastic_core_layout.png
+	$(PYTHON) layout/picture.py doc/mastic_layout.png $(GDS)
 
 # ------------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -84,19 +85,22 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 # Every configuration is run whole, all of them at once, and SIGNOFF FAIL or
-# ERROR in any stops the build. The core's configuration is small, so it
-# shares the machine with the channel's rather than waiting for it.
+# ERROR in any stops the build. The block configurations are small, so they
+# share the machine with the channel's rather than waiting for it. The pending
+# list is printed whatever the verdicts.
 signoff: setup layout cosim model
 	status=0; runs=(); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1 & runs+=($$!); \
+	  ( started=$$(date +%s); rc=0; $(SIGNOFF) run $$config || rc=$$?; \
+	    echo "wall time of $$name: $$(( $$(date +%s) - started )) s"; exit $$rc ) \
+	    > build/$$name.signoff.log 2>&1 & runs+=($$!); \
 	done; \
 	for run in "$${runs[@]}"; do wait $$run || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	echo "---- signoff/pending"; \
+	cat signoff/pending; \
 	exit $$status
-	@echo "---- signoff/pending"
-	@cat signoff/pending
 
 check: test signoff
 
