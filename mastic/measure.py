@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py   crossings, return loss and calibration residual
+# measure.py   crossings, return loss, residual and loop gain
 # ------------------------------------------------------------------------------
 
 import numpy as np
@@ -153,3 +153,68 @@ def switching_point(peaks, fired):
 def offset_untrimmed(code_zero, step, zero_code=34):
     """Channel offset before trim, -(c0 - 34) x s."""
     return -(code_zero - zero_code) * step
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def loop_gain(return_voltage, forward_voltage, forward_current, injected=1.0):
+    """Loop gain T by Middlebrook's double injection at one break point.
+
+    The loop is broken between its return side (node x, which the loop
+    drives) and its forward side (node y, the amplifier input). The voltage
+    run has a series source between them, and gives v_x and v_y. The current
+    run injects `injected` into x with the series source at zero, and gives
+    the current i_y that flows on into y. T is positive for negative
+    feedback at low frequency.
+    """
+    v_x = np.asarray(return_voltage, dtype=complex)
+    v_y = np.asarray(forward_voltage, dtype=complex)
+    i_y = np.asarray(forward_current, dtype=complex)
+    if not v_x.shape == v_y.shape == i_y.shape or v_x.ndim != 1 or v_x.size == 0:
+        raise MeasureError("injection traces must be one-dimensional and equally long")
+    if np.any(v_y == 0) or np.any(i_y == 0):
+        raise MeasureError("zero forward voltage or current, the break point is open")
+
+    voltage_ratio = -v_x / v_y
+    current_ratio = (injected - i_y) / i_y
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, gain):
+    """Worst phase margin of a loop gain over its unity crossings.
+
+    Returns (margin_deg, crossover_hz). A loop whose gain stays under unity
+    at every frequency cannot reach -1, and is returned as (180, None).
+    """
+    frequency = np.real(np.asarray(frequency))
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.shape != gain.shape or frequency.size < 2:
+        raise MeasureError("frequency and loop gain must be equally long, two points or more")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not increasing")
+    if gain.real[0] <= 0:
+        raise MeasureError("loop gain at the lowest frequency is not negative feedback")
+
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    rises = np.nonzero((magnitude[:-1] < 1) & (magnitude[1:] >= 1))[0]
+    crossings_at = np.concatenate([falls, rises])
+    if crossings_at.size == 0:
+        if magnitude[0] >= 1:
+            raise MeasureError("loop gain never falls to unity in the frequency range")
+        return 180.0, None
+
+    worst = None
+    for index in crossings_at:
+        decibels = 20 * np.log10(magnitude[index:index + 2])
+        share = decibels[0] / (decibels[0] - decibels[1])
+        logs = np.log10(frequency[index:index + 2])
+        crossover = 10 ** (logs[0] + share * (logs[1] - logs[0]))
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        margin = 180.0 + angle
+        if worst is None or margin < worst[0]:
+            worst = (float(margin), float(crossover))
+    return worst
