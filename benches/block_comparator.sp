@@ -79,8 +79,6 @@ Vcode6 code6 0 0
 * smallest firing pulse is found by bisection on its peak to 0.05 mV. The
 * quiet bound is a pulse that peaks at S(c), and the firing bound is found by
 * doubling from 4 mV above it, up to 128 mV.
-* At code 100 the baseline stays where it was at code 34, as in a calibrated
-* channel set to a high word.
 * The overdrive is the measured peak of the smallest firing pulse at the
 * source resistors, less S(c). Core current is taken from the first pulse at
 * code 34 before the pulse arrives.
@@ -101,7 +99,7 @@ set baseline34 = 0
 set baseline_valid = 0
 set core = 999
 
-foreach code 1 34 67 100
+foreach code 1 34 67
   let k = 0
   while k < 7
     let b = floor($code / 2^k) - 2 * floor($code / 2^(k + 1))
@@ -133,15 +131,8 @@ foreach code 1 34 67 100
     set valid = 0
   end
 
-  if $code = 100
-    set rest = $baseline34
-    if $baseline_valid = 0
-      set valid = 0
-    end
-  else
-    let rest_level = fine - 1.5m
-    set rest = "$&rest_level"
-  end
+  let rest_level = fine - 1.5m
+  set rest = "$&rest_level"
   if $code = 34
     set baseline34 = $rest
     set baseline_valid = $valid
@@ -244,13 +235,8 @@ foreach code 1 34 67 100
     let vsw_mv = $switching * 1e3
     let overdrive_mv = ($firing_peak - $switching) * 1e3
   end
-  if $code = 100
-    echo "vsw_code100_mv = $&vsw_mv"
-    echo "overdrive_code100_mv = $&overdrive_mv"
-  else
-    echo "vsw_mv = $&vsw_mv"
-    echo "overdrive_mv = $&overdrive_mv"
-  end
+  echo "vsw_mv = $&vsw_mv"
+  echo "overdrive_mv = $&overdrive_mv"
   echo "search_shots = $shots"
 end
 

@@ -12,9 +12,11 @@ MASTIC design review findings
 The plan was reviewed by reading and hand calculation before any circuit was
 drawn, and a second reading later added case S1. Cases S2 and S3 came from
 the first circuits, which changed the architecture, and were reviewed in the
-same way. The table below holds each
-finding with its failing case, its severity, the fix taken into the
-architecture and the test or run that covers it.
+same way. Cases C1 to C4 and D1 to D5 came from reading the first circuit
+and the changed plan, and cases E1 to E5 from reading the built channel
+netlist by netlist with further cases simulated on the extracted core. The
+table below holds each finding with its failing case, its severity, the fix
+taken into the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +194,8 @@ changed plan added findings D1 to D5.
        point lies at 97 % of the bench pulse's rounded peak.
      - serious
      - The bound holds at codes 1, 34 and 67 with the baseline one step
-       below. Code 100 is printed only, and high words are judged by the line
-       threshold per count.
+       below, and high words are judged by the line threshold per count.
+       Code 100 was printed only, and left the CI testbench with E2.
      - rows comparator_overdrive and threshold_per_count
    * - D2
      - The DAC-order fault edits the core's schematic, which no channel
@@ -230,3 +232,42 @@ changed plan added findings D1 to D5.
        registered at the third rising edge after the release.
      - every channel testbench, and the word-change cases of the logic
        testbench
+   * - E1
+     - The first inverter of the comparator's buffer carries an 80 kohm
+       feedback resistor and a clamp, a feedback amplifier whose stability
+       rested only on the function testbench's idle checks.
+     - serious
+     - A loop-gain testbench breaks the loop at drive by double injection on
+       the comparator's schematic, with the extracted core's wiring on drive
+       and sharp, at the trip and at the clamped idle point 40 steps below.
+     - row comparator_stability at every corner
+   * - E2
+     - A fresh-clone CI run took 3072 s against the 30-minute aim, before
+       three more blocks were drawn.
+     - serious
+     - The comparator testbench no longer runs code 100, which no row reads,
+       and each configuration prints its own wall time.
+     - the wall time printed by the CI run
+   * - E3
+     - ``make signoff`` returned its status before printing the pending list,
+       so a failing run never showed it.
+     - minor
+     - The list is printed whatever the verdicts.
+     - the CI log
+   * - E4
+     - The input stage, gain stage and bias block were schematics with
+       estimated wire loads, so return loss, noise and the path gain rested
+       on estimates and the channel could not be placed.
+     - serious
+     - Each block is drawn by its own script on shared primitives, signed
+       off in its own configuration with one locked row, and extracted in
+       every channel testbench.
+     - the three block configurations, and the channel rows on four
+       extracted blocks
+   * - E5
+     - A 1 V pulse drives in to about -0.7 V and forward-biases the input
+       cells' sources, and nothing states what the pin tolerates.
+     - minor
+     - The datasheet will state the largest pulse simulated and its recovery
+       as an absolute rating.
+     - the datasheet, in the work after the drawing
