@@ -34,6 +34,12 @@ vdac       dac_d     0         1.2
 xdac_top   dac_d     vbdc dac_mid 0 sky130_fd_pr__nfet_01v8 w=1 l=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdac_bot   dac_mid   vbd  0    0  sky130_fd_pr__nfet_01v8 w=1 l=4   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* The replica's devices are renumbered in the extracted block, so its current
+* is read from a copy of its shunt held at the shunt's own voltage.
+erep       rep_copy  0         xbias.replica_src 0 1
+vrep       rep_copy  rep_res   0
+xrep_shunt rep_res   0    0       sky130_fd_pr__res_high_po w=5.73 l=27
+
 .control
 
 op
@@ -56,7 +62,7 @@ print vg_v vbn_v vbnc_v vbd_v vbdc_v
 let tail_unit_ua    = -i(vtail)*1e6
 let cascode_unit_ua = -i(vcas)*1e6
 let dac_unit_ua     = -i(vdac)*1e6
-let replica_ua      = @m.xbias.xreplica.msky130_fd_pr__nfet_01v8[id]*1e6
+let replica_ua      = i(vrep)*1e6
 let bias_ma         = -i(vdd)*1e3
 print tail_unit_ua cascode_unit_ua dac_unit_ua replica_ua bias_ma
 

@@ -69,25 +69,30 @@ xrreplica  replica_src vss         vss                     sky130_fd_pr__res_hig
 
 * The shunt is bypassed so that vg recovers from a pulse kick through 1/gm
 * rather than through RS_u. A 200 mV pulse then leaves 0.6 % of its kick
-* after 30 ns, against about 1 % without the bypass.
-xcsrc1     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsrc2     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsrc3     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* after 30 ns, against about 1 % without the bypass. It is drawn as twelve
+* 25 um MIM units, 15.2 pF in all.
+xcsrc1     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc2     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc3     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc4     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc5     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc6     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc7     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc8     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc9     replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc10    replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc11    replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcsrc12    replica_src vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* Nine cells of 27.5 fF gate make 0.25 pF. 6.45 pF is 26 times that, and
-* 23 times at the low MIM corner.
-xcvg1      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-xcvg2      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-
-* ------------------------------------------------------------------------------
-* Wire-load estimates
-* ------------------------------------------------------------------------------
-
-cw_vg      vg    vss  50f
-cw_vbn     vbn   vss  50f
-cw_vbnc    vbnc  vss  50f
-cw_vbd     vbd   vss  30f
-cw_vbdc    vbdc  vss  30f
-cw_iref    iref  vss  20f
+* Nine cells of 27.5 fF gate make 0.25 pF. The eight 25 x 16 um units make
+* 6.5 pF, 26 times that, and 23 times at the low MIM corner.
+xcvg1      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
+xcvg2      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
+xcvg3      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
+xcvg4      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
+xcvg5      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
+xcvg6      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
+xcvg7      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
+xcvg8      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
 
 .ends mastic_bias
