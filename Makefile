@@ -39,7 +39,7 @@ setup: $(SETUP)
 # Drawn blocks
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds: layout/%.py layout/devices.py $(SETUP)
+build/gds/%.gds: layout/%.py layout/devices.py | $(SETUP)
 	$(PYTHON) $<
 
 layout: $(GDS)

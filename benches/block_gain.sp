@@ -90,17 +90,17 @@ print gain bw_ghz
 
 * The first pulse ends at 6.5 ns. The settling time runs from there until the
 * output stays within 1 mV of its baseline, and shift_ps compares the two
-* pulses' crossings of 0.1 V above the baseline.
+* pulses' crossings of 0.1 V away from the baseline. The crossings are taken
+* on the magnitude, so that a stage of the wrong sign still reports its gain.
 tran 5p 60n
 let vdiff     = v(outp) - v(outn)
 let deviation = abs(vdiff - vdiff[0])
-let level     = vdiff[0] + 0.1
 let t_quiet   = 44e-9
 let t_first   = 0
 let t_second  = 0
 meas tran t_quiet  when deviation=1m cross=last from=6.5n to=44n
-meas tran t_first  when vdiff=level rise=1
-meas tran t_second when vdiff=level rise=2
+meas tran t_first  when deviation=0.1 rise=1
+meas tran t_second when deviation=0.1 rise=2
 let settle_ns = (t_quiet - 6.5e-9) * 1e9
 let shift_ps  = abs(t_second - t_first - 40e-9) * 1e12
 print settle_ns shift_ps
