@@ -127,7 +127,7 @@ CROSSING_CONFIG  := benches/crossings.toml
 CROSSING_CORNERS := fast_cold_high_rc,fast_hot_low_vdd,slow_hot_high_rc,typical_cold,typical_hot
 CROSSING_BENCHES := block_input block_bias block_gain block_comparator core_step
 
-crossings:
+crossings: setup layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 \

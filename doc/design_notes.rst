@@ -291,6 +291,70 @@ The drawn core met the failures below on its way to a clean DRC and LVS.
        configurations run at once and the walk's two threshold runs side by
        side, the fresh-clone CI run of commit 2f1a9c2 took 1377 s.
 
+1.7 Drawn input stage, gain stage and bias block
+------------------------------------------------
+
+The three blocks around the core are drawn by their own scripts on the
+primitives of layout/devices.py, with every resistor built from identical
+units in series and every MIM capacitor from units of at most 25 um a side.
+A unit's length is chosen for resistance, not drawn length, because each unit
+adds the kit model's head resistance (about 59 ohm at 5.73 um). The input
+stage's shunt is three units of 8.13 um and its load two, within 0.4 % of
+the single resistors at -30, 27 and 70 C. The gain stage's degeneration is
+five units of 2.905 um and its load six, within 0.7 %. Units of the old
+length divided by the count would have come out 25 to 60 % high. The blocks
+met the failures below on their way to a clean DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - capm.2b_a (KLayout) and capm.11 (Magic) at the input stage's filter.
+     - The met3 pad of cg_ref's via to met4 lay 1.1 um from the MIM bottom
+       plate, against 1.2 and 1.34 um from unrelated met3.
+     - The via was moved 1 um further out.
+   * - The input stage's bandwidth fell from 4.0 to 2.98 GHz at tt once
+       extracted, with the row still met.
+     - The loads sat above the shunts, so every cell carried a 55 um drain
+       line and cg_sig about 108 fF.
+     - The loads sit next to the drain and the shunt's long line runs on in,
+       beside the cell. cg_sig fell to about 20 fF and the bandwidth rose to
+       3.71 GHz, for 0.6 dB less return loss (23.6 dB at tt).
+   * - capm.6 in the kit's KLayout deck on the bias block's 50 um plates.
+     - The deck refuses a MIM wider than 40 um in both directions.
+     - The bypass became twelve 25 x 25 um units and the vg capacitor eight
+       25 x 16 um units, and the schematic holds the same units.
+   * - Odd finger counts in the bias block's pfet mirror.
+     - A dummy must have every terminal on one net, which a continuous strip
+       with odd devices cannot give.
+     - The odd single fingers meet in the middle of the strip across two
+       diffusion breaks.
+   * - LVS reported the gain stage's vss as unconnected.
+     - Its label sat on a tap corner with no met1 under it.
+     - The label moved onto the tap column's met1.
+   * - LU.2 in the gain stage's upper pair row, and broken contacts where tap
+       columns crossed the strips' corners.
+     - The row lay more than 15 um from a tap, and the columns overlapped the
+       strips.
+     - Tap columns stand on both sides of the pair and stop at the strips,
+       joined to them on met1.
+   * - The gain stage's bandwidth fell from 1.62 GHz on the schematic to
+       1.18 GHz extracted at tt, with the row met and no row on bandwidth.
+     - The source buses span the 344 um resistor row and carry about 80 fF,
+       and outp and outn about 27 fF, most of it coupling inside the pair.
+     - None yet. The architecture's 900 MHz budget still holds, and the
+       channel rows are judged on the extracted stage.
+   * - The bias block's mirror currents differ from the schematic's at slow
+       and fast (dac_unit_ua 1.021 against 0.975 uA at slow).
+     - The schematic gives multi-finger devices as a total w with nf, which
+       the kit bins differently at ss and ff from the single fingers that
+       extraction gives.
+     - None needed for the block's row, which is judged extracted. Every
+       channel testbench now simulates the extracted bias block.
+
 2. Power-up run
 ===============
 
