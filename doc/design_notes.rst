@@ -355,6 +355,83 @@ met the failures below on their way to a clean DRC and LVS.
      - None needed for the block's row, which is judged extracted. Every
        channel testbench now simulates the extracted bias block.
 
+1.8 Comparator loop stability
+-----------------------------
+
+The first inverter of the comparator's buffer (sharp from drive) carries the
+80 kohm feedback resistor and the clamp from sharp back to drive, a shunt
+feedback loop around an inverter. The stability testbench (mastic/stability.py)
+breaks it at drive by Middlebrook's double injection. The comparator's
+schematic is copied with the inverter's two gates moved to a node of their
+own, a 0 V source joins drive (the return side) to the gates (the forward
+side), and a current source injects into drive. One AC run drives the
+voltage source and one the current source, and the loop gain is
+
+.. math::
+
+   T = \frac{T_v T_i - 1}{T_v + T_i + 2}, \qquad
+   T_v = -\frac{v_{drive}}{v_{gate}}, \qquad
+   T_i = \frac{1 - i_{gate}}{i_{gate}}.
+
+The formula gives the transconductor's return ratio exactly on a model loop
+in tests/test_loop_gain.py, at either of two break points. The loop cannot
+be broken inside the extracted core, so the testbench adds the extracted
+core's wiring on drive (5.4 fF), on sharp (3.9 fF) and between them
+(0.4 fF), read from the sign-off netlist, and runs with the extracted bias
+block, the DAC's schematic and the TDC load. Two operating points are
+judged. At the trip, the input sits at the DC switching point at code 34
+(out at vdd/2). At the idle point, the code is raised by 40 steps with the
+input unchanged, so the baseline lies 40 steps below the switching point and
+the clamp carries 42 to 70 uA of the stage's sink.
+
+The table below gives the loop at each corner, from ``signoff run
+--only spec`` of commit 943c687 with all four blocks extracted. A loop gain
+that stays under unity cannot reach -1, and its margin is given as 180
+degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip loop gain
+     - Trip crossover (MHz)
+     - Trip margin (deg)
+     - Idle clamp current (uA)
+     - Idle loop gain
+     - Idle margin (deg)
+   * - tt
+     - 2.26
+     - 434
+     - 105.8
+     - 60.6
+     - 1.29
+     - 135.5
+   * - slow
+     - 2.46
+     - 390
+     - 103.0
+     - 69.8
+     - 0.39
+     - 180 (under unity)
+   * - slow_hot
+     - 2.99
+     - 457
+     - 93.1
+     - 50.7
+     - 0.33
+     - 180 (under unity)
+   * - fast
+     - 1.90
+     - 407
+     - 117.2
+     - 41.7
+     - 2.32
+     - 103.0
+
+The loop gain is only 0.3 to 3.0 and the margin stays above 90 degrees at
+both points. The worst margin, 93.1 degrees at slow_hot, is judged by the row
+comparator_stability against 45 degrees.
+
 2. Power-up run
 ===============
 

@@ -12,7 +12,7 @@ from mastic.rawfile import RawFileError, read_raw
 DONE_BY = 1.58e-6
 BASELINE = (1.565e-6, 1.595e-6)
 STAIR_START = 1.6e-6
-SPACING = 20e-9
+SPACING = 40e-9
 PULSES = 40
 STEP_AT_COMPARATOR = 0.2e-3
 STEP_MARGIN = 0.8

@@ -16,7 +16,7 @@ from mastic.rawfile import RawFileError, read_raw
 
 DONE_BY = 1.58e-6
 START = 1.6e-6
-STAIR_SPACING = 20e-9
+STAIR_SPACING = 40e-9
 WALK_SPACING = 100e-9
 HIGH_WORD = 10
 LOW_WORD = 2

@@ -42,22 +42,29 @@ DC switching point even when the baseline sits far below it. A 13 kohm bridge
 between the pair's drains holds the first stage's gain near 5, and the first
 inverter of the buffer carries an 80 kohm feedback resistor and a clamp diode
 that keep its input near its own threshold. That resistor is the only local
-feedback in the path. Its stability is not shown by a loop-gain run yet and
-stands in the pending list. The bias is a cascoded mirror of the bench's iref
-with no self-biased loop, so no start-up row applies.
+feedback in the path, and its loop is judged by a loop-gain testbench (phase
+margin at least 45 degrees at the trip and at the clamped idle point). The
+bias is a cascoded mirror of the bench's iref with no self-biased loop, so no
+start-up row applies.
 
 rst_n is released between clock edges, and word is registered at the third
 rising clock edge after the release. word must be stable from the release
 until that edge, and a new word takes effect at the next reset.
 
-mastic_core, the comparator with its trim DAC, is drawn by the script
-layout/mastic_core.py. The DAC is an array of 200 identical unit cells in
-which every bit sits symmetrically about the centre, inside a ring of dummy
-units. The input pair is a common centroid in two rows (ABBA over BAAB) with
-dummy fingers at both ends, the load pair is interdigitated and the
-degeneration resistors lie side by side between dummies. The core measures
-65.7 um by 91.0 um (5972 um2). Its picture, doc/mastic_core_layout.png, is
-made by `make picture` from the drawn GDS.
+Every leaf block is drawn by its own klayout.db script in layout/, on the
+device and via primitives of layout/devices.py, and every channel testbench
+simulates the four blocks as extracted from their layouts. The matching that
+each block is drawn with is given below.
+
+| Block | Script | Matching |
+|---|---|---|
+| mastic_input | layout/mastic_input.py | Eight signal cells and the baseline cell in one row of identical cells in one orientation, the baseline cell in the middle and a dummy cell at each end. Shunts and loads are units of one resistor drawing with dummies between them. The baseline filter is 16 MIM units, and every cell reaches cg_sig through a binary tree of equal lengths. |
+| mastic_gain | layout/mastic_gain.py | Pair in common centroid (ABBA over BAAB) with dummy fingers. Degeneration and loads are 52 identical units in one row mirrored about its centre, with dummies at both ends. The cascoded tail is 28 unit fingers. |
+| mastic_core | layout/mastic_core.py | 200 identical DAC unit cells with every bit symmetric about the centre inside a ring of dummies. Pair in common centroid in two rows, the load pair interdigitated and the degeneration resistors side by side between dummies. |
+| mastic_bias | layout/mastic_bias.py | Each mirror's fingers interdigitated with the reference fingers in one strip, dummies at the ends, and the MIM and MOS capacitors beside the mirror. |
+
+The picture doc/mastic_layout.png shows the four blocks side by side at one
+scale. It is made by `make picture` from the drawn GDS.
 
 The channel has an event-free behavioural model in Verilog-A, with the pins
 of the analog top. Its front end is the path gain with two poles, and its
