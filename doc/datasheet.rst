@@ -42,18 +42,18 @@ The channel contains five blocks.
    * - mastic_core
      - Comparator (degenerated lvt pair, pfet mirror loads with a 13 kohm
        bridge, pfet gain stage, inverter buffer) with the binary-weighted trim
-       DAC on the pair's drains. This is the drawn block.
+       DAC on the pair's drains.
    * - mastic_bias
      - Cascoded nfet mirror of iref, and a replica input cell that sets vg.
    * - mastic_cal
      - Calibration search and threshold add, synthesisable SystemVerilog on
        clk.
 
-The figures of this datasheet come from the runs named beside them. In every
-channel run the core is the netlist extracted from its layout with wiring
-capacitance, and the input stage, gain stage, bias block and kit cells are
-simulated from their schematics with estimated wire loads. Model figures come
-from the behavioural model of section 9.
+The figures of this datasheet come from the runs named beside them. Every
+block is drawn (section 11), and in every channel run the four blocks are the
+netlists extracted from their layouts with wiring capacitance. Only the kit's
+logic cells are simulated from their schematics. Model figures come from the
+behavioural model of section 9.
 
 2. Pins
 =======
@@ -225,9 +225,8 @@ on the schematic at tt, gave 0 errors, code 73, done after 35.3 cycles and
 The characteristics below hold over the four corners of section 3, and where
 marked over 10 fixed-seed mismatch samples at each corner. Typical is tt.
 They come from the CI run of 23 December 2026 on a fresh clone of commit
-1b9b0c3, with the core extracted and the other blocks simulated from their
-schematics, and the limit of each row is the specification's unless marked as
-a design figure.
+db2aee1, with all four blocks extracted, and the limit of each row is the
+specification's unless marked as a design figure.
 
 .. list-table::
    :header-rows: 1
@@ -240,46 +239,46 @@ a design figure.
      - Limit
      - Unit
    * - Supply power, idle after calibration, with iref
-     - 5.13
-     - 6.04
-     - 7.19
+     - 5.15
+     - 6.05
+     - 7.16
      - at most 8 at typical
      - mW
    * - Delay, source 50 % point to out at vdd/2, 200 mV pulse (includes the
        1 ns line)
      - 1.32
-     - 1.36
-     - 1.50
+     - 1.37
+     - 1.51
      - design figure
      - ns
    * - Time walk, 40 to 200 mV at a 10 mV line threshold
-     - 0.249
-     - 0.254
-     - 0.269
+     - 0.235
+     - 0.247
+     - 0.267
      - at most 1.0
      - ns
    * - Delay shift of the second of two 200 mV pulses 40 ns apart
-     - 0.002
      - 0.003
-     - 0.005
+     - 0.004
+     - 0.006
      - at most 0.3
      - ns
    * - Input return loss, 10 to 500 MHz
-     - 22.7
-     - 23.6
-     - 23.8
+     - 22.6
+     - 23.4
+     - 23.5
      - at least 10
      - dB
    * - Noise at the comparator input, 1 MHz to 2 GHz (section 7)
-     - 0.52
-     - 0.55
-     - 0.55
+     - 0.51
+     - 0.53
+     - 0.54
      - at most 1.5
      - mV rms
    * - Residual offset after calibration at word 0 (mismatch)
      - 0.07
      -
-     - 2.07
+     - 2.15
      - at most 4
      - mV
    * - Clock cycles from reset release to done (mismatch)
@@ -289,15 +288,15 @@ a design figure.
      - at most 64
      - cycles
    * - Calibrated code c0 at word 0 (mismatch)
-     - 21
+     - 27
      -
-     - 47
+     - 50
      - 1 to 67, design figure
      -
    * - Offset before trim, -(c0 - 34) x 1.25 mV (mismatch)
-     - -16.3
+     - -20.0
      -
-     - 16.3
+     - 8.8
      - printed
      - mV
    * - Line threshold per word count
@@ -318,31 +317,46 @@ a design figure.
      - 1.41
      - at most 2.2, design figure
      - mV
-   * - Comparator pulse overdrive at code 100
+   * - Comparator pulse overdrive at code 100 (CI run of commit 1b9b0c3,
+       blocks other than the core from their schematics, no longer run)
      - 16.5
      - 21.1
      - 26.2
      - printed
      - mV
+   * - Phase margin of the comparator's feedback inverter, worst of the trip
+       and the clamped idle point
+     - 93.1
+     - 105.8
+     - 105.8
+     - at least 45
+     - deg
    * - out edges into the TDC load, 10 to 90 %, rise and fall
      - 56
      - 79, 57
      - 112
      - under 150, design figure
      - ps
+   * - Gain stage's own gain
+     - -2.72
+     - -2.54
+     - -2.31
+     - -3.25 to -1.75
+     -
    * - Path gain G from in to gp - gn, 1 MHz
-     - -6.93
-     - -5.46
-     - -3.88
+     - -7.04
+     - -5.53
+     - -3.93
      - 5 +- 30 %, design budget
      -
 
-The path gain misses its budget of the architecture at slow (-6.93), and the
+The path gain misses its budget of the architecture at slow (-7.04), and the
 core and input stage draw more than their current budgets (1.04 and 1.43 mA
 at tt against 0.6 and 1.35 mA). These budgets are design targets, not limits
 of the specification, and stand in the pending list with their reasons. The
 edges and the overdrive come from the comparator's testbench on the core with
-the TDC load, the path gain from the model testbench's AC run.
+the TDC load, the path gain from the model testbench's AC run, and the phase
+margin from the loop-gain testbench (design notes, section 1.8).
 
 6. Line threshold against word
 ==============================
@@ -352,7 +366,7 @@ fires out. At word w it lies near w counts of 4 s / G above the baseline, so
 it scales with the DAC step over the path gain and moves between corners. The
 walk testbench measures it with staircases of pulses in 0.5 mV steps, after
 calibrations at words 2 and 10, and then uses the word nearest 10 mV. Its
-figures at every corner are given in the following table (CI run of commit 1b9b0c3).
+figures at every corner are given in the following table (CI run of commit db2aee1).
 
 .. list-table::
    :header-rows: 1
@@ -365,12 +379,12 @@ figures at every corner are given in the following table (CI run of commit 1b9b0
    * - Line threshold at word 2 (mV)
      - 2.75
      - 2.75
-     - 3.75
+     - 4.25
      - 3.25
    * - Line threshold at word 10 (mV)
      - 12.25
      - 10.75
-     - 16.75
+     - 17.25
      - 14.25
    * - Line threshold per count (mV)
      - 1.19
@@ -383,16 +397,17 @@ figures at every corner are given in the following table (CI run of commit 1b9b0
      - 6
      - 7
    * - Line threshold at that word (mV)
-     - 9.75
-     - 9.75
      - 10.25
+     - 9.75
+     - 10.75
      - 10.25
 
 Word 15 therefore reaches at least 15 mV at every corner. The threshold
 against every word and every code at each corner comes from the model and is
-kept in the model records. The model's threshold per count lies within 1 %
-below and 6 % above the transistors' figures of the table above. The threshold against code
-from the model is plotted below (``make records``).
+kept in the model records. The model's threshold per count, from words 2 and
+10, lies within 0.4 % below and 9.8 % above the transistors' figures of the
+table above. The threshold against code from the model is plotted below
+(``make records`` of commit db2aee1, all blocks extracted).
 
 .. image:: model_threshold.png
    :width: 70 %
@@ -410,7 +425,7 @@ noise is the noise of the core's first stage output (trimp - trimn) from
 inputs driven from sources of no resistance at code 34. It holds the pair,
 loads, degeneration, bridge and trim DAC, and the DAC's cells give 42 % of it
 at tt. The two figures are given side by side in the following table
-(CI run of commit 1b9b0c3, core extracted). Their sum in quadrature is only a guide,
+(CI run of commit db2aee1, all blocks extracted). Their sum in quadrature is only a guide,
 because the first stage's own pole limits the core's band.
 
 .. list-table::
@@ -422,24 +437,24 @@ because the first stage's own pole limits the core's band.
      - slow_hot
      - fast
    * - Path noise at the comparator input, v(gp, gn) (mV rms)
-     - 0.55
-     - 0.52
+     - 0.53
+     - 0.51
+     - 0.53
      - 0.54
-     - 0.55
    * - Comparator core's own input-referred noise (mV rms)
      - 0.215
-     - 0.187
-     - 0.227
-     - 0.238
+     - 0.188
+     - 0.228
+     - 0.237
    * - First stage's low-frequency gain, used to refer it
      - -5.04
-     - -5.22
-     - -4.90
-     - -4.41
+     - -5.19
+     - -4.88
+     - -4.43
 
 The specification's limit of 1.5 mV applies to the path's figure. The input
-return loss against frequency is plotted below (schematic, ``make
-records``).
+return loss against frequency is plotted below (extracted input stage,
+``make records`` of commit db2aee1).
 
 .. image:: return_loss.png
    :width: 70 %
@@ -521,7 +536,7 @@ pulses. Walk is referred to 100 mV, and the walk error is the larger model
 error at 40 and 200 mV. The delay errors are printed and not judged.
 
 The agreement of the model with the transistors is given in the following
-table (CI run of commit 1b9b0c3).
+table (CI run of commit db2aee1).
 
 .. list-table::
    :header-rows: 1
@@ -532,34 +547,35 @@ table (CI run of commit 1b9b0c3).
      - slow_hot
      - fast
    * - Walk error at 40 mV (ns)
-     - 0.0072
-     - 0.0075
-     - 0.0054
-     - 0.0058
+     - 0.0070
+     - 0.0023
+     - 0.0156
+     - 0.0022
    * - Walk error at 200 mV (ns)
-     - 0.0011
-     - 0.0053
-     - 0.0003
-     - 0.0027
+     - 0.0141
+     - 0.0177
+     - 0.0049
+     - 0.0030
    * - Delay error at 100 mV, printed only (ns)
      - -0.007
-     - -0.011
-     - -0.006
-     - -0.008
+     - -0.015
+     - -0.037
+     - -0.014
    * - Word and line threshold, transistors (mV)
-     - 8, 9.75
+     - 8, 10.25
      - 9, 9.75
-     - 6, 10.25
+     - 6, 10.75
      - 7, 10.25
    * - Word and line threshold, model (mV)
      - 8, 9.75
-     - 9, 9.75
-     - 6, 10.75
+     - 9, 10.25
+     - 5, 9.25
      - 7, 10.25
 
 The specification's limit is 0.25 ns, and the project holds the walk error
 to 0.05 ns at every corner. The fitted parameters are listed in the design
-notes (section 4).
+notes (section 4), the last set for the channel with all four blocks
+extracted.
 
 The walk against amplitude from 30 to 500 mV and the line threshold against
 every code, from the model at each corner, are recorded by ``make records``
@@ -580,7 +596,7 @@ reaches the logic through a kit buffer and an adc_bridge, each bridge with
 100 ps of delay.
 
 The logic has its own testbench and flow, whose results are given in the
-following table (CI run of commit 1b9b0c3).
+following table (CI run of commit db2aee1).
 
 .. list-table::
    :header-rows: 1
@@ -622,19 +638,51 @@ testbench, because the model and d_cosim have no metastability.
 11. Layout
 ==========
 
-mastic_core, the comparator with its trim DAC, is drawn by one klayout.db
-script and extracted with its wiring capacitance for every channel run. It
-measures 65.7 um by 91.0 um (5972 um2). The DAC is an array of 200 identical
-unit cells in which every bit sits symmetrically about the centre, inside a
-ring of dummy units. The input pair is a common centroid in two rows (ABBA
-over BAAB) with dummy fingers at both ends, the load pair is interdigitated
-and the degeneration resistors lie side by side between dummies. The picture
-below is made from the drawn GDS by ``make picture``.
+Every block is drawn by its own klayout.db script on shared device and via
+primitives, and extracted with its wiring capacitance for every channel run.
+Their sizes and matching are given in the following table.
 
-.. image:: mastic_core_layout.png
-   :width: 60 %
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
 
-The core passes DRC in the kit's KLayout deck and in Magic's full rules, and
-its extracted netlist matches the schematic in Netgen (core configuration,
-CI run of commit 1b9b0c3). Extraction is of capacitance only. The input stage, gain stage
-and bias block are not drawn.
+   * - Block
+     - Size (um)
+     - Matching
+   * - mastic_input
+     - 217.6 x 107.3
+     - Eight signal cells and the baseline cell in one row of identical cells
+       in one orientation, the baseline cell in the middle and a dummy cell
+       at each end. Shunts and loads are units of one resistor drawing with
+       dummies between them, the baseline filter is 16 MIM units of 25 um,
+       and every cell reaches cg_sig through a binary tree of equal lengths.
+       The input trunk is 2 um of met3.
+   * - mastic_gain
+     - 344.3 x 41.4
+     - Pair in common centroid (ABBA over BAAB) with dummy fingers. The
+       degeneration and loads are 52 identical units in one row mirrored
+       about its centre, with dummies at both ends. The cascoded tail is 28
+       unit fingers.
+   * - mastic_core
+     - 65.7 x 91.0
+     - 200 identical DAC unit cells with every bit symmetric about the
+       centre, inside a ring of dummies. Pair in common centroid in two rows,
+       the load pair interdigitated and the degeneration resistors side by
+       side between dummies.
+   * - mastic_bias
+     - 204.8 x 110.6
+     - Each mirror's fingers interdigitated with the reference fingers in one
+       strip, dummies at the ends, and the MIM and MOS capacitors beside the
+       mirror.
+
+The four blocks cover 66241 um2. The picture below shows them side by side at
+one scale (input stage, gain stage, core, bias block), made from the drawn
+GDS by ``make picture``.
+
+.. image:: mastic_layout.png
+   :width: 100 %
+
+Every block passes DRC in the kit's KLayout deck and in Magic's full rules,
+and its extracted netlist matches the schematic in Netgen, each in its own
+sign-off configuration (CI run of commit db2aee1). Extraction is of
+capacitance only. No antenna or density check is run on the blocks.

@@ -384,8 +384,8 @@ judged. At the trip, the input sits at the DC switching point at code 34
 input unchanged, so the baseline lies 40 steps below the switching point and
 the clamp carries 42 to 70 uA of the stage's sink.
 
-The table below gives the loop at each corner, from ``signoff run
---only spec`` of commit 943c687 with all four blocks extracted. A loop gain
+The table below gives the loop at each corner, from the CI run of commit
+db2aee1 with all four blocks extracted. A loop gain
 that stays under unity cannot reach -1, and its margin is given as 180
 degrees.
 
@@ -431,6 +431,61 @@ degrees.
 The loop gain is only 0.3 to 3.0 and the margin stays above 90 degrees at
 both points. The worst margin, 93.1 degrees at slow_hot, is judged by the row
 comparator_stability against 45 degrees.
+
+1.9 CI time
+-----------
+
+A fresh-clone CI run of commit 65cf55a with an empty HOME had taken 3072 s
+against the 30-minute aim, and drawing three more blocks made the channel
+testbenches 1.7 to 2.1 times slower. The core and the new blocks hold 1053
+devices and 1183 wiring capacitors once extracted, because unit cells and
+dummies are not merged. The channel's spec check alone took 1159 s on 8 cores
+with all four blocks extracted (commit 943c687, run alone). The run time of
+each testbench, one run on one thread, summed over its runs, is given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Run time, all runs (s)
+     - Longest run (s)
+   * - calibration (40 runs)
+     - 4139
+     - 141
+   * - model
+     - 1658
+     - 430
+   * - walk
+     - 1332
+     - 357
+   * - block_comparator
+     - 848
+     - 215
+   * - function and double_pulse
+     - 651
+     - 90
+   * - stability
+     - 217
+     - 69
+   * - all others
+     - 225
+     -
+
+The run was cut in three ways. The comparator testbench no longer searches
+code 100, which no row reads (a quarter of its time). The two gain-stage
+faults, once aimed at the function row and at the threshold per count (a
+walk testbench of 6 minutes a corner), are aimed at the stage gain, a
+testbench of seconds, and the fault check of the channel fell from 306 s to
+22 s. Each configuration prints its own wall time. A fourth cut, halving the
+staircase spacing of the calibration and walk testbenches to 20 ns, was
+tried and taken back. It moved line thresholds by one 0.5 mV step, so the
+threshold per count at slow_hot read 1.75 mV against the row's 1.7 mV, and
+one calibration sample's staircase resolved its switching point to 0.204 mV
+against the 0.2 mV that the residual needs, which points to each pulse of a
+20 ns staircase still disturbing the next. The fresh-clone CI run of commit
+db2aee1, with the 40 ns spacing, took 1475 s, the channel's configuration
+1459 s of it.
 
 2. Power-up run
 ===============
@@ -885,6 +940,113 @@ channel's sign-off configuration.
      - The replica carries 156 uA at tt, 4 % above 150 uA, from the bias
        block's sink unit.
 
+3.6 Drawn blocks at the crossings
+---------------------------------
+
+Once the input stage, gain stage and bias block were drawn, their testbenches
+were run again at the five crossings on the extracted blocks (the crossing
+configuration takes every leaf from its layout), by
+
+.. code-block:: sh
+
+   make crossings CROSSING_BENCHES="block_input block_bias block_gain"
+
+on 23 December 2026 at commit db2aee1. Every block works at every crossing,
+and the figures are given below. The comparator and DAC were not run again,
+because the core's drawing did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - fast_cold_high_rc
+     - fast_hot_low_vdd
+     - slow_hot_high_rc
+     - typical_cold
+     - typical_hot
+   * - Return loss, 10 to 500 MHz (dB)
+     - at least 10
+     - 21.1
+     - 23.8
+     - 21.5
+     - 21.0
+     - 23.4
+   * - Input impedance at 100 MHz (ohm)
+     - 50
+     - 43.8
+     - 48.7
+     - 54.7
+     - 43.6
+     - 51.2
+   * - Gain from in to cg_sig at 100 MHz
+     - about +2
+     - +2.72
+     - +1.72
+     - +2.16
+     - +2.32
+     - +1.99
+   * - Input stage bandwidth (GHz)
+     - above 1.5
+     - 3.02
+     - 3.74
+     - 2.71
+     - 3.35
+     - 3.18
+   * - Input stage current (mA)
+     - 1.35
+     - 1.47
+     - 1.41
+     - 1.38
+     - 1.43
+     - 1.43
+   * - Tail unit current (uA)
+     - 22.5 to 27.5
+     - 27.3
+     - 25.6
+     - 25.0
+     - 26.6
+     - 25.8
+   * - DAC unit current (uA)
+     - 1
+     - 1.08
+     - 1.04
+     - 1.03
+     - 1.05
+     - 1.05
+   * - Headroom of the tail unit over its saturation voltage (mV)
+     - positive
+     - 67
+     - 75
+     - 101
+     - 76
+     - 90
+   * - Stage gain
+     - -3.25 to -1.75
+     - -2.77
+     - -2.33
+     - -2.53
+     - -2.65
+     - -2.47
+   * - Stage bandwidth (GHz)
+     - above 0.9
+     - 1.10
+     - 1.38
+     - 0.96
+     - 1.21
+     - 1.15
+   * - Stage output drop from vdd (V)
+     - 0.5 +- 0.1
+     - 0.556
+     - 0.435
+     - 0.573
+     - 0.489
+     - 0.507
+
+The input stage still draws 1.38 to 1.47 mA against its 1.35 mA budget
+(section 3.5). The gain stage's bandwidth comes within 7 % of its budget at
+slow_hot_high_rc, where its extracted source buses load it most.
+
 4. Behavioural model
 ====================
 
@@ -1020,6 +1182,79 @@ table (extracted core, schematic front end).
      - -0.011
      - -0.006
      - -0.008
+
+Once the input stage, gain stage and bias block were drawn, the same
+testbench fitted the model to the channel with all four blocks extracted. Its
+parameters and errors in the CI run of commit db2aee1 are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Path gain G
+     - -5.53
+     - -7.04
+     - -3.93
+     - -4.39
+   * - Front-end poles (ps)
+     - 217, 49
+     - 232, 49
+     - 190, 53
+     - 190, 49
+   * - Step at the comparator input (mV)
+     - 1.175
+     - 1.190
+     - 1.174
+     - 1.136
+   * - Channel offset at the comparator input (mV)
+     - 1.27
+     - 6.44
+     - 5.42
+     - -5.17
+   * - Comparator linear range (mV)
+     - 1250
+     - 1000
+     - 1250
+     - 1250
+   * - Comparator poles (ps)
+     - 331, 300
+     - 704, 20
+     - 386, 375
+     - 483, 80
+   * - Second stage and edge gains
+     - 6.7, 4490
+     - 6.0, 4030
+     - 21.1, 1400
+     - 18.0, 1200
+   * - Fixed delay (ns)
+     - 0.139
+     - 0.295
+     - 0.205
+     - 0.156
+   * - Model's firing threshold error (%)
+     - 6.5
+     - 13.4
+     - 9.0
+     - 10.0
+   * - Walk error at 40 mV (ns)
+     - 0.007
+     - 0.002
+     - 0.016
+     - 0.002
+   * - Walk error at 200 mV (ns)
+     - 0.014
+     - 0.018
+     - 0.005
+     - 0.003
+
+The front end's first pole grew by 29 to 40 ps once the three blocks were
+drawn, which is consistent with the gain stage's lower extracted bandwidth
+(section 1.7).
 
 The poles and gains differ between corners more than the circuit does,
 because several sets give walks within a picosecond of each other. The set

@@ -246,7 +246,10 @@ changed plan added findings D1 to D5.
        three more blocks were drawn.
      - serious
      - The comparator testbench no longer runs code 100, which no row reads,
-       and each configuration prints its own wall time.
+       the two gain-stage faults are aimed at the stage gain (a testbench of
+       seconds) in place of the function and walk testbenches, and each
+       configuration prints its own wall time. The fresh-clone run of
+       db2aee1 took 1475 s with four blocks extracted.
      - the wall time printed by the CI run
    * - E3
      - ``make signoff`` returned its status before printing the pending list,

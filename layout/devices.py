@@ -228,6 +228,69 @@ def close_gaps(cell, layer, gap):
     shapes.insert(region.merged())
 
 
+SEGMENT_STEP = 1.10   # pitch of resistor segments side by side
+
+
+def resistor_segments(cell, x, y, w, l, count, step=SEGMENT_STEP):
+    """A resistor as count segments in series side by side, joined at
+    alternate ends. Returns the two free ends."""
+    ends = [resistor(cell, x + index * step, y, w, l / count) for index in range(count)]
+    for index in range(count - 1):
+        side = 0 if index % 2 else 1
+        (x0, y0), (x1, _) = ends[index][side], ends[index + 1][side]
+        rect(cell, "met1", x0 - 0.145, y0 - 0.4, x1 + 0.145, y0 + 0.4)
+    return ends[0][0], ends[-1][count % 2]
+
+
+def pair_row(cell, x0, y, row, pattern, finger, length, nets, line_order, line_y, on_line,
+             lines, reach, contact, island_gap):
+    """One row of a two-row common-centroid pair. pattern holds islands of two
+    fingers split by spaces, a letter a device of nets (gate, drain, source)
+    and x a dummy finger. Drains and sources rise (row 0) or drop (row 1) to
+    the lines of line_order at line_y between the rows, whose places are
+    added to on_line; gates go to their lines, whose places are added to
+    reach, and dummies to their own island's source."""
+    island = 3 * contact + 2 * length
+    side = 1 if row else -1
+    edge = y + finger if row else y
+    head_y = edge + side * 0.55
+    for index, group in enumerate(pattern.split()):
+        x = x0 + index * (island + island_gap)
+        contacts, gates = mos(cell, x, y, finger, [length, length], contact=contact)
+        device = group.replace("x", "")[0]
+        _, drain, source = nets[device]
+        roles = "ssd" if group[0] == "x" else "dss" if group[-1] == "x" else "sds"
+
+        # drains and sources to the lines between the rows
+        for position, role in zip(contacts, roles):
+            net = source if role == "s" else drain
+            cuts = mcons(cell, position, y + 0.15, y + finger - 0.15)
+            if row:
+                line = len(line_order) - 1 - line_order[::-1].index(net)
+                vline(cell, "met1", position, line_y[line], cuts[0])
+            else:
+                line = line_order.index(net)
+                vline(cell, "met1", position, cuts[-1], line_y[line])
+            square(cell, "via", position, line_y[line], 0.15)
+            on_line[line].append(position)
+
+        # gates to their lines, dummies to their own sources
+        for position, symbol in zip(gates, group):
+            gate_contact(cell, position, head_y, edge, length)
+            if symbol == "x":
+                outer = contacts[0] if group[0] == "x" else contacts[-1]
+                rect(cell, "li", min(outer, position) - 0.085, head_y - 0.175,
+                     max(outer, position) + 0.085, head_y + 0.175)
+                rect(cell, "li", outer - 0.085, min(head_y, edge - side * 0.2),
+                     outer + 0.085, max(head_y, edge - side * 0.2))
+            else:
+                net = nets[symbol][0]
+                square(cell, "mcon", position, head_y, CUT)
+                vline(cell, "met1", position, head_y, lines[net])
+                square(cell, "via", position, lines[net], 0.15)
+                reach[net].append(position)
+
+
 def mim(cell, x, y, w, l, via_step=2.0):
     """cap_mim_m3_1 with its plate from (x, y), w wide and l high: met3
     bottom plate 0.14 beyond the plate on every side, met4 top plate over it,

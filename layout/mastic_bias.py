@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from devices import (CUT, close_gaps, cut_positions, gate_contact, hline, label, layout, mcons, mim, mos,
-                     rect, resistor, square, tap, via_stack, vline, write)
+                     rect, resistor, resistor_segments, square, tap, via_stack, vline, write)
 
 
 # ------------------------------------------------------------------------------
@@ -20,7 +20,6 @@ TRACK_FIRST  = 1.20    # lowest diffusion to first track
 TRACK_STEP   = 0.50
 BAND_GAP     = 2.20    # last track to the next band's rail
 TRUNK_STEP   = 1.00
-SEGMENT_STEP = 1.10
 
 # Left trunks on met3, innermost first. iref stays in its band and leaves on met2.
 LEFT_TRUNKS  = ("vbp_rep", "vbp", "vbn", "vbnc", "vbd", "vbdc")
@@ -156,16 +155,6 @@ def next_top(track_y):
     return min(track_y.values()) - BAND_GAP - RAIL_GAP - TAP_H
 
 
-def draw_segments(cell, x, y, w, l, count):
-    """A resistor as count segments in series side by side, joined at
-    alternate ends. Returns the two free ends."""
-    ends = [resistor(cell, x + index * SEGMENT_STEP, y, w, l / count) for index in range(count)]
-    for index in range(count - 1):
-        side = 0 if index % 2 else 1
-        (x0, y0), (x1, _) = ends[index][side], ends[index + 1][side]
-        rect(cell, "met1", x0 - 0.145, y0 - 0.4, x1 + 0.145, y0 + 0.4)
-    return ends[0][0], ends[-1][count % 2]
-
 
 # ------------------------------------------------------------------------------
 # MIM array
@@ -264,7 +253,7 @@ def draw_bias():
     resistor_top = top + RAIL_GAP + TAP_H - 1.5
     filter_y = resistor_top - filter_l / filter_count - 2.3
     shunt_y = resistor_top - shunt_l - 2.3
-    vbp_end, vbp_rep_end = draw_segments(cell, 1.0, filter_y, filter_w, filter_l, filter_count)
+    vbp_end, vbp_rep_end = resistor_segments(cell, 1.0, filter_y, filter_w, filter_l, filter_count)
     shunt_x = edge - 1.0 - shunt_w
     shunt_bottom, shunt_top = resistor(cell, shunt_x, shunt_y, shunt_w, shunt_l)
     bottom_y = shunt_bottom[1]

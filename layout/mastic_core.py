@@ -4,8 +4,9 @@
 
 import klayout.db as db
 
-from devices import (CUT, EXTEND, IMPLANT, close_gaps, cut_positions, gate_contact, hline, label, layout,
-                     mcon_row, mcons, mos, rect, resistor, square, tap, tap_strap, via_stack, vline, write)
+from devices import (CUT, EXTEND, IMPLANT, SEGMENT_STEP, close_gaps, cut_positions, gate_contact, hline,
+                     label, layout, mcon_row, mcons, mos, pair_row, rect, resistor, resistor_segments, square,
+                     tap, tap_strap, via_stack, vline, write)
 
 
 # ------------------------------------------------------------------------------
@@ -380,7 +381,6 @@ ISLAND_GAP   = 0.50
 LINE_STEP    = 0.50
 TAIL_Y       = 2.00
 TAIL_CONTACT = 0.44
-SEGMENT_STEP = 1.10
 FEEDBACK_Y   = 3.90
 DEG_X        = 0.30
 DEG_GAP      = 0.60
@@ -460,41 +460,8 @@ def draw_pair(cell, trimn_columns):
         rect(cell, "lvtn", PAIR_X - 0.18, y - 0.18, PAIR_X + span + 0.18, y + finger + 0.18)
         rect(cell, "npc", PAIR_X - 0.2, head_y - 0.28, PAIR_X + span + 0.2, head_y + 0.28)
 
-        for index, group in enumerate(pattern.split()):
-            x = PAIR_X + index * (island + ISLAND_GAP)
-            contacts, gates = mos(cell, x, y, finger, [l, l], contact=CONTACT)
-            device = group.replace("x", "")[0]
-            _, drain, source = PAIR_NETS[device]
-            roles = "ssd" if group[0] == "x" else "dss" if group[-1] == "x" else "sds"
-
-            # drains and sources to the lines between the rows
-            for position, role in zip(contacts, roles):
-                net = source if role == "s" else drain
-                cuts = mcons(cell, position, y + 0.15, y + finger - 0.15)
-                if row:
-                    line = len(PAIR_LINES) - 1 - PAIR_LINES[::-1].index(net)
-                    vline(cell, "met1", position, line_y[line], cuts[0])
-                else:
-                    line = PAIR_LINES.index(net)
-                    vline(cell, "met1", position, cuts[-1], line_y[line])
-                square(cell, "via", position, line_y[line], 0.15)
-                on_line[line].append(position)
-
-            # gates to their lines, dummies to their own sources
-            for position, symbol in zip(gates, group):
-                gate_contact(cell, position, head_y, edge, l)
-                if symbol == "x":
-                    outer = contacts[0] if group[0] == "x" else contacts[-1]
-                    rect(cell, "li", min(outer, position) - 0.085, head_y - 0.175,
-                         max(outer, position) + 0.085, head_y + 0.175)
-                    rect(cell, "li", outer - 0.085, min(head_y, edge - side * 0.2),
-                         outer + 0.085, max(head_y, edge - side * 0.2))
-                else:
-                    net = PAIR_NETS[symbol][0]
-                    square(cell, "mcon", position, head_y, CUT)
-                    vline(cell, "met1", position, head_y, lines[net])
-                    square(cell, "via", position, lines[net], 0.15)
-                    reach[net].append(position)
+        pair_row(cell, PAIR_X, y, row, pattern, finger, l, PAIR_NETS, PAIR_LINES, line_y, on_line,
+                 lines, reach, CONTACT, ISLAND_GAP)
 
         for net, positions in reach.items():
             hline(cell, "met2", lines[net], min(positions + gaps), max(positions + gaps))
@@ -658,16 +625,6 @@ def draw_clamp(cell, x, sharp_y):
     return drain, drain + CONTACT / 2
 
 
-def draw_segments(cell, x, y, w, l, count):
-    """A resistor as count segments in series side by side, joined at
-    alternate ends. Returns the two free ends."""
-    ends = [resistor(cell, x + index * SEGMENT_STEP, y, w, l / count) for index in range(count)]
-    for index in range(count - 1):
-        side = 0 if index % 2 else 1
-        (x0, y0), (x1, _) = ends[index][side], ends[index + 1][side]
-        rect(cell, "met1", x0 - 0.145, y0 - 0.4, x1 + 0.145, y0 + 0.4)
-    return ends[0][0], ends[-1][count % 2]
-
 
 # ------------------------------------------------------------------------------
 # Comparator cell
@@ -703,10 +660,10 @@ def draw_comparator():
 
     # feedback from drive to sharp, bridge across the trim lines
     feedback_x = trunk + 0.8
-    drive_end, sharp_end = draw_segments(cell, feedback_x, FEEDBACK_Y, *FEEDBACK)
+    drive_end, sharp_end = resistor_segments(cell, feedback_x, FEEDBACK_Y, *FEEDBACK)
     bridge_x = feedback_x + FEEDBACK[2] * SEGMENT_STEP
     bridge_y = (lines["trimp"] + lines["trimn"]) / 2 + 1.04
-    trimp_end, trimn_end = draw_segments(cell, bridge_x, bridge_y, *BRIDGE)
+    trimp_end, trimn_end = resistor_segments(cell, bridge_x, bridge_y, *BRIDGE)
     hline(cell, "met1", drive_end[1], trunk, drive_end[0])
     vline(cell, "met1", outputs[0], GATE_Y, sharp_y)
     square(cell, "via", outputs[0], sharp_y, 0.15)

@@ -2,7 +2,7 @@
 # mastic_gain.py   drawn degenerated resistively loaded gain stage
 # ------------------------------------------------------------------------------
 
-from devices import (CUT, IMPLANT, close_gaps, gate_contact, hline, label, layout, mcons, mos, rect,
+from devices import (IMPLANT, close_gaps, gate_contact, hline, label, layout, mcons, mos, pair_row, rect,
                      resistor, square, tap_strap, via_stack, vline, write)
 
 
@@ -169,41 +169,8 @@ def draw_pair(cell, x0):
         rect(cell, "nsdm", x0 - IMPLANT, y - IMPLANT, x0 + span + IMPLANT, y + finger + IMPLANT)
         rect(cell, "npc", x0 - 0.2, head_y - 0.28, x0 + span + 0.2, head_y + 0.28)
 
-        for index, group in enumerate(pattern.split()):
-            x = x0 + index * (island + ISLAND_GAP)
-            contacts, gates = mos(cell, x, y, finger, [l, l], contact=CONTACT)
-            device = group.replace("x", "")[0]
-            _, drain, source = PAIR_NETS[device]
-            roles = "ssd" if group[0] == "x" else "dss" if group[-1] == "x" else "sds"
-
-            # drains and sources to the lines between the rows
-            for position, role in zip(contacts, roles):
-                net = source if role == "s" else drain
-                cuts = mcons(cell, position, y + 0.15, y + finger - 0.15)
-                if row:
-                    line = len(PAIR_LINES) - 1 - PAIR_LINES[::-1].index(net)
-                    vline(cell, "met1", position, line_y[line], cuts[0])
-                else:
-                    line = PAIR_LINES.index(net)
-                    vline(cell, "met1", position, cuts[-1], line_y[line])
-                square(cell, "via", position, line_y[line], 0.15)
-                on_line[line].append(position)
-
-            # gates to their lines, dummies to their own sources
-            for position, symbol in zip(gates, group):
-                gate_contact(cell, position, head_y, edge, l)
-                if symbol == "x":
-                    outer = contacts[0] if group[0] == "x" else contacts[-1]
-                    rect(cell, "li", min(outer, position) - 0.085, head_y - 0.175,
-                         max(outer, position) + 0.085, head_y + 0.175)
-                    rect(cell, "li", outer - 0.085, min(head_y, edge - side * 0.2),
-                         outer + 0.085, max(head_y, edge - side * 0.2))
-                else:
-                    net = PAIR_NETS[symbol][0]
-                    square(cell, "mcon", position, head_y, CUT)
-                    vline(cell, "met1", position, head_y, lines[net])
-                    square(cell, "via", position, lines[net], 0.15)
-                    reach[net].append(position)
+        pair_row(cell, x0, y, row, pattern, finger, l, PAIR_NETS, PAIR_LINES, line_y, on_line,
+                 lines, reach, CONTACT, ISLAND_GAP)
 
         for net, positions in reach.items():
             hline(cell, "met2", lines[net], min(positions), max(positions))

@@ -197,7 +197,7 @@ def plot_return_loss(losses, path):
         axes.axhline(10, color="k", linewidth=0.8, linestyle="--")
         plain_ticks(axes, [10, 20, 50, 100, 200, 500])
 
-    plot(path, "Input return loss at the pad, schematic", "Frequency (MHz)",
+    plot(path, "Input return loss at the pad, blocks extracted", "Frequency (MHz)",
          "Return loss (dB)", draw)
 
 
@@ -215,9 +215,9 @@ def write_record(path, walks, curves, words, bases):
             "=============",
             "",
             "The walk and the line threshold below come from the behavioural model, with the",
-            "parameters that the model bench fitted at each corner to the extracted core and",
-            "the schematic front end. Walk is referred to 100 mV at the word that the model's",
-            "own calibration and threshold staircase place nearest 10 mV.",
+            "parameters that the model bench fitted at each corner to the channel with all four",
+            "blocks extracted. Walk is referred to 100 mV at the word that the model's own",
+            "calibration and threshold staircase place nearest 10 mV.",
             "",
             "The walk against amplitude is given in the following table (ns).",
             "",

@@ -77,50 +77,64 @@ test and the stock OpenROAD flow on sky130hd.
 ## 2 Results
 
 The figures below come from the CI run of 23 December 2026 on a fresh clone of
-commit 1b9b0c3, in which `make check` ran `signoff run` on both sign-off
-configurations. In the channel runs the core (comparator and trim DAC) is the
-netlist extracted from its layout, with wiring capacitance, and the input
-stage, gain stage, bias block and kit cells are simulated from their
-schematics with estimated wire loads. signoff's own table marks the channel
-rows "on the schematic", while the netlists of that run show the extracted
-core in every channel testbench. Mismatch rows give the worst of 10 fixed-seed
-samples at each corner. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V,
--30 C, high R and C), slow_hot (ss, 1.62 V, 70 C, low R and C) and fast (ff,
-1.98 V, 70 C, low R and C).
+commit db2aee1, in which `make check` ran `signoff run` on all five sign-off
+configurations. In every channel testbench the four blocks (input stage, gain
+stage, core and bias block) are the netlists extracted from their layouts,
+with wiring capacitance, and only the kit's logic cells (the TDC load and the
+comparator's buffer to the logic) are simulated from their schematics.
+signoff's own table marks most channel rows "on the schematic" because of
+those kit cells. The loop-gain row runs the comparator's schematic with the
+extracted core's wiring on the loop's two nodes and the extracted bias block,
+because the loop cannot be broken inside an extracted netlist. Mismatch rows
+give the worst of 10 fixed-seed samples at each corner. The corners are tt
+(1.8 V, 27 C), slow (ss, 1.62 V, -30 C, high R and C), slow_hot (ss, 1.62 V,
+70 C, low R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 
 | Row | Limit | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|
 | Function (errors) | 0 | 0 | 0 | 0 | 0 | met |
-| Power (mW) | at most 8 | 6.04 | 5.13 | 5.21 | 7.19 | met (typical only) |
-| Time walk, 40 to 200 mV (ns) | at most 1.0 (stretch 0.6) | 0.254 | 0.251 | 0.269 | 0.249 | met, stretch met |
-| Line threshold used by the walk bench (mV) | near 10 | 9.75 (word 8) | 9.75 (word 9) | 10.25 (word 6) | 10.25 (word 7) | printed |
+| Power (mW) | at most 8 | 6.05 | 5.15 | 5.23 | 7.16 | met (typical only) |
+| Time walk, 40 to 200 mV (ns) | at most 1.0 (stretch 0.6) | 0.247 | 0.235 | 0.267 | 0.245 | met, stretch met |
+| Line threshold used by the walk bench (mV) | near 10 | 10.25 (word 8) | 9.75 (word 9) | 10.75 (word 6) | 10.25 (word 7) | printed |
 | Line threshold per word count (mV) | 0.6 to 1.7 | 1.19 | 1.00 | 1.63 | 1.38 | met (project row) |
 | Comparator overdrive, worst of codes 1, 34 and 67 (mV) | at most 2.2 | 0.69 | 1.41 | 0.91 | 0.56 | met (project row) |
-| Comparator overdrive at code 100 (mV) | printed | 21.1 | 26.2 | 24.3 | 16.5 | printed |
-| Double-pulse delay shift (ns) | at most 0.3 | 0.003 | 0.005 | 0.003 | 0.002 | met |
-| Input return loss, 10 to 500 MHz (dB) | at least 10 (stretch 14) | 23.6 | 22.7 | 23.8 | 23.7 | met, stretch met |
-| Noise at the comparator input, .noise estimate (mV rms) | at most 1.5 | 0.55 | 0.52 | 0.54 | 0.55 | met |
-| Comparator core's own input-referred noise (mV rms) | printed | 0.215 | 0.187 | 0.227 | 0.238 | printed (project row) |
-| Residual offset after calibration, worst sample (mV) | at most 4 | 1.44 | 2.07 | 1.77 | 1.45 | met |
+| Phase margin of the feedback inverter, worst of trip and idle (deg) | at least 45 | 105.8 | 103.0 | 93.1 | 103.0 | met |
+| Double-pulse delay shift (ns) | at most 0.3 | 0.004 | 0.006 | 0.004 | 0.003 | met |
+| Input return loss, 10 to 500 MHz (dB) | at least 10 (stretch 14) | 23.4 | 22.6 | 23.4 | 23.5 | met, stretch met |
+| Noise at the comparator input, .noise estimate (mV rms) | at most 1.5 | 0.53 | 0.51 | 0.53 | 0.54 | met |
+| Comparator core's own input-referred noise (mV rms) | printed | 0.215 | 0.188 | 0.228 | 0.237 | printed (project row) |
+| Residual offset after calibration, worst sample (mV) | at most 4 | 1.44 | 2.15 | 1.75 | 1.29 | met |
 | Calibration cycles at 25 MHz | at most 64 | 35.8 | 35.8 | 35.8 | 35.8 | met |
-| Offset before trim, -(c0 - 34) x 1.25 mV, range over samples (mV) | printed | -8.8 to 10.0 | -3.8 to 16.3 | -5.0 to 13.8 | -16.3 to 1.3 | printed |
-| Calibrated code c0, range over samples | 1 to 67 | 26 to 41 | 21 to 37 | 23 to 38 | 33 to 47 | met (project row) |
-| Trim step of the extracted core, range over 7 segments (mV) | 1.0 to 1.5 | 1.17 to 1.21 | 1.13 to 1.16 | 1.13 to 1.18 | 1.18 to 1.21 | met (core configuration) |
-| Model walk against transistors, 40 and 200 mV (ns) | at most 0.25 (project row 0.05) | 0.0072 | 0.0075 | 0.0054 | 0.0058 | met, project row met |
+| Offset before trim, -(c0 - 34) x 1.25 mV, range over samples (mV) | printed | -15.0 to 3.8 | -11.3 to 8.8 | -8.8 to 7.5 | -20.0 to -3.8 | printed |
+| Calibrated code c0, range over samples | 1 to 67 | 31 to 46 | 27 to 43 | 28 to 41 | 37 to 50 | met (project row) |
+| Stage gain of the gain stage in the channel | -3.25 to -1.75 | -2.54 | -2.72 | -2.31 | -2.36 | met (project row) |
+| Model walk against transistors, 40 and 200 mV (ns) | at most 0.25 (project row 0.05) | 0.014 | 0.018 | 0.016 | 0.003 | met, project row met |
 | Logic testbench failures (60 cases) | 0 | 0 | | | | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | | | | met |
 | Worst setup and hold slack, slow and fast library corners, 5 % derate (ns) | at least 0 | 26.28 and 0.161 | | | | met |
 | Routing violations after the stock flow | 0 | 0 | | | | met |
 
-Both configurations end in SIGNOFF PASS. The drawn core passes DRC in the
-kit's KLayout deck and Magic's full rules and matches its schematic in LVS.
-The five planted faults fail their items as they must. The whole CI run
-took 1270 s on 8 cores, with the two configurations run at once. Earlier
-fresh-clone runs of commits 2f1a9c2 and 5de993f printed the same figures in
-1377 s and 1188 s. The design
-budgets of the architecture that are not met yet stand in `signoff/pending`
-with their reasons. These budgets are not rows of the specification and gate
-nothing. The datasheet holds the full characteristics.
+The rows of the four drawn blocks, each judged in its own configuration on
+the extracted block, are given below from the same run.
+
+| Block | Row | Limit | tt | slow | slow_hot | fast | Area (um2) |
+|---|---|---|---|---|---|---|---|
+| mastic_input | Return loss with the pad, 10 to 500 MHz (dB) | at least 10 | 23.6 | 22.8 | 23.5 | 23.6 | 23351 (217.6 x 107.3 um) |
+| mastic_gain | Stage gain | -3.25 to -1.75 | -2.54 | -2.72 | -2.31 | -2.36 | 14257 (344.3 x 41.4 um) |
+| mastic_core | Trim step, range over 7 segments (mV) | 1.0 to 1.5 | 1.17 to 1.21 | 1.13 to 1.16 | 1.13 to 1.18 | 1.18 to 1.21 | 5972 (65.7 x 91.0 um) |
+| mastic_bias | Tail unit current (uA) | 22.5 to 27.5 | 26.1 | 25.6 | 25.0 | 26.4 | 22661 (204.8 x 110.6 um) |
+
+The four blocks hold 66241 um2 of drawn area, and the MIM plates of the input
+stage's baseline filter and of the bias block alone cover 20700 um2.
+All five configurations end in SIGNOFF PASS. Every block passes DRC in the
+kit's KLayout deck and Magic's full rules and matches its schematic in LVS,
+and the seven planted faults fail their items as they must. The whole CI run
+took 1475 s on 8 cores with the five configurations run at once, of which
+the channel's configuration took 1459 s (spec 1436 s, faults 22 s), the
+core's 267 s and each of the other three under 30 s. The design budgets of
+the architecture that are not met yet stand in `signoff/pending` with their
+reasons. These budgets are not rows of the specification and gate nothing.
+The datasheet holds the full characteristics.
 
 ## 3 Use
 
@@ -136,27 +150,41 @@ Two commands do all the set-up on a fresh machine:
 | `make sim` | Builds the calibration logic for d_cosim and runs the function bench at the typical corner, printing its figures. |
 | `make check` | Runs what CI runs: the Python tests and `signoff run` whole on each configuration in signoff/, then prints the pending list. |
 
-`make layout` draws the core into build/gds/, `make model` compiles the
+`make layout` draws the four blocks into build/gds/, `make model` compiles the
 behavioural model with OpenVAF into build/model/, and `make check` runs both
 before sign-off. `make records` fits the model at each corner and records the
 walk from 30 to 500 mV and the line threshold at every code, with the plots
-of the datasheet, outside CI. `make crossings` runs each block's shortest testbench at the
-five crossing corners outside CI, with the results recorded in the design
-notes. `make power-up` runs the power-up case outside CI (vdd ramped from zero,
+of the datasheet, outside CI. `make crossings` runs each block's shortest
+testbench at the five crossing corners outside CI, on the extracted blocks,
+with the results recorded in the design notes. `make picture` draws
+doc/mastic_layout.png from the GDS. `make power-up` runs the power-up case outside CI (vdd ramped from zero,
 reset held for 10 us, calibration and pulses). Its last result is in the
 design notes.
 
 Noise is an estimate from `.noise`, because ngspice has no periodic noise
-analysis and its devices are silent in transient. Sign-off plants five faults
-of `tests/faults/` in copies of the project, and each must fail its item.
+analysis and its devices are silent in transient. Sign-off plants seven
+faults of `tests/faults/` in copies of the project, and each must fail its
+item. Each is aimed at the shortest testbench that catches it, because a
+fault reruns its row at every corner.
 
 | Fault | Slip | Must fail |
 |---|---|---|
-| gain_polarity | The gain stage's pair drains exchanged | function row |
-| degeneration_length | The gain stage's degeneration resistors at l = 1.98 in place of 19.8 | threshold_per_count row |
+| gain_polarity | The gain stage's pair drains exchanged in its layout script | channel_stage_gain row (gain +2.54 at tt) |
+| degeneration_length | The gain stage's degeneration units drawn at l = 0.2905 in place of 2.905 | channel_stage_gain row (gain -4.13 at tt) |
 | sat_at_full_scale | A sum of exactly 127 taken as out of range by the logic | logic_bench row |
-| pair_drain_swapped | The input pair's inn drains strapped to trimp in the layout script | core LVS |
+| pair_drain_swapped | The core's input pair inn drains strapped to trimp in its layout script | core LVS |
 | dac_code_reversed | The DAC code order reversed in the core's schematic | core LVS |
+| baseline_shunt_net | The input stage's baseline shunt drawn to in in place of the baseline source | input stage LVS |
+| degeneration_unit_missing | One degeneration unit left out of the gain stage's resistor row | gain stage LVS |
+
+The two gain-stage slips were also run by hand on patched copies at tt,
+outside CI, with `signoff sim`. With the drains exchanged the function
+testbench counts 2 errors (the 40 and 200 mV pulses never fire). With the
+short degeneration units the model testbench's path gain moves from -5.53 to
+-9.06 and its walk error stays at 0.012 ns, so the model follows the slip.
+The transistor channel then takes word 13 in place of 8 for a line threshold
+near 10 mV at tt, about 0.75 mV a count, still above the 0.6 mV floor of the
+threshold per count, which is why that slip is aimed at the stage gain.
 
 The Python package `mastic` holds the measurements (interpolated crossings,
 return loss from .ac, the calibration residual), the command benches that
@@ -169,12 +197,12 @@ script. ngspice raw files are read with spicelib's
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a block, and mastic_core and mastic_frontend above them |
-| layout/ | The drawing script of mastic_core and the picture script |
+| layout/ | One drawing script a block, the shared device and via primitives, and the picture script |
 | rtl/ | Calibration logic and its one-vector wrapper for d_cosim |
 | model/ | Verilog-A behavioural model of the channel |
 | flow/ | OpenROAD flow configuration, constraints and timing script of the logic |
 | benches/ | ngspice decks, the channel and logic testbench harnesses, the Icarus reset testbench and the power-up deck |
 | mastic/ | Measurement code and command benches |
-| signoff/ | Sign-off configurations of the channel and the drawn core, the copied locked limits and the pending list |
+| signoff/ | Sign-off configurations of the channel and the four drawn blocks, the copied locked limits and the pending list |
 | tests/ | Tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Datasheet, design review findings, design notes, model records and plots |
