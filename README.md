@@ -69,7 +69,7 @@ scale. It is made by `make picture` from the drawn GDS.
 The channel has an event-free behavioural model in Verilog-A, with the pins
 of the analog top. Its front end is the path gain with two poles, and its
 comparator a limited first stage and two further gains with poles, fitted at
-each corner to the extracted core so that its walk matches the transistors'.
+each corner to the extracted channel so that its walk matches the transistors'.
 It serves as the comparator of the calibration logic's own testbench, which
 runs the SystemVerilog through d_cosim. The logic also passes an Icarus reset
 test and the stock OpenROAD flow on sky130hd.
