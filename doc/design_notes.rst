@@ -485,7 +485,22 @@ one calibration sample's staircase resolved its switching point to 0.204 mV
 against the 0.2 mV that the residual needs, which points to each pulse of a
 20 ns staircase still disturbing the next. The fresh-clone CI run of commit
 db2aee1, with the 40 ns spacing, took 1475 s, the channel's configuration
-1459 s of it.
+1459 s of it. A second run of the same figures (commit 3ce2813) took 1835 s
+on the same machine, over the aim, with every run a third slower.
+
+The channel's spec check keeps its 8 workers busy to the end, so its time
+follows the total work, and the 40 calibration runs are 44 % of it. Each
+spends its time in the transient, about 1.6 us of calibration and a
+staircase after it. The staircases were therefore cut to the range that the
+figures use. The calibration staircase has 28 pulses in place of 40 (4.5 mV
+at the comparator, above the 4 mV limit, where the worst residual is
+2.15 mV), and the walk testbench's staircases at words 10 and 2 end at 26 and
+10 mV in place of 34 and 20 mV (the thresholds lie at 10.75 to 17.25 and
+2.75 to 4.25 mV). The model testbench shares the walk testbench's code. The
+pulses that the figures rest on are unchanged, and ``signoff sim`` of walk
+and calibration at tt with two samples printed the same figures to the last
+digit. A residual or threshold beyond the new ranges ends its testbench with
+an error, which fails the row as a missed limit would.
 
 2. Power-up run
 ===============

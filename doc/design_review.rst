@@ -248,8 +248,10 @@ changed plan added findings D1 to D5.
      - The comparator testbench no longer runs code 100, which no row reads,
        the two gain-stage faults are aimed at the stage gain (a testbench of
        seconds) in place of the function and walk testbenches, and each
-       configuration prints its own wall time. The fresh-clone run of
-       db2aee1 took 1475 s with four blocks extracted.
+       configuration prints its own wall time. The calibration and walk
+       staircases end where their figures need them. Fresh-clone runs of the
+       same figures took 1475 and 1835 s with four blocks extracted, before
+       the staircases were shortened.
      - the wall time printed by the CI run
    * - E3
      - ``make signoff`` returned its status before printing the pending list,

@@ -21,8 +21,8 @@ WALK_SPACING = 100e-9
 HIGH_WORD = 10
 LOW_WORD = 2
 TARGET = 10e-3
-HIGH_STAIR = np.arange(4.0e-3, 34.01e-3, 0.5e-3)
-LOW_STAIR = np.arange(0.5e-3, 20.01e-3, 0.5e-3)
+HIGH_STAIR = np.arange(4.0e-3, 26.01e-3, 0.5e-3)
+LOW_STAIR = np.arange(0.5e-3, 10.01e-3, 0.5e-3)
 FINAL_STAIR = np.arange(4.0e-3, 16.01e-3, 0.5e-3)
 AMPLITUDES = [40e-3, 50e-3, 70e-3, 100e-3, 140e-3, 200e-3]
 

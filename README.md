@@ -131,7 +131,15 @@ kit's KLayout deck and Magic's full rules and matches its schematic in LVS,
 and the seven planted faults fail their items as they must. The whole CI run
 took 1475 s on 8 cores with the five configurations run at once, of which
 the channel's configuration took 1459 s (spec 1436 s, faults 22 s), the
-core's 267 s and each of the other three under 30 s. The design budgets of
+core's 267 s and each of the other three under 30 s. A second fresh-clone
+run of the same figures (commit 3ce2813, which changed only documents and
+moved two layout functions into layout/devices.py with the GDS unchanged)
+took 1835 s, so the machine's own speed moves the wall time by a quarter.
+The calibration and walk staircases were then shortened to the range that
+their figures use (28 pulses, and 26 and 10 mV tops at words 10 and 2),
+which leaves every pulse that a figure rests on in place. `signoff sim` of
+walk and calibration at tt (two samples) then printed the same figures to
+the last digit. The design budgets of
 the architecture that are not met yet stand in `signoff/pending` with their
 reasons. These budgets are not rows of the specification and gate nothing.
 The datasheet holds the full characteristics.
