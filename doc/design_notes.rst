@@ -500,7 +500,8 @@ at the comparator, above the 4 mV limit, where the worst residual is
 pulses that the figures rest on are unchanged, and ``signoff sim`` of walk
 and calibration at tt with two samples printed the same figures to the last
 digit. A residual or threshold beyond the new ranges ends its testbench with
-an error, which fails the row as a missed limit would.
+an error, which fails the row as a missed limit would. The fresh-clone CI run
+of commit 479831a then printed every figure unchanged and took 1251 s.
 
 2. Power-up run
 ===============

@@ -139,7 +139,9 @@ The calibration and walk staircases were then shortened to the range that
 their figures use (28 pulses, and 26 and 10 mV tops at words 10 and 2),
 which leaves every pulse that a figure rests on in place. `signoff sim` of
 walk and calibration at tt (two samples) then printed the same figures to
-the last digit. The design budgets of
+the last digit, and the fresh-clone CI run of commit 479831a printed every
+figure of all five configurations unchanged in 1251 s (channel 1233 s, core
+269 s). The design budgets of
 the architecture that are not met yet stand in `signoff/pending` with their
 reasons. These budgets are not rows of the specification and gate nothing.
 The datasheet holds the full characteristics.
