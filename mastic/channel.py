@@ -54,6 +54,11 @@ def pulse_midpoint(start):
     return start + 0.25e-9
 
 
+def code_sources(code, vdd):
+    """DC sources that hold the code pins at one code."""
+    return [f"Vcode{bit} code{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(7)]
+
+
 def code_value(traces, index, vdd):
     return sum((1 << (6 - position)) * (traces[name][index] > vdd / 2)
                for position, name in enumerate(CODE_BITS))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from mastic import deck
-from mastic.channel import RELEASE, fail, report, run_folder, supply
+from mastic.channel import RELEASE, code_sources, fail, report, run_folder, supply
 from mastic.measure import MeasureError, crossings
 from mastic.rawfile import RawFileError, read_raw
 from mastic.walk import line_walk
@@ -74,10 +74,6 @@ BATCH = 40
 
 def env_text(name):
     return Path(os.environ[name]).read_text()
-
-
-def code_sources(code, vdd):
-    return [f"Vcode{bit} code{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(7)]
 
 
 def standard_pulses(starts, heights, base):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from mastic import deck
-from mastic.channel import fail, report, run_folder, supply
+from mastic.channel import code_sources, fail, report, run_folder, supply
 from mastic.measure import MeasureError, crossings, loop_gain, phase_margin
 from mastic.rawfile import RawFileError, read_raw
 
@@ -133,10 +133,6 @@ def bench_deck(title, capacitance, control, vdd):
         ".end",
         "",
     ])
-
-
-def code_sources(code, vdd):
-    return [f"Vcode{bit} code{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(7)]
 
 
 def code_alters(code, vdd):
