@@ -43,6 +43,16 @@ Vword2       word2         0          {vdd * (floor(word / 4) - 2 * floor(word /
 Vword1       word1         0          {vdd * (floor(word / 2) - 2 * floor(word / 4))}
 Vword0       word0         0          {vdd * (word - 2 * floor(word / 2))}
 
+* Calibration deadline
+* A quiet search raises done within done_cycles clock cycles of the release.
+* Every calibrating bench reads done by t_ready and starts its pulses a
+* settle_gap later, so that no pulse lands inside the search. mastic/channel.py
+* reads the two values below from this file.
+.param done_cycles = 52
+.param settle_gap  = 50n
+.param t_ready     = {t_release + done_cycles * 40n}
+.param t_pulses    = {t_ready + settle_gap}
+
 * Calibration logic
 abridge_in   [clk rst_n out_buffered word3 word2 word1 word0]
 +            [d_clk d_rst_n d_comp d_word3 d_word2 d_word1 d_word0] bridge_in

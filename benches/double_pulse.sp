@@ -12,16 +12,18 @@ MASTIC double pulse bench
 .param supply_ramp  = 1n
 
 * Anode pulses
-* 200 mV incident, isolated at 1.60 us, then a pair at 1.70 and 1.74 us.
+* 200 mV incident, isolated at t_pulses, then a pair 100 and 140 ns later.
 Vanode anode 0 pwl(
-+ 0       0
-+ 1.6000u 0  1.6005u -400m 1.6010u -400m 1.6015u 0
-+ 1.7000u 0  1.7005u -400m 1.7010u -400m 1.7015u 0
-+ 1.7400u 0  1.7405u -400m 1.7410u -400m 1.7415u 0 )
++ 0                 0
++ {t_pulses}        0  {t_pulses + 0.5n}   -400m {t_pulses + 1.0n}   -400m {t_pulses + 1.5n}   0
++ {t_pulses + 100n} 0  {t_pulses + 100.5n} -400m {t_pulses + 101.0n} -400m {t_pulses + 101.5n} 0
++ {t_pulses + 140n} 0  {t_pulses + 140.5n} -400m {t_pulses + 141.0n} -400m {t_pulses + 141.5n} 0 )
+
+.tran 0.1n {t_pulses + 200n} 0 0.5n
 
 .control
 save v(out)
-tran 0.1n 1.8u 0 0.5n
+run
 write double_pulse.raw v(out)
 .endc
 

@@ -12,16 +12,18 @@ MASTIC function bench
 .param supply_ramp  = 1n
 
 * Anode pulses
-* 40, 200 and 3 mV incident, 0.5 ns edges and 0.5 ns top, at 1.60, 1.68 and 1.76 us.
+* 40, 200 and 3 mV incident, 0.5 ns edges and 0.5 ns top, 80 ns apart from t_pulses.
 Vanode anode 0 pwl(
-+ 0       0
-+ 1.6000u 0  1.6005u -80m  1.6010u -80m  1.6015u 0
-+ 1.6800u 0  1.6805u -400m 1.6810u -400m 1.6815u 0
-+ 1.7600u 0  1.7605u -6m   1.7610u -6m   1.7615u 0 )
++ 0                 0
++ {t_pulses}        0  {t_pulses + 0.5n}   -80m  {t_pulses + 1.0n}   -80m  {t_pulses + 1.5n}   0
++ {t_pulses + 80n}  0  {t_pulses + 80.5n}  -400m {t_pulses + 81.0n}  -400m {t_pulses + 81.5n}  0
++ {t_pulses + 160n} 0  {t_pulses + 160.5n} -6m   {t_pulses + 161.0n} -6m   {t_pulses + 161.5n} 0 )
+
+.tran 0.1n {t_pulses + 240n} 0 0.5n
 
 .control
 save v(out) v(done) v(sat) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.1n 1.84u 0 0.5n
+run
 write function.raw v(out) v(done) v(sat) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 

@@ -24,14 +24,16 @@ MASTIC power-up run
 * Anode pulses
 * 40, 200 and 3 mV incident after calibration, as in the function bench.
 Vanode anode 0 pwl(
-+ 0        0
-+ 12.6000u 0  12.6005u -80m  12.6010u -80m  12.6015u 0
-+ 12.6800u 0  12.6805u -400m 12.6810u -400m 12.6815u 0
-+ 12.7600u 0  12.7605u -6m   12.7610u -6m   12.7615u 0 )
++ 0                 0
++ {t_pulses}        0  {t_pulses + 0.5n}   -80m  {t_pulses + 1.0n}   -80m  {t_pulses + 1.5n}   0
++ {t_pulses + 80n}  0  {t_pulses + 80.5n}  -400m {t_pulses + 81.0n}  -400m {t_pulses + 81.5n}  0
++ {t_pulses + 160n} 0  {t_pulses + 160.5n} -6m   {t_pulses + 161.0n} -6m   {t_pulses + 161.5n} 0 )
+
+.tran 0.1n {t_pulses + 240n} 0 1n
 
 .control
 save v(out) v(done) v(sat) v(in) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.1n 12.84u 0 1n
+run
 write power_up.raw v(out) v(done) v(sat) v(in) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 

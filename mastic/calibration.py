@@ -5,13 +5,15 @@
 import numpy as np
 
 from mastic import deck
-from mastic.channel import RELEASE, calibration_result, edges, fail, report, run_folder, supply
+from mastic.channel import (
+    RELEASE, calibration_result, edges, fail, first_pulse, ready, report, run_folder, supply,
+)
 from mastic.measure import MeasureError, offset_untrimmed, switching_point
 from mastic.rawfile import RawFileError, read_raw
 
-DONE_BY = 1.58e-6
-BASELINE = (1.565e-6, 1.595e-6)
-STAIR_START = 1.6e-6
+DONE_BY = ready()
+STAIR_START = first_pulse()
+BASELINE = (STAIR_START - 35e-9, STAIR_START - 5e-9)
 SPACING = 40e-9
 PULSES = 28
 STEP_AT_COMPARATOR = 0.2e-3

@@ -3,13 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from mastic.measure import crossings
+from mastic.measure import MeasureError, crossings, spice_number
 
+HARNESS = Path(__file__).resolve().parent.parent / "benches" / "channel.inc"
 CLOCK_PERIOD = 40e-9
 CYCLE_LIMIT = 64
 
@@ -17,6 +19,30 @@ CYCLE_LIMIT = 64
 # edge, so that its release never races a rising edge.
 RELEASE = 110e-9
 CODE_BITS = [f"v(code{bit})" for bit in range(6, -1, -1)]
+
+
+def harness_parameter(name, text=None):
+    """A numeric .param of the channel harness, which the plain decks share."""
+    if text is None:
+        text = HARNESS.read_text()
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the channel harness holds {len(found)} values of {name}")
+    return spice_number(found[0])
+
+
+DONE_CYCLES = harness_parameter("done_cycles")
+SETTLE_GAP = harness_parameter("settle_gap")
+
+
+def ready(release=RELEASE):
+    """Deadline of done after a release, as in the harness."""
+    return release + DONE_CYCLES * CLOCK_PERIOD
+
+
+def first_pulse(release=RELEASE):
+    """Earliest pulse of a calibrating bench, as in the harness."""
+    return ready(release) + SETTLE_GAP
 
 
 def run_folder():

@@ -4,13 +4,13 @@
 
 import numpy as np
 
-from mastic.channel import edges, fail, pulse_midpoint, report, run_folder, supply
+from mastic.channel import edges, fail, first_pulse, pulse_midpoint, report, run_folder, supply
 from mastic.measure import MeasureError
 from mastic.rawfile import RawFileError, read_raw
 
-ISOLATED = 1.60e-6
-FIRST = 1.70e-6
-SECOND = 1.74e-6
+ISOLATED = first_pulse()
+FIRST = ISOLATED + 100e-9
+SECOND = ISOLATED + 140e-9
 WINDOW = 30e-9
 
 

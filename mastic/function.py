@@ -5,8 +5,8 @@
 import numpy as np
 
 from mastic.channel import (
-    CYCLE_LIMIT, RELEASE, calibration_result, edges, fail, pulse_midpoint, report, run_folder,
-    supply,
+    CYCLE_LIMIT, RELEASE, calibration_result, edges, fail, first_pulse, pulse_midpoint, ready,
+    report, run_folder, supply,
 )
 from mastic.measure import MeasureError, average
 from mastic.rawfile import RawFileError, read_raw
@@ -17,20 +17,20 @@ TRACES = ["time", "v(out)", "v(done)", "v(sat)", "i(vdd)"] + [
     f"v(code{bit})" for bit in range(7)]
 
 
-def judge(traces, vdd, release, idle, firing, quiet):
+def judge(traces, vdd, release, deadline, idle, firing, quiet):
     """Count errors of one calibrate-and-fire run and print its figures.
 
-    firing and quiet map a label to the start time of an anode pulse.
-    Returns the error count.
+    done must rise by deadline, and firing and quiet map a label to the start
+    time of an anode pulse. Returns the error count.
     """
     time = np.abs(traces["time"])
     out = traces["v(out)"]
     errors = 0
 
     # Calibration
-    result = calibration_result(time, traces, vdd, release, idle[0])
+    result = calibration_result(time, traces, vdd, release, deadline)
     if result is None:
-        print("note: done missing or later than the idle window")
+        print("note: done missing or later than its deadline")
         errors += 1
     else:
         report("cycles", result["cycles"])
@@ -77,19 +77,26 @@ def judge(traces, vdd, release, idle, firing, quiet):
     return errors
 
 
-def run(raw_name, vdd, release, idle, firing, quiet):
-    """Judge one calibrate-and-fire raw file of the run folder, or fail."""
+def run(raw_name, vdd, release):
+    """Judge one calibrate-and-fire raw file of the run folder, or fail.
+
+    release is the reset source's start, as in the deck, and the pulses
+    follow the harness's deadline as in the function deck.
+    """
+    start = first_pulse(release)
+    idle = (start - 40e-9, start - 10e-9)
+    firing = {"40mv": start, "200mv": start + 80e-9}
+    quiet = {"3mv": start + 160e-9}
     try:
         traces = read_raw(run_folder() / raw_name, TRACES)
-        errors = judge(traces, vdd, release, idle, firing, quiet)
+        errors = judge(traces, vdd, release + 0.5e-9, ready(release), idle, firing, quiet)
     except (MeasureError, RawFileError) as error:
         fail(str(error))
     report("errors", errors)
 
 
 def main():
-    run("function.raw", supply(), release=RELEASE + 0.5e-9, idle=(1.56e-6, 1.59e-6),
-        firing={"40mv": 1.60e-6, "200mv": 1.68e-6}, quiet={"3mv": 1.76e-6})
+    run("function.raw", supply(), RELEASE)
 
 
 if __name__ == "__main__":

@@ -28,8 +28,8 @@ SOURCE_EDGE = 1e-9
 CAPTURE_EDGE = 3
 CHANGE_AFTER_EDGE = 5e-9
 
-# Search of 7 bits and a verify trial, 4 cycles each, and the code range
-SEARCH_CYCLES = 32
+# Search of 7 bits and a verify trial, 6 cycles each, and the code range
+SEARCH_CYCLES = 48
 HIGHEST_CODE = 127
 NO_QUIET_CODE = 128
 
@@ -124,8 +124,8 @@ def cases():
                       baseline_changes=((800e-9, 30),), resets=((750e-9, 910e-9),)))
     found.append(Case("reset_short_mid_search", 50, 5, word_changes=((760e-9, 9),),
                       baseline_changes=((760e-9, 70),), resets=((750e-9, 790e-9),)))
-    found.append(Case("reset_in_verify", 50, 5, word_changes=((1470e-9, 2),),
-                      baseline_changes=((1470e-9, 20),), resets=((1450e-9, 1510e-9),)))
+    found.append(Case("reset_in_verify", 50, 5, word_changes=((2010e-9, 2),),
+                      baseline_changes=((2010e-9, 20),), resets=((1990e-9, 2050e-9),)))
     found.append(Case("reset_after_done", 50, 5, word_changes=((2750e-9, 8),),
                       baseline_changes=((2750e-9, 90),), resets=((2700e-9, 2830e-9),)))
     found.append(Case("reset_after_saturation", NO_QUIET_CODE, 15, word_changes=((2750e-9, 3),),

@@ -2,11 +2,22 @@
 # measure.py   crossings, return loss, residual and loop gain
 # ------------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+def spice_number(text):
+    """A SPICE value such as 50n or 0.5p as a float."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)\w*", text)
+    if match is None:
+        raise MeasureError(f"unreadable value {text!r}")
+    return float(match.group(1)) * scales.get(match.group(2).lower(), 1.0)
 
 
 # ------------------------------------------------------------------------------

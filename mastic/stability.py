@@ -10,7 +10,7 @@ import numpy as np
 
 from mastic import deck
 from mastic.channel import code_sources, fail, report, run_folder, supply
-from mastic.measure import MeasureError, crossings, loop_gain, phase_margin
+from mastic.measure import MeasureError, crossings, loop_gain, phase_margin, spice_number
 from mastic.rawfile import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,14 +79,6 @@ def extracted_capacitance(netlist):
     if drive == 0 or sharp == 0:
         raise MeasureError("no extracted capacitance on drive or sharp: the core is not extracted")
     return drive, sharp, between
-
-
-def spice_number(text):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)\w*", text)
-    if match is None:
-        raise MeasureError(f"unreadable value {text!r} in the sign-off netlist")
-    return float(match.group(1)) * scales.get(match.group(2).lower(), 1.0)
 
 
 # ------------------------------------------------------------------------------

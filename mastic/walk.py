@@ -8,14 +8,14 @@ import numpy as np
 
 from mastic import deck
 from mastic.channel import (
-    RELEASE, anode_pulse, calibration_result, edges, fail, pulse_midpoint, report, run_folder,
-    supply,
+    RELEASE, anode_pulse, calibration_result, edges, fail, first_pulse, pulse_midpoint, ready,
+    report, run_folder, supply,
 )
 from mastic.measure import MeasureError, switching_point, walk
 from mastic.rawfile import RawFileError, read_raw
 
-DONE_BY = 1.58e-6
-START = 1.6e-6
+DONE_BY = ready()
+START = first_pulse()
 STAIR_SPACING = 40e-9
 WALK_SPACING = 100e-9
 HIGH_WORD = 10

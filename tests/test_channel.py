@@ -5,7 +5,11 @@
 import numpy as np
 import pytest
 
-from mastic.channel import CLOCK_PERIOD, calibration_result, code_value
+from mastic.channel import (
+    CLOCK_PERIOD, DONE_CYCLES, SETTLE_GAP, calibration_result, code_value, first_pulse,
+    harness_parameter, ready,
+)
+from mastic.measure import MeasureError
 
 VDD = 1.8
 
@@ -44,3 +48,24 @@ def test_late_or_missing_done_gives_no_result():
 def test_sat_is_read_after_done():
     time, traces = traces_for(127, 1.5e-6, sat=True)
     assert calibration_result(time, traces, VDD, 100e-9, deadline=1.9e-6)["sat"] is True
+
+
+def test_harness_parameters_are_read_with_their_suffix():
+    text = ".param done_cycles = 52\n.param settle_gap  = 50n\n.param t_ready = {t_release}\n"
+    assert harness_parameter("done_cycles", text) == 52
+    assert harness_parameter("settle_gap", text) == pytest.approx(50e-9)
+
+
+def test_missing_repeated_or_garbled_harness_parameter_raises():
+    with pytest.raises(MeasureError):
+        harness_parameter("done_cycles", ".param settle_gap = 50n\n")
+    with pytest.raises(MeasureError):
+        harness_parameter("done_cycles", ".param done_cycles = 52\n.param done_cycles = 40\n")
+    with pytest.raises(MeasureError):
+        harness_parameter("done_cycles", ".param done_cycles = fifty\n")
+
+
+def test_pulses_follow_the_deadline():
+    assert ready(110e-9) == pytest.approx(110e-9 + DONE_CYCLES * CLOCK_PERIOD)
+    assert first_pulse(11.01e-6) - ready(11.01e-6) == pytest.approx(SETTLE_GAP)
+    assert ready(110e-9) > 110e-9 + 48 * CLOCK_PERIOD

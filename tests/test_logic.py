@@ -89,19 +89,19 @@ def test_deck_places_the_switching_point_half_a_step_above_the_baseline():
 
 def test_right_answer_passes():
     case = plain(34, 5)
-    time, traces = traces_for(case, 54, 35.75)
+    time, traces = traces_for(case, 54, 51.75)
     differences, cycles = logic.judge(case, time, traces, VDD)
     assert differences == []
-    assert cycles == [pytest.approx(35.75, abs=0.02)]
+    assert cycles == [pytest.approx(51.75, abs=0.02)]
 
 
 def test_wrong_code_is_caught_in_both_orders():
     low, high = plain(20, 3), plain(20, 12)
-    time, traces = traces_for(low, 68, 35.75)
+    time, traces = traces_for(low, 68, 51.75)
     differences, _ = logic.judge(low, time, traces, VDD)
     assert "code 68, expected 32" in differences
     assert "word captured 12, expected 3" in differences
-    time, traces = traces_for(high, 32, 35.75)
+    time, traces = traces_for(high, 32, 51.75)
     differences, _ = logic.judge(high, time, traces, VDD)
     assert "code 32, expected 68" in differences
     assert "word captured 3, expected 12" in differences
@@ -109,9 +109,9 @@ def test_wrong_code_is_caught_in_both_orders():
 
 def test_wrong_sat_is_caught_in_both_orders():
     fits, over = plain(67, 15), plain(68, 15)
-    time, traces = traces_for(fits, 127, 35.75, sat=True)
+    time, traces = traces_for(fits, 127, 51.75, sat=True)
     assert logic.judge(fits, time, traces, VDD)[0] == ["sat 1, expected 0"]
-    time, traces = traces_for(over, 127, 35.75, sat=False)
+    time, traces = traces_for(over, 127, 51.75, sat=False)
     assert logic.judge(over, time, traces, VDD)[0] == ["sat 0, expected 1"]
 
 
@@ -127,13 +127,13 @@ def test_late_early_or_missing_done_is_caught():
 
 def test_code_loaded_with_done_is_caught():
     case = plain(34, 0)
-    time, traces = traces_for(case, 34, 35.75, load_cycles=0.0)
+    time, traces = traces_for(case, 34, 51.75, load_cycles=0.0)
     assert "code not held from a cycle before done on" in logic.judge(case, time, traces, VDD)[0]
 
 
 def test_undefined_code_bit_is_caught():
     case = plain(34, 0)
-    time, traces = traces_for(case, 34, 35.75)
+    time, traces = traces_for(case, 34, 51.75)
     traces["v(code3)"][-100:] = VDD / 2
     differences, _ = logic.judge(case, time, traces, VDD)
     assert "code not held from a cycle before done on" in differences
@@ -148,11 +148,11 @@ def test_latest_done_and_failures_in_both_orders():
 
 def test_missing_or_garbled_traces_raise():
     case = plain(34, 0)
-    time, traces = traces_for(case, 34, 35.75)
+    time, traces = traces_for(case, 34, 51.75)
     del traces["v(sat)"]
     with pytest.raises(MeasureError):
         logic.judge(case, time, traces, VDD)
-    time, traces = traces_for(case, 34, 35.75)
+    time, traces = traces_for(case, 34, 51.75)
     traces["v(code0)"] = traces["v(code0)"][:-1]
     with pytest.raises(MeasureError):
         logic.judge(case, time, traces, VDD)

@@ -84,7 +84,7 @@ module mastic_cal_reset_tb;
     hold_reset(3);
 
     // Reset asserted in the verify trial
-    release_and_run(32);
+    release_and_run(46);
     #13 rst_n = 1'b0;
     hold_reset(2);
 
