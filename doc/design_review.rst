@@ -14,9 +14,13 @@ drawn, and a second reading later added case S1. Cases S2 and S3 came from
 the first circuits, which changed the architecture, and were reviewed in the
 same way. Cases C1 to C4 and D1 to D5 came from reading the first circuit
 and the changed plan, and cases E1 to E5 from reading the built channel
-netlist by netlist with further cases simulated on the extracted core. The
-table below holds each finding with its failing case, its severity, the fix
-taken into the architecture and the test or run that covers it.
+netlist by netlist with further cases simulated on the extracted core. Cases
+F1 to F7 came from the drawn channel, with cases that the testbenches do not
+run simulated on the four extracted blocks at every corner, and cases G1 to
+G5 and H1 to H5 from reading the plan for flight use (MASTIC architecture,
+section 7) and the work drawn from it. The table below holds each finding
+with its failing case, its severity, the fix taken into the architecture
+and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +277,143 @@ changed plan added findings D1 to D5.
      - A 1 V pulse drives in to about -0.7 V and forward-biases the input
        cells' sources, and nothing states what the pin tolerates.
      - minor
-     - The datasheet will state the largest pulse simulated and its recovery
-       as an absolute rating.
-     - the datasheet, in the work after the drawing
+     - The datasheet states the largest pulse simulated, the swing of in
+       below vss and the recovery as an absolute rating (F4).
+     - row overload_shift at every corner, and the datasheet's absolute
+       ratings
+   * - F1
+     - The search sampled the comparator once a trial. One 40 mV pulse over
+       a sampling edge moved the code at tt from 65 to 80, and trains of
+       200 mV pulses moved it by 25 to 35 steps at every corner, with done
+       high and sat low.
+     - serious
+     - Every trial takes three samples, 40 ns apart, and decides by majority,
+       so one pulse decides no trial. A quiet calibration ends at cycle 51.8
+       against 64.
+     - row calibration_pulsed at every corner, and the pulsed cases of the
+       logic testbench
+   * - F2
+     - After done the code, done and sat sit in single flops, and one upset
+       moves the threshold by up to 64 steps until the next reset, with no
+       flag.
+     - serious
+     - Every flop whose upset could change code, done or sat is held three
+       times with a vote that rewrites all three every clock. The copies are
+       kept through synthesis.
+     - the upset test of the logic testbench, and the flop-count row of the
+       flow testbench
+   * - F3
+     - After a 1 us burst of 200 mV pulses at 20 MHz a 40 mV pulse fired 56
+       to 74 ps late, because the coupling capacitor moves the baseline by
+       the pulses' mean incident voltage. Nothing stated it.
+     - minor
+     - The datasheet gives the delay shift against rate and its cause.
+     - ``make rate`` and the datasheet
+   * - F4
+     - A 1 V pulse drives in to -0.70 V and a 40 mV pulse 40 ns later moves
+       by 23 to 27 ps, with no row and no rating.
+     - minor
+     - The double-pulse testbench adds the overload pair, and the datasheet
+       gives the absolute rating.
+     - row overload_shift at every corner
+   * - F5
+     - The analog top joins the four drawn blocks with estimated wire
+       capacitors, and the channel has no outline, pins or LEF.
+     - moderate
+     - The channel is drawn as one macro by a short script, in its own
+       configuration, with its LEF.
+     - later work on the drawn channel (MASTIC architecture, section 7.7)
+   * - F6
+     - The core's layout script holds about 800 lines against about 310 for
+       each other block, because part of its drawing helpers stayed in it.
+     - minor
+     - What the macro's script needs from it moves into the shared
+       primitives when the macro is drawn.
+     - later work on the drawn channel (MASTIC architecture, section 7.7)
+   * - F7
+     - ``make sim`` on a fresh clone stopped for want of the drawn blocks,
+       because only ``make check`` drew them.
+     - serious
+     - ``make sim`` depends on everything that its testbench reads, and CI
+       runs it in its own fresh clone beside ``make check``.
+     - the CI step that runs ``make sim`` in a fresh clone
+   * - G1
+     - In standby with the tail off, the comparator's feedback inverter
+       settles at its own threshold and conducts about 0.2 mA, and a free
+       clock keeps 36 flops toggling.
+     - serious
+     - Switches open the feedback resistor and clamp and pull drive to a
+       rail, and the clock is gated by the kit's clock-gate cell.
+     - later work on standby (MASTIC architecture, section 7.4)
+   * - G2
+     - A 100 mV test pulse needs 4 pC at in, twelve times the capacitance
+       budget behind a supply step, and a 4 mA sink on vbn leaves saturation
+       and slows every tail.
+     - serious
+     - Test amplitudes of 10 and 50 mV from a sink mirrored from its own unit
+       of iref, switched onto in by a series nfet.
+     - later work on the test pulse (MASTIC architecture, section 7.3)
+   * - G3
+     - A ToT correction fitted and judged on one noiseless pulse shape at one
+       corner is interpolation and cannot fail, while a 40 mV pulse 10 %
+       wider is misread by about 0.15 ns.
+     - serious
+     - ToT is characterised and not judged: one table fitted at tt, applied
+       at every corner, to pulses 10 % wider and narrower and to an
+       MCP-shaped pulse.
+     - stretch rows tot_walk, tot_wide, tot_narrow and tot_mcp of the walk
+       testbench, and the datasheet
+   * - G4
+     - A wake-up wait inside reset either makes every calibration 286 cycles
+       long or, cleared by reset, lets a reset soon after wake-up search on
+       an input still 44 mV off.
+     - serious
+     - The fall of sleep loads a counter outside reset's domain, and the
+       search starts when reset is released and the counter is at zero.
+     - later work on standby (MASTIC architecture, section 7.4)
+   * - G5
+     - A drawn top listed alone in the channel configuration hides the drawn
+       blocks from the block testbenches, which would then simulate
+       schematics.
+     - serious
+     - The drawn top gets its own configuration, and the channel
+       configuration keeps its four blocks.
+     - later work on the drawn channel (MASTIC architecture, section 7.7)
+   * - H1
+     - A longer search breaks every calibrating testbench, each timed to done
+       at 1.54 us.
+     - serious
+     - The done deadline (52 cycles) is defined once in the channel harness,
+       and every calibrating testbench and deck places its pulses after it.
+     - rows function, walk, residual_offset and double_pulse on the new
+       timing
+   * - H2
+     - The 30-minute CI aim cannot hold the added testbenches, which add
+       2,500 to 4,500 CPU-seconds.
+     - serious
+     - Each piece of work counts its CPU time, ``make sim`` runs in its own
+       clone beside ``make check``, and the aim is 40 minutes.
+     - the wall times printed by the CI run
+   * - H3
+     - Each 200 mV pulse moves in by about 0.2 mV for a microsecond through
+       the coupling capacitor, so a one-step bound on the channel would also
+       measure that true shift.
+     - serious
+     - The channel testbench compares pulses on the sampling edges with the
+       same pulses moved half a clock period off them, and the logic
+       testbench, with no coupling capacitor, holds the rule exactly.
+     - row calibration_pulsed, and the logic testbench's pulsed cases
+   * - H4
+     - A wake counter on the free clock draws about 6 uA against the logic's
+       2 uA standby budget.
+     - serious
+     - Only the two synchroniser flops stay on the free clock.
+     - later work on standby (MASTIC architecture, section 7.4)
+   * - H5
+     - A sink mirrored from a unit of iref needs a standing reference of 5 to
+       25 uA, 5 to 25 times the pulser's idle budget, and the bias block has
+       no spare port.
+     - serious
+     - The reference is a unit of the bias block on a new port, off in
+       standby and counted in the channel's power.
+     - later work on the test pulse (MASTIC architecture, section 7.3)

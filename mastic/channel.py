@@ -2,6 +2,7 @@
 # channel.py   shared pieces of the channel benches
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import sys
@@ -18,6 +19,7 @@ CYCLE_LIMIT = 64
 # rst_n rises 10 ns after the clock edge at 100 ns, halfway to the falling
 # edge, so that its release never races a rising edge.
 RELEASE = 110e-9
+FIRST_EDGE = 20.5e-9
 CODE_BITS = [f"v(code{bit})" for bit in range(6, -1, -1)]
 
 
@@ -33,6 +35,12 @@ def harness_parameter(name, text=None):
 
 DONE_CYCLES = harness_parameter("done_cycles")
 SETTLE_GAP = harness_parameter("settle_gap")
+
+
+def rising_edge(after, count):
+    """Midpoint of the count-th rising clock edge after a time."""
+    first = math.floor((after - FIRST_EDGE) / CLOCK_PERIOD) + 1
+    return FIRST_EDGE + (first + count - 1) * CLOCK_PERIOD
 
 
 def ready(release=RELEASE):
