@@ -18,6 +18,7 @@ from mastic.rawfile import RawFileError, read_raw
 ROOT = deck.ROOT
 HARNESS = ROOT / "benches" / "logic" / "harness.inc"
 RESET_TESTBENCH = ROOT / "benches" / "logic" / "mastic_cal_reset_tb.sv"
+UPSET_TESTBENCH = ROOT / "benches" / "logic" / "mastic_cal_upset_tb.sv"
 LOGIC = ROOT / "rtl" / "mastic_cal.sv"
 MODEL = ROOT / "build" / "model" / "mastic_channel.osdi"
 COSIM = ROOT / "build" / "cosim" / "mastic_cal_cosim.so"
@@ -28,21 +29,49 @@ SOURCE_EDGE = 1e-9
 CAPTURE_EDGE = 3
 CHANGE_AFTER_EDGE = 5e-9
 
-# Search of 7 bits and a verify trial, 6 cycles each, and the code range
-SEARCH_CYCLES = 48
+# Search of 7 bits and a verify trial, 6 cycles each, and the code range.
+# Trial t sets its code at rising edge 3 + 6t after the release and samples
+# the comparator at the three edges from 5 + 6t on; done rises at edge 52.
+TRIALS = 8
+TRIAL_CYCLES = 6
+FIRST_TRIAL_EDGE = 3
+SAMPLE_EDGES = (2, 3, 4)
+SEARCH_CYCLES = TRIALS * TRIAL_CYCLES
+DONE_EDGE = FIRST_TRIAL_EDGE + SEARCH_CYCLES + 1
 HIGHEST_CODE = 127
 NO_QUIET_CODE = 128
+
+# Upset test: state, code, done and sat, three copies each
+VOTED_BITS = 11
+COPIES = 3
 
 # Model card, given whole so that a changed default moves no case
 GAIN = -5.8
 STEP = 1.25e-3
 ZERO_CODE = 34
 
+# Pulses at in during the search, each high over one sampling edge or moved
+# half a period off it. -100 mV at in is 580 mV at the comparator.
+PULSE_LEVEL = -0.1
+PULSE_LEAD = 6e-9
+PULSE_TRAIL = 4e-9
+PULSE_SHIFT = CLOCK_PERIOD / 2
+PULSE_BASELINES = (1, 34, 64, 67)
+
+# Seeded noise at in, 0.5 mV rms at the comparator input, with the baseline
+# a tenth of a step below the switching point of its own code
+NOISE_SEED = 2411
+NOISE_STEP = 1e-9
+NOISE_RMS = 0.5e-3
+NOISE_RMS_RANGE = (0.4e-3, 0.6e-3)
+NEAR_TRIP = 0.1
+NOISE_POINTS_A_LINE = 8
+
 # Read-back
 READ_DELAY = 5e-9
 SETTLED_BEFORE_DONE = 30e-9
 CODE_BITS = [f"v(code{bit})" for bit in range(6, -1, -1)]
-TRACES = ["time", "v(done)", "v(sat)"] + CODE_BITS
+TRACES = ["time", "v(done)", "v(sat)", "v(out)", "v(in)"] + CODE_BITS
 SAVED = ["v(rst_n)", "v(out)", "v(in)", "v(done)", "v(sat)"] + CODE_BITS + [
     f"v(word{bit})" for bit in range(3, -1, -1)]
 
@@ -60,6 +89,10 @@ class ResetTestError(Exception):
     pass
 
 
+class UpsetTestError(Exception):
+    pass
+
+
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
@@ -68,10 +101,13 @@ class ResetTestError(Exception):
 class Case:
     """One calibration run around the model.
 
-    baseline is the code b for which S(c) = (c - b + 0.5) x step with in at
-    0 V, so c0 = b inside 0 to 127, and a b outside that range lies beyond
+    baseline is the code b for which S(c) = (c - b + margin) x step with in
+    at 0 V, so c0 = b inside 0 to 127, and a b outside that range lies beyond
     the trim window. Changes are (time, value) pairs, resets are (assertion,
-    release) pairs after the first release at RELEASE.
+    release) pairs after the first release at RELEASE. pulses are the
+    centres of pulses at in, at each of which out must be high. noise_seed
+    adds seeded noise at in, and tolerance is the number of steps by which
+    the quiet code may then move.
     """
     name: str
     baseline: int
@@ -79,12 +115,28 @@ class Case:
     word_changes: tuple = ()
     baseline_changes: tuple = ()
     resets: tuple = ()
+    margin: float = 0.5
+    pulses: tuple = ()
+    noise_seed: int = None
+    tolerance: int = 0
 
 
 def rising_edge(after, count):
     """Midpoint of the count-th rising clock edge after a time."""
     first = math.floor((after - FIRST_EDGE - SOURCE_EDGE / 2) / CLOCK_PERIOD) + 1
     return FIRST_EDGE + SOURCE_EDGE / 2 + (first + count - 1) * CLOCK_PERIOD
+
+
+def sampling_edge(trial, sample, release=RELEASE):
+    """Midpoint of the clock edge of one sample of one trial after a release."""
+    edge = FIRST_TRIAL_EDGE + TRIAL_CYCLES * trial + SAMPLE_EDGES[sample]
+    return rising_edge(release + SOURCE_EDGE / 2, edge)
+
+
+def pulse_centres(shift=0.0):
+    """One pulse a trial on one sampling edge, the sample rotating over the three."""
+    return tuple(sampling_edge(trial, trial % len(SAMPLE_EDGES)) + shift
+                 for trial in range(TRIALS))
 
 
 def baseline_name(code):
@@ -130,6 +182,22 @@ def cases():
                       baseline_changes=((2750e-9, 90),), resets=((2700e-9, 2830e-9),)))
     found.append(Case("reset_after_saturation", NO_QUIET_CODE, 15, word_changes=((2750e-9, 3),),
                       baseline_changes=((2750e-9, 40),), resets=((2700e-9, 2830e-9),)))
+    return found + pulsed_cases()
+
+
+def pulsed_cases():
+    """Pulses on and off the sampling edges, and seeded noise near a trip.
+
+    The quiet cases of the pulsed ones are c0_B_word_0 above.
+    """
+    found = []
+    for number, code in enumerate(PULSE_BASELINES):
+        found.append(Case(f"pulses_on_edges_c0_{code}", code, 0, pulses=pulse_centres()))
+        found.append(Case(f"pulses_off_edges_c0_{code}", code, 0,
+                          pulses=pulse_centres(PULSE_SHIFT)))
+        found.append(Case(f"quiet_near_trip_c0_{code}", code, 0, margin=NEAR_TRIP))
+        found.append(Case(f"noise_near_trip_c0_{code}", code, 0, margin=NEAR_TRIP,
+                          noise_seed=NOISE_SEED + number, tolerance=1))
     return found
 
 
@@ -164,8 +232,10 @@ def calibrations(case):
         start = release + SOURCE_EDGE / 2
         word = value_at(case.word, case.word_changes, rising_edge(start, CAPTURE_EDGE))
         baseline = value_at(case.baseline, case.baseline_changes, start)
+        answers = [{"baseline": near, **expected(near, word)}
+                   for near in range(baseline - case.tolerance, baseline + case.tolerance + 1)]
         found.append({"start": start, "end": end, "word": word, "baseline": baseline,
-                      **expected(baseline, word)})
+                      "answers": answers, **expected(baseline, word)})
     return found
 
 
@@ -197,11 +267,63 @@ def reset_corners(case, vdd):
     return corners
 
 
-def deck_text(case, vdd):
-    harness = HARNESS.read_text().replace("$ROOT", str(ROOT))
-    offset = (ZERO_CODE - case.baseline + 0.5) * STEP
+def pulse_corners(centres):
+    """PWL corners of pulses at in, each at PULSE_LEVEL from PULSE_LEAD before
+    its centre to PULSE_TRAIL after it."""
+    corners = [(0.0, 0.0)]
+    for centre in sorted(centres):
+        top, end = centre - PULSE_LEAD, centre + PULSE_TRAIL
+        corners += [(top - SOURCE_EDGE, 0.0), (top, PULSE_LEVEL), (end, PULSE_LEVEL),
+                    (end + SOURCE_EDGE, 0.0)]
+    return corners
+
+
+def noise_corners(seed, stop):
+    """PWL corners of seeded Gaussian noise at in, scaled so that gain x v(in)
+    is exactly NOISE_RMS rms over the linear segments."""
+    count = int(math.ceil(stop / NOISE_STEP)) + 1
+    values = np.random.default_rng(seed).standard_normal(count)
+    values *= NOISE_RMS / abs(GAIN) / segment_rms(values)
+    return [(index * NOISE_STEP, float(value)) for index, value in enumerate(values)]
+
+
+def segment_rms(values):
+    """RMS of a PWL through equally spaced values."""
+    start, end = np.asarray(values[:-1]), np.asarray(values[1:])
+    return float(np.sqrt(np.mean((start * start + start * end + end * end) / 3)))
+
+
+def long_pwl(corners):
+    """A PWL written over continuation lines."""
+    lines = ["+ pwl("]
+    for first in range(0, len(corners), NOISE_POINTS_A_LINE):
+        chunk = corners[first:first + NOISE_POINTS_A_LINE]
+        lines.append("+ " + " ".join(f"{time:.6e} {value:.6e}" for time, value in chunk))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def input_sources(case):
+    """Sources at in: the baseline changes, then any pulses and noise in series."""
     # A baseline change is applied at in, which shifts the comparator input by gain x v(in).
     shift = [(start, code - case.baseline) for start, code in case.baseline_changes]
+    levels = source(steps(0, shift, lambda codes: codes * STEP / GAIN))
+    if not case.pulses and case.noise_seed is None:
+        return [f"Vin in 0 {levels}"]
+    lines = [f"Vin in in_pulse {levels}"]
+    pulses = source(pulse_corners(case.pulses)) if case.pulses else "0"
+    lines.append(f"Vpulse in_pulse in_noise {pulses}")
+    if case.noise_seed is None:
+        lines.append("Vnoise in_noise 0 0")
+    else:
+        lines.append("Vnoise in_noise 0")
+        lines.append(long_pwl(noise_corners(case.noise_seed, stop_time(case))))
+    return lines
+
+
+def deck_text(case, vdd):
+    harness = HARNESS.read_text().replace("$ROOT", str(ROOT))
+    offset = (ZERO_CODE - case.baseline + case.margin) * STEP
     lines = [
         f"MASTIC calibration logic bench, case {case.name}",
         f".param vdd = {vdd}",
@@ -213,8 +335,8 @@ def deck_text(case, vdd):
     for bit in range(3, -1, -1):
         corners = steps(case.word, case.word_changes, lambda word: vdd * ((word >> bit) & 1))
         lines.append(f"Vword{bit} word{bit} 0 {source(corners)}")
+    lines += input_sources(case)
     lines += [
-        f"Vin in 0 {source(steps(0, shift, lambda codes: codes * STEP / GAIN))}",
         ".control",
         f"save {' '.join(SAVED)}",
         f"tran 0.1n {stop_time(case):.6e} 0 0.5n",
@@ -288,12 +410,20 @@ def judge_calibration(time, traces, vdd, calibration):
     index = min(int(np.searchsorted(time, rises[0] + READ_DELAY)), time.size - 1)
     code = code_at(traces, index, vdd)
     sat = level(traces["v(sat)"][index], vdd)
-    if code != calibration["code"]:
-        differences.append(f"code {shown(code)}, expected {calibration['code']}")
-    if sat != int(calibration["sat"]):
-        differences.append(f"sat {shown(sat)}, expected {int(calibration['sat'])}")
-    if not calibration["sat"]:
-        word = captured_word(code, calibration["baseline"])
+    answers = calibration.get("answers", [calibration])
+    answer = next((answer for answer in answers
+                   if code == answer["code"] and sat == int(answer["sat"])), None)
+    if answer is None and len(answers) == 1:
+        answer = answers[0]
+        if code != answer["code"]:
+            differences.append(f"code {shown(code)}, expected {answer['code']}")
+        if sat != int(answer["sat"]):
+            differences.append(f"sat {shown(sat)}, expected {int(answer['sat'])}")
+    elif answer is None:
+        allowed = ", ".join(f"{each['code']} with sat {int(each['sat'])}" for each in answers)
+        differences.append(f"code {shown(code)} with sat {shown(sat)}, expected one of {allowed}")
+    if answer is not None and not answer["sat"]:
+        word = captured_word(code, answer["baseline"])
         if word is None:
             differences.append(f"code fits no word, expected word {calibration['word']}")
         elif word != calibration["word"]:
@@ -312,6 +442,33 @@ def judge_calibration(time, traces, vdd, calibration):
     return differences, cycles
 
 
+def comparator_rms(time, vin, start):
+    """RMS of gain x v(in) from start to the end, trapezoidal in time."""
+    kept = time >= start
+    time, vin = time[kept], np.asarray(vin, dtype=float)[kept]
+    if time.size < 2 or time[-1] <= time[0]:
+        raise MeasureError("no span of v(in) to take the noise from")
+    square = (GAIN * vin) ** 2
+    area = np.sum((square[1:] + square[:-1]) / 2 * np.diff(time))
+    return float(np.sqrt(area / (time[-1] - time[0])))
+
+
+def stimulus_differences(case, time, traces, vdd):
+    """Pulses that did not drive out high, and noise away from its size."""
+    differences = []
+    for centre in case.pulses:
+        value = float(np.interp(centre, time, traces["v(out)"]))
+        if level(value, vdd) != 1:
+            differences.append(f"out not high at the pulse at {centre * 1e9:.1f} ns")
+    if case.noise_seed is not None:
+        rms = comparator_rms(time, traces["v(in)"], RELEASE)
+        low, high = NOISE_RMS_RANGE
+        if not low <= rms <= high:
+            differences.append(f"noise {rms * 1e3:.3f} mV rms at the comparator, "
+                               f"not {NOISE_RMS * 1e3:.1f} mV")
+    return differences
+
+
 def check_traces(time, traces):
     for name in TRACES[1:]:
         if name not in traces:
@@ -325,7 +482,7 @@ def judge(case, time, traces, vdd):
     """Differences of a case from its answers, and the done times in cycles."""
     time = np.asarray(time, dtype=float)
     check_traces(time, traces)
-    differences, cycles = [], []
+    differences, cycles = stimulus_differences(case, time, traces, vdd), []
     found = calibrations(case)
     for number, calibration in enumerate(found, start=1):
         missed, taken = judge_calibration(time, traces, vdd, calibration)
@@ -356,42 +513,77 @@ def simulate(folder, case, vdd):
     time = np.abs(traces["time"])
     if time[-1] < stop_time(case) * (1 - 1e-6):
         raise CaseError(f"{case.name}: the raw file ends at {time[-1]:.4g} s")
-    return judge(case, time, traces, vdd)
+    differences, cycles = judge(case, time, traces, vdd)
+    rms = None
+    if case.noise_seed is not None:
+        rms = comparator_rms(time, traces["v(in)"], RELEASE)
+    return differences, cycles, rms
+
+
+def printed_counts(text, names, error):
+    """Counts that a testbench prints once each as 'name = N'."""
+    counts = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise error(f"the testbench printed {len(found)} lines of {name}")
+        counts[name] = int(found[0])
+    return counts
 
 
 def unknown_outputs(text):
     """Sample and unknown counts from the reset testbench's output."""
-    counts = {}
-    for name in ("reset_samples", "unknown_outputs"):
-        found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise ResetTestError(f"reset testbench printed {len(found)} lines of {name}")
-        counts[name] = int(found[0])
+    counts = printed_counts(text, ("reset_samples", "unknown_outputs"), ResetTestError)
     if counts["reset_samples"] == 0:
         raise ResetTestError("reset testbench sampled nothing")
     return counts["reset_samples"], counts["unknown_outputs"]
 
 
-def reset_test(folder):
-    """Compile and run the Icarus reset testbench, returning its counts and notes."""
-    binary = folder / "mastic_cal_reset_tb.vvp"
-    log = folder / "mastic_cal_reset_tb.log"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(RESET_TESTBENCH),
+def upset_counts(text):
+    """Flips, output errors and flips left after the next edge, from the upset testbench."""
+    counts = printed_counts(text, ("upset_flips", "upset_errors", "upset_left"), UpsetTestError)
+    flips = counts["upset_flips"]
+    if flips != COPIES * VOTED_BITS:
+        raise UpsetTestError(f"upset testbench flipped {flips} flops, "
+                             f"expected {COPIES * VOTED_BITS}")
+    return flips, counts["upset_errors"], counts["upset_left"]
+
+
+def icarus(folder, testbench, error):
+    """Compile and run one Icarus testbench on the logic, returning its output."""
+    binary = folder / f"{testbench.stem}.vvp"
+    log = folder / f"{testbench.stem}.log"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(testbench),
                             str(LOGIC)], capture_output=True, text=True, timeout=120)
     log.write_text(build.stdout + build.stderr)
     # Any message fails the build, because Icarus can leave out what it does not
     # support and still exit 0.
     if build.returncode != 0 or build.stderr.strip():
-        raise ResetTestError(f"iverilog failed, see {log}")
+        raise error(f"iverilog failed on {testbench.name}, see {log}")
     result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True,
                             text=True, timeout=120)
     with open(log, "a") as stream:
         stream.write(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ResetTestError(f"vvp failed, see {log}")
-    samples, unknown = unknown_outputs(result.stdout)
-    notes = [line for line in result.stdout.splitlines() if line.startswith("unknown ")]
-    return samples, unknown, notes
+        raise error(f"vvp failed on {testbench.name}, see {log}")
+    return result.stdout
+
+
+def notes(text, prefix):
+    return [line for line in text.splitlines() if line.startswith(prefix)]
+
+
+def reset_test(folder):
+    """The Icarus reset testbench's counts and notes."""
+    text = icarus(folder, RESET_TESTBENCH, ResetTestError)
+    samples, unknown = unknown_outputs(text)
+    return samples, unknown, notes(text, "unknown ")
+
+
+def upset_test(folder):
+    """The Icarus upset testbench's counts and notes."""
+    text = icarus(folder, UPSET_TESTBENCH, UpsetTestError)
+    return upset_counts(text), notes(text, "upset ")
 
 
 def main():
@@ -404,24 +596,37 @@ def main():
 
     try:
         every = cases()
-        results = [simulate(folder, case, vdd) for case in every]
-        samples, unknown, notes = reset_test(folder)
-    except (CaseError, ResetTestError, MeasureError, RawFileError, RuntimeError, OSError,
-            subprocess.SubprocessError) as error:
+        runs = [simulate(folder, case, vdd) for case in every]
+        samples, unknown, reset_notes = reset_test(folder)
+        (flips, upset_errors, left), upset_notes = upset_test(folder)
+    except (CaseError, ResetTestError, UpsetTestError, MeasureError, RawFileError, RuntimeError,
+            OSError, subprocess.SubprocessError) as error:
         fail(str(error))
 
+    results = [(differences, cycles) for differences, cycles, _ in runs]
     for case, (differences, _) in zip(every, results):
         if differences:
             print(f"miss {case.name}: {', '.join(differences)}")
-    for note in notes:
+    for note in reset_notes:
         print(f"reset test {note}")
+    for note in upset_notes:
+        print(note)
     failures, latest = summary(results)
+    pulsed = [result for case, result in zip(every, results) if case.pulses or case.noise_seed]
+    noise = [rms for _, _, rms in runs if rms is not None]
     report("cases", len(every))
     report("failures", failures)
+    report("pulsed_cases", len(pulsed))
+    report("pulsed_failures", summary(pulsed)[0])
+    if noise:
+        report("noise_rms_mv", min(noise), 1e3)
     if latest is not None:
         report("cycles", latest)
     report("reset_samples", samples)
     report("unknown_outputs", unknown)
+    report("upset_flips", flips)
+    report("upset_errors", upset_errors)
+    report("upset_left", left)
 
 
 if __name__ == "__main__":

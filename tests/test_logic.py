@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mastic import logic
-from mastic.channel import CLOCK_PERIOD, RELEASE
+from mastic.channel import CLOCK_PERIOD, DONE_CYCLES, RELEASE
 from mastic.measure import MeasureError
 
 VDD = 1.8
@@ -20,7 +20,9 @@ def traces_for(case, code, done_cycles, sat=False, load_cycles=1.0):
     loaded = time >= done_at - load_cycles * CLOCK_PERIOD
     traces = {"time": time,
               "v(done)": np.where(time >= done_at, VDD, 0.0),
-              "v(sat)": np.where(loaded & sat, VDD, 0.0)}
+              "v(sat)": np.where(loaded & sat, VDD, 0.0),
+              "v(out)": np.zeros(time.size),
+              "v(in)": np.zeros(time.size)}
     for bit in range(7):
         traces[f"v(code{bit})"] = np.where(loaded, VDD * ((code >> bit) & 1), 0.0)
     return time, traces
@@ -84,6 +86,95 @@ def test_deck_places_the_switching_point_half_a_step_above_the_baseline():
 
 
 # ------------------------------------------------------------------------------
+# Pulses and noise
+# ------------------------------------------------------------------------------
+
+def test_search_schedule_ends_at_the_harness_deadline():
+    assert logic.DONE_EDGE == DONE_CYCLES == 52
+    assert logic.sampling_edge(0, 0) == pytest.approx(logic.rising_edge(RELEASE, 5))
+    assert logic.sampling_edge(0, 2) == pytest.approx(logic.rising_edge(RELEASE, 7))
+    assert logic.sampling_edge(7, 2) == pytest.approx(logic.rising_edge(RELEASE, 49))
+
+
+def test_pulses_rotate_over_the_three_samples():
+    centres = logic.pulse_centres()
+    assert len(centres) == logic.TRIALS
+    edges = [logic.FIRST_TRIAL_EDGE + 6 * trial + 2 + trial % 3 for trial in range(8)]
+    assert edges[:3] == [5, 12, 19]
+    for centre, edge in zip(centres, edges):
+        assert centre == pytest.approx(logic.rising_edge(RELEASE, edge))
+
+
+def test_pulses_off_the_edges_keep_half_a_period_away():
+    for centre in logic.pulse_centres(logic.PULSE_SHIFT):
+        nearest = min(abs(centre - logic.rising_edge(centre, 0)),
+                      abs(logic.rising_edge(centre, 1) - centre))
+        assert nearest == pytest.approx(CLOCK_PERIOD / 2)
+        assert nearest - logic.PULSE_LEAD - logic.SOURCE_EDGE > 10e-9
+
+
+def test_pulse_is_low_over_its_edge_and_back_after():
+    corners = logic.pulse_corners([300.5e-9])
+    times = [time for time, _ in corners]
+    values = [value for _, value in corners]
+    assert values == [0.0, 0.0, logic.PULSE_LEVEL, logic.PULSE_LEVEL, 0.0]
+    assert np.interp(300.5e-9, times, values) == logic.PULSE_LEVEL
+    assert times[2] == pytest.approx(294.5e-9)
+    assert times[3] == pytest.approx(304.5e-9)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_segment_rms_of_known_ramps():
+    assert logic.segment_rms([0.0, 1.0]) == pytest.approx(np.sqrt(1 / 3))
+    assert logic.segment_rms([2.0, 2.0, 2.0]) == pytest.approx(2.0)
+    assert logic.segment_rms([1.0, -1.0]) == pytest.approx(np.sqrt(1 / 3))
+
+
+def test_noise_is_seeded_and_sized_at_the_comparator():
+    corners = logic.noise_corners(7, 1e-6)
+    values = [value for _, value in corners]
+    assert corners[1][0] - corners[0][0] == pytest.approx(logic.NOISE_STEP)
+    assert corners[-1][0] >= 1e-6
+    assert abs(logic.GAIN) * logic.segment_rms(values) == pytest.approx(logic.NOISE_RMS)
+    assert logic.noise_corners(7, 1e-6) == corners
+    assert logic.noise_corners(8, 1e-6) != corners
+
+
+def test_comparator_rms_of_a_sine():
+    time = np.linspace(0.0, 2e-6, 200001)
+    vin = 1e-4 * np.sin(2 * np.pi * 10e6 * time)
+    rms = logic.comparator_rms(time, vin, 0.0)
+    assert rms == pytest.approx(abs(logic.GAIN) * 1e-4 / np.sqrt(2), rel=1e-3)
+    assert logic.comparator_rms(time, 2 * vin, 0.0) == pytest.approx(2 * rms, rel=1e-3)
+
+
+def test_comparator_rms_without_a_span_raises():
+    with pytest.raises(MeasureError):
+        logic.comparator_rms(np.array([0.0, 1e-9]), np.zeros(2), 5e-9)
+
+
+def test_pulsed_and_noisy_decks_put_their_sources_in_series():
+    pulsed = next(case for case in logic.cases() if case.name == "pulses_on_edges_c0_34")
+    text = logic.deck_text(pulsed, VDD)
+    assert "Vin in in_pulse" in text
+    assert f"Vpulse in_pulse in_noise pwl(0.000000e+00 0.000000e+00 {293.5e-9:.6e}" in text
+    assert "Vnoise in_noise 0 0" in text
+    noisy = next(case for case in logic.cases() if case.name == "noise_near_trip_c0_34")
+    text = logic.deck_text(noisy, VDD)
+    assert "Vnoise in_noise 0\n+ pwl(" in text
+    assert f"offset={0.1 * logic.STEP:.6e}" in text
+    assert "Vin in 0" not in text
+
+
+def test_pulsed_cases_cover_every_baseline_and_kind():
+    names = {case.name for case in logic.cases()}
+    for code in (1, 34, 64, 67):
+        assert f"c0_{code}_word_0" in names
+        for kind in ("pulses_on_edges", "pulses_off_edges", "quiet_near_trip", "noise_near_trip"):
+            assert f"{kind}_c0_{code}" in names
+
+
+# ------------------------------------------------------------------------------
 # Judging
 # ------------------------------------------------------------------------------
 
@@ -139,6 +230,46 @@ def test_undefined_code_bit_is_caught():
     assert "code not held from a cycle before done on" in differences
 
 
+def test_pulse_that_leaves_out_low_is_caught():
+    case = logic.Case("pulsed", 34, 0, pulses=(300.5e-9, 580.5e-9))
+    time, traces = traces_for(case, 34, 51.75)
+    traces["v(out)"] = np.where(np.abs(time - 300.5e-9) < 4e-9, VDD, 0.0)
+    differences, _ = logic.judge(case, time, traces, VDD)
+    assert differences == ["out not high at the pulse at 580.5 ns"]
+    traces["v(out)"] = np.where(np.abs(time - 580.5e-9) < 4e-9, VDD, 0.0)
+    differences, _ = logic.judge(case, time, traces, VDD)
+    assert differences == ["out not high at the pulse at 300.5 ns"]
+
+
+def test_noisy_case_takes_one_step_either_way():
+    case = logic.Case("noisy", 34, 0, margin=0.1, noise_seed=1, tolerance=1)
+    for code, passes in ((33, True), (34, True), (35, True), (32, False), (36, False)):
+        time, traces = traces_for(case, code, 51.75)
+        traces["v(in)"] = 0.5e-3 / logic.GAIN * np.sign(np.sin(time * 1e9))
+        differences, _ = logic.judge(case, time, traces, VDD)
+        assert (differences == []) == passes, code
+
+
+def test_noisy_case_at_code_one_may_saturate_at_zero():
+    case = logic.Case("noisy", 1, 0, margin=0.1, noise_seed=1, tolerance=1)
+    time, traces = traces_for(case, 0, 51.75, sat=True)
+    traces["v(in)"] = 0.5e-3 / logic.GAIN * np.sign(np.sin(time * 1e9))
+    assert logic.judge(case, time, traces, VDD)[0] == []
+    time, traces = traces_for(case, 0, 51.75, sat=False)
+    traces["v(in)"] = 0.5e-3 / logic.GAIN * np.sign(np.sin(time * 1e9))
+    assert logic.judge(case, time, traces, VDD)[0] == [
+        "code 0 with sat 0, expected one of 0 with sat 1, 1 with sat 0, 2 with sat 0"]
+
+
+def test_noise_of_the_wrong_size_is_caught():
+    case = logic.Case("noisy", 34, 0, margin=0.1, noise_seed=1, tolerance=1)
+    time, traces = traces_for(case, 34, 51.75)
+    for scale, passes in ((0.5, False), (1.0, True), (2.0, False)):
+        traces["v(in)"] = scale * 0.5e-3 / logic.GAIN * np.sign(np.sin(time * 1e9))
+        differences, _ = logic.judge(case, time, traces, VDD)
+        assert (differences == []) == passes, scale
+
+
 def test_latest_done_and_failures_in_both_orders():
     early, late = ([], [35.75]), (["code 1, expected 2"], [40.0])
     assert logic.summary([early, late]) == (1, 40.0)
@@ -180,6 +311,28 @@ def test_reset_counts_are_read():
 def test_missing_or_garbled_reset_counts_raise(text):
     with pytest.raises(logic.ResetTestError):
         logic.unknown_outputs(text)
+
+
+def test_upset_counts_are_read():
+    text = ("upset error code 0111110 after voted_a[5] at 2761 ns\n"
+            "upset_flips = 33\nupset_errors = 4\nupset_left = 1\n")
+    assert logic.upset_counts(text) == (33, 4, 1)
+    assert logic.upset_counts("upset_flips = 33\nupset_errors = 0\nupset_left = 0\n") == (
+        33, 0, 0)
+
+
+@pytest.mark.parametrize("text", [
+    "upset_flips = 0\nupset_errors = 0\nupset_left = 0\n",
+    "upset_flips = 32\nupset_errors = 0\nupset_left = 0\n",
+    "upset_flips = 34\nupset_errors = 0\nupset_left = 0\n",
+    "upset_flips = 33\nupset_left = 0\n",
+    "upset_flips = 33\nupset_errors = none\nupset_left = 0\n",
+    "upset_flips = 33\nupset_errors = 0\nupset_errors = 0\nupset_left = 0\n",
+    "",
+])
+def test_missing_short_or_garbled_upset_counts_raise(text):
+    with pytest.raises(logic.UpsetTestError):
+        logic.upset_counts(text)
 
 
 def test_ngspice_complaints_are_found():
