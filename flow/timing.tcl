@@ -33,6 +33,16 @@ if {![check_setup -verbose]} {
 
 set out [open $report w]
 puts $out "corner $corner"
+
+# Fill, tap and decap cells have no signal pins, so they are not listed.
+foreach cell [get_cells *] {
+  if {[llength [get_pins -of_objects $cell]] > 0} {
+    puts $out "cell [get_full_name $cell]"
+  }
+}
+foreach register [all_registers -cells -edge_triggered] {
+  puts $out "register [get_full_name $register]"
+}
 close $out
 
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 4 >> $report

@@ -28,6 +28,11 @@ NO_PATHS = 1e29
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 VARIABLE_LINE = re.compile(r"^([A-Z_]+): (.*)$", re.MULTILINE)
+CELL_LINE = re.compile(r"^cell (\S+)$", re.MULTILINE)
+REGISTER_LINE = re.compile(r"^register (\S+)$", re.MULTILINE)
+
+# The three copies of the logic's voted bits, named after their registers
+VOTED_REGISTER = re.compile(r"^voted_[abc]\[\d+\]")
 
 
 class FlowError(Exception):
@@ -91,6 +96,34 @@ def worst_slacks(text):
     return slacks
 
 
+def netlist_counts(text):
+    """Cells, flops and flops of the voted copies listed in one corner's report."""
+    cells = CELL_LINE.findall(text)
+    registers = REGISTER_LINE.findall(text)
+    if not cells:
+        raise FlowError("the report lists no cells")
+    if not registers:
+        raise FlowError("the report lists no registers")
+    for kind, names in (("cell", cells), ("register", registers)):
+        if len(set(names)) != len(names):
+            raise FlowError(f"the report lists a {kind} twice")
+    if not set(registers) <= set(cells):
+        raise FlowError("the report lists a register that is not among its cells")
+    voted = sum(1 for name in registers if VOTED_REGISTER.match(name))
+    return {"cells": len(cells), "flops": len(registers), "voted_flops": voted}
+
+
+def same_counts(counts):
+    """The netlist counts, which every corner must give alike."""
+    if not counts:
+        raise FlowError("no corner listed the netlist")
+    first = next(iter(counts.values()))
+    for corner, found in counts.items():
+        if found != first:
+            raise FlowError(f"the netlist counts at {corner}, {found}, differ from {first}")
+    return first
+
+
 def worst(values):
     """Corner and value of the smallest slack."""
     if not values:
@@ -131,7 +164,8 @@ def time_corner(folder, openroad, odb, corner, variables):
     status = run_logged(command, log, env)
     if status:
         raise FlowError(f"timing at {corner} stopped with exit {status}, see {log}")
-    return worst_slacks(read_report(timing_report))
+    text = read_report(timing_report)
+    return worst_slacks(text), netlist_counts(text)
 
 
 def main():
@@ -167,20 +201,25 @@ def main():
         odb = Path(variables["RESULTS_DIR"]) / "6_final.odb"
         if not odb.is_file():
             raise FlowError(f"{odb} is missing")
-        setup, hold = {}, {}
+        setup, hold, counts = {}, {}, {}
         for corner in CORNERS:
-            slacks = time_corner(folder, variables["OPENROAD_EXE"], odb, corner, variables)
+            slacks, counts[corner] = time_corner(folder, variables["OPENROAD_EXE"], odb, corner,
+                                                 variables)
             setup[corner], hold[corner] = slacks["max"], slacks["min"]
             print(f"{corner}: setup slack {setup[corner]:.4f} ns, "
                   f"hold slack {hold[corner]:.4f} ns", file=sys.stderr)
         _, setup_slack = worst(setup)
         _, hold_slack = worst(hold)
+        netlist = same_counts(counts)
     except FlowError as error:
         fail(str(error))
 
     report("setup_slack_ns", setup_slack)
     report("hold_slack_ns", hold_slack)
     report("violations", violations)
+    report("cells", netlist["cells"])
+    report("flops", netlist["flops"])
+    report("voted_flops", netlist["voted_flops"])
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@
 import pytest
 
 from mastic.flow import (
-    FlowError, flow_variables, listed_violations, read_report, route_violations, worst,
-    worst_slacks,
+    FlowError, flow_variables, listed_violations, netlist_counts, read_report, route_violations,
+    same_counts, worst, worst_slacks,
 )
 
 ROUTE_LOG = """\
@@ -49,6 +49,24 @@ Endpoint: comp_pipe[0]$_DFF_PN0_
 
 worst slack max {setup}
 worst slack min {hold}
+"""
+
+NETLIST_REPORT = """\
+corner slow
+cell _135_
+cell voted_a[0]$_DFF_PN0_
+cell voted_b[0]$_DFF_PN0_
+cell voted_c[0]$_DFF_PN0_
+cell voted_a[10]$_DFF_PN0_
+cell base[3]$_DFFE_PN0P_
+cell clkbuf_0_clk
+register voted_a[0]$_DFF_PN0_
+register voted_b[0]$_DFF_PN0_
+register voted_c[0]$_DFF_PN0_
+register voted_a[10]$_DFF_PN0_
+register base[3]$_DFFE_PN0P_
+Startpoint: voted_a[0]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
+worst slack max 26.1342
 """
 
 MAKE_OUTPUT = """\
@@ -128,6 +146,50 @@ def test_worst_corner_is_the_smallest_slack_in_either_order():
 def test_no_corner_fails():
     with pytest.raises(FlowError):
         worst({})
+
+
+# ------------------------------------------------------------------------------
+# Cells and flops of the routed netlist
+# ------------------------------------------------------------------------------
+
+def test_cells_flops_and_voted_copies_are_counted():
+    assert netlist_counts(NETLIST_REPORT) == {"cells": 7, "flops": 5, "voted_flops": 4}
+
+
+def test_merged_copies_lower_the_voted_count():
+    merged = "".join(line + "\n" for line in NETLIST_REPORT.splitlines()
+                     if not line.endswith(("voted_b[0]$_DFF_PN0_", "voted_c[0]$_DFF_PN0_")))
+    assert netlist_counts(merged) == {"cells": 5, "flops": 3, "voted_flops": 2}
+
+
+def test_voted_count_takes_only_the_copy_registers():
+    text = NETLIST_REPORT + "cell voted_next[0]\ncell voted_d[0]\nregister voted_d[0]\n"
+    assert netlist_counts(text)["voted_flops"] == 4
+
+
+def test_missing_repeated_or_stray_netlist_lines_fail():
+    without_registers = "".join(line + "\n" for line in NETLIST_REPORT.splitlines()
+                                if not line.startswith("register "))
+    without_cells = "".join(line + "\n" for line in NETLIST_REPORT.splitlines()
+                            if not line.startswith("cell "))
+    for text in (without_registers, without_cells, "",
+                 NETLIST_REPORT + "register base[3]$_DFFE_PN0P_\n",
+                 NETLIST_REPORT + "cell _135_\n",
+                 NETLIST_REPORT + "register phase[0]$_DFFE_PN0P_\n"):
+        with pytest.raises(FlowError):
+            netlist_counts(text)
+
+
+def test_corners_must_list_the_same_netlist_in_either_order():
+    full = {"cells": 228, "flops": 60, "voted_flops": 33}
+    merged = {"cells": 200, "flops": 38, "voted_flops": 11}
+    assert same_counts({"slow": full, "fast": dict(full)}) == full
+    with pytest.raises(FlowError):
+        same_counts({"slow": full, "fast": merged})
+    with pytest.raises(FlowError):
+        same_counts({"slow": merged, "fast": full})
+    with pytest.raises(FlowError):
+        same_counts({})
 
 
 # ------------------------------------------------------------------------------
