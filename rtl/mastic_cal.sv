@@ -57,8 +57,8 @@ module mastic_cal (
   //   code       the DAC's trim, which in FINISHED is fed only by itself
   //   done, sat  outputs held from the end of the search
   // The synchronisers, phase, votes, base, bit_mask and word_held are read
-  // only in SEARCH and VERIFY, so after done none of them reaches an output
-  // while the state vote holds FINISHED.
+  // only in IDLE, SEARCH and VERIFY, so after done none of them reaches an
+  // output while the state vote holds FINISHED.
   logic [VOTED_BITS-1:0] voted_a;
   logic [VOTED_BITS-1:0] voted_b;
   logic [VOTED_BITS-1:0] voted_c;
