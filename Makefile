@@ -78,7 +78,8 @@ model: $(MODEL)
 # Simulation and checks
 # ------------------------------------------------------------------------------
 
-sim: setup cosim
+# The function bench reads every drawn leaf and the logic.
+sim: setup layout cosim
 	$(SIGNOFF) sim signoff/mastic.toml function --corner $(CORNER)
 
 test: setup
