@@ -20,7 +20,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup layout picture cosim model sim check test signoff power-up crossings records clean
+.PHONY: all setup layout picture cosim model sim check test signoff power-up crossings rate records clean
 
 all: setup layout cosim model
 
@@ -134,6 +134,21 @@ crossings: setup layout
 	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(CROSSING_CORNERS) -j 2 \
 	    --out build/crossings/$$bench | tee build/crossings/$$bench.log; \
 	done
+
+# ------------------------------------------------------------------------------
+# Delay shift under pulse trains, outside CI
+# ------------------------------------------------------------------------------
+
+# The configuration stays out of signoff/ because CI runs every file there.
+# The bench runs its three trains as ngspice runs, two at once, and the plot
+# doc/rate_shift.png is made here.
+RATE_CONFIG := benches/rate.toml
+
+rate: setup layout cosim
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	rm -rf build/rate
+	$(SIGNOFF) sim $(RATE_CONFIG) rate --corner tt --out build/rate | tee build/rate.log
+	$(PYTHON) -m mastic.rate_plot build/rate doc/rate_shift.png
 
 # ------------------------------------------------------------------------------
 # Model records and datasheet plots, outside CI
