@@ -20,7 +20,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_LIB   := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all setup layout picture cosim model sim check test signoff power-up crossings records clean
+.PHONY: all setup layout picture cosim model sim check test signoff power-up crossings records tot-table clean
 
 all: setup layout cosim model
 
@@ -152,6 +152,20 @@ records: setup layout cosim model
 	  --out build/records/input_ac | tee build/records/input_ac.log
 	$(PYTHON) -m mastic.records build/records/fit build/records/input_ac build/records doc \
 	  | tee build/records/records.log
+
+# ------------------------------------------------------------------------------
+# ToT correction table and its plot, outside CI
+# ------------------------------------------------------------------------------
+
+# The walk bench reads the committed table, so a table that fails to read is
+# restored from git before this is run again. Its corrected figures at tt are
+# not used here, only the delays and ToTs that it prints.
+tot-table: setup layout cosim
+	rm -rf build/tot-table
+	mkdir -p build/tot-table
+	$(SIGNOFF) sim signoff/mastic.toml walk --corner tt --out build/tot-table/run \
+	  | tee build/tot-table/walk.log
+	$(PYTHON) -m mastic.tot_fit build/tot-table/run tt mastic/tot_table.csv doc/tot_curve.png
 
 clean:
 	rm -rf build

@@ -229,3 +229,34 @@ def phase_margin(frequency, gain):
         if worst is None or margin < worst[0]:
             worst = (float(margin), float(crossover))
     return worst
+
+
+# ------------------------------------------------------------------------------
+# Time over threshold
+# ------------------------------------------------------------------------------
+
+def pulse_edges(time, signal, level, start, stop):
+    """Rising and falling crossing of the one pulse inside [start, stop].
+
+    The signal must sit below level at start, rise once and fall once before
+    stop. Any other pattern, a pulse still high at stop among them, raises.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    rising = crossings(time, signal, level, "rise", start=start, stop=stop)
+    falling = crossings(time, signal, level, "fall", start=start, stop=stop)
+    if rising.size != 1 or falling.size != 1:
+        raise MeasureError(f"{rising.size} rising and {falling.size} falling edges between "
+                           f"{start:g} and {stop:g}")
+    if falling[0] <= rising[0]:
+        raise MeasureError(f"falling edge at {falling[0]:g} precedes the rising edge at "
+                           f"{rising[0]:g}")
+    return float(rising[0]), float(falling[0])
+
+
+def time_over_threshold(time, signal, level, start, stop):
+    """Width of the one pulse inside [start, stop] at level."""
+    rise, fall = pulse_edges(time, signal, level, start, stop)
+    return fall - rise

@@ -16,6 +16,7 @@ from mastic.walk import line_walk
 
 OSDI = deck.ROOT / "build" / "model" / "mastic_channel.osdi"
 AMPLITUDES = [40e-3, 100e-3, 200e-3]
+TOT_AMPLITUDES = [40e-3, 200e-3]
 REFERENCE = 1
 DIFFERENTIAL = ["v(xchannel.gp)", "v(xchannel.gn)"]
 
@@ -513,6 +514,11 @@ def main():
             report(f"transistor_delay_{label}_ns", theirs, 1e9)
             report(f"model_delay_{label}_ns", ours, 1e9)
             report(f"delay_error_{label}_ns", ours - theirs, 1e9)
+        for amplitude in TOT_AMPLITUDES:
+            label = f"{amplitude * 1e3:.0f}mv"
+            index = AMPLITUDES.index(amplitude)
+            report(f"transistor_tot_{label}_ns", transistor["tots"][index], 1e9)
+            report(f"model_tot_{label}_ns", model["tots"][index], 1e9)
         for amplitude, error in zip(AMPLITUDES, errors):
             if amplitude != AMPLITUDES[REFERENCE]:
                 report(f"walk_error_{amplitude * 1e3:.0f}mv_ns", abs(error), 1e9)

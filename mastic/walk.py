@@ -8,11 +8,12 @@ import numpy as np
 
 from mastic import deck
 from mastic.channel import (
-    RELEASE, anode_pulse, calibration_result, edges, fail, first_pulse, pulse_midpoint, ready,
-    report, run_folder, supply,
+    RELEASE, anode_pulse, calibration_result, edges, fail, first_pulse, ready, report,
+    run_folder, supply,
 )
-from mastic.measure import MeasureError, switching_point, walk
+from mastic.measure import MeasureError, pulse_edges, switching_point, walk
 from mastic.rawfile import RawFileError, read_raw
+from mastic.tot import leading_midpoint, pulse_corners, read_table
 
 DONE_BY = ready()
 START = first_pulse()
@@ -24,7 +25,17 @@ TARGET = 10e-3
 HIGH_STAIR = np.arange(4.0e-3, 26.01e-3, 0.5e-3)
 LOW_STAIR = np.arange(0.5e-3, 10.01e-3, 0.5e-3)
 FINAL_STAIR = np.arange(4.0e-3, 16.01e-3, 0.5e-3)
-AMPLITUDES = [40e-3, 50e-3, 70e-3, 100e-3, 140e-3, 200e-3]
+AMPLITUDES = [40e-3, 50e-3, 70e-3, 100e-3, 140e-3, 200e-3, 350e-3, 500e-3]
+WALK_TOP = 200e-3
+
+# Pulses of other shapes get a run of their own at the walk word. A 500 mV
+# MCP-shaped pulse moves the baseline through the coupling capacitor for about
+# a microsecond and shortens a later 40 mV pulse's ToT by 0.1 ns, so they never
+# follow the walk pulses. A standard 40 mV pulse leads them as a repeat.
+SHAPED_SPACING = 40e-9
+SHAPED_AMPLITUDES = [40e-3, 200e-3, 500e-3]
+SHAPED = [("standard", 40e-3)] + [(shape, amplitude) for amplitude in SHAPED_AMPLITUDES
+                                  for shape in ("wide", "narrow", "mcp")]
 
 
 def pulses(amplitudes, start, spacing):
@@ -61,13 +72,15 @@ def threshold(time, out, vdd, amplitudes, starts, spacing):
     return point
 
 
-def line_walk(folder, vdd, amplitudes, prefix="", frontend=None, osdi=()):
-    """Delays at each amplitude at the word nearest a 10 mV line threshold.
+def line_walk(folder, vdd, amplitudes, prefix="", frontend=None, osdi=(), shaped=()):
+    """Delays and ToTs at each amplitude at the word nearest a 10 mV line
+    threshold.
 
     The line threshold is measured at two words, the word nearest 10 mV is
     taken, and a word whose own threshold lies more than half a count from
-    10 mV is moved once. frontend and osdi put another analog top in the
-    channel harness.
+    10 mV is moved once. shaped lists (shape, amplitude) pulses for a
+    further run at that word, which must calibrate to the same code.
+    frontend and osdi put another analog top in the channel harness.
     """
     def run(name, word, corners, stop):
         return simulate(folder, prefix + name, word, corners, stop, vdd, frontend, osdi)
@@ -109,31 +122,73 @@ def line_walk(folder, vdd, amplitudes, prefix="", frontend=None, osdi=()):
     word = min(tried, key=lambda key: abs(tried[key][0] - TARGET))
     line_threshold, time, out, code = tried[word]
 
-    delays = []
-    for amplitude, start in zip(amplitudes, walk_starts):
-        rising, falling = edges(time, out, vdd, start, start + WALK_SPACING - 2e-9)
-        if rising.size != 1 or falling.size != 1:
-            raise MeasureError(
-                f"{prefix}{amplitude * 1e3:g} mV pulse gave {rising.size} rising and "
-                f"{falling.size} falling edges")
-        delays.append(rising[0] - pulse_midpoint(start))
+    def timing(time, out, shape, amplitude, start, spacing):
+        try:
+            rise, fall = pulse_edges(time, out, vdd / 2, start, start + spacing - 2e-9)
+        except MeasureError as error:
+            raise MeasureError(f"{prefix}{shape} {amplitude * 1e3:g} mV pulse: {error}") from None
+        return rise - leading_midpoint(shape, start), fall - rise
+
+    standard = [timing(time, out, "standard", amplitude, start, WALK_SPACING)
+                for amplitude, start in zip(amplitudes, walk_starts)]
+
+    # Pulses of other shapes at the walk word
+    others = []
+    if shaped:
+        starts = START + SHAPED_SPACING * np.arange(len(shaped))
+        corners = [(0.0, 0.0)]
+        for (shape, amplitude), start in zip(shaped, starts):
+            corners += pulse_corners(shape, start, amplitude)
+        time, out, result = run(f"shaped_word{word}", word, corners, starts[-1] + SHAPED_SPACING)
+        if result["code"] != code:
+            raise MeasureError(f"{prefix}shaped run calibrated to code {result['code']}, "
+                               f"the walk run to {code}")
+        others = [(shape, amplitude, *timing(time, out, shape, amplitude, start, SHAPED_SPACING))
+                  for (shape, amplitude), start in zip(shaped, starts)]
     return {"thresholds": measured, "per_count": per_count, "word": word, "code": code,
-            "threshold": line_threshold, "delays": delays}
+            "threshold": line_threshold, "delays": [delay for delay, _ in standard],
+            "tots": [tot for _, tot in standard], "shaped": others}
+
+
+def corrected_walk(table, delays, tots):
+    """Spread of the delays that the table corrects."""
+    return walk(table.corrected(delays, tots))
 
 
 def main():
     folder = run_folder()
     vdd = supply()
     try:
-        result = line_walk(folder, vdd, AMPLITUDES)
+        table = read_table()
+        result = line_walk(folder, vdd, AMPLITUDES, shaped=SHAPED)
         for word, value in result["thresholds"].items():
             report(f"threshold_word{word}_mv", value, 1e3)
         report("per_count_mv", result["per_count"], 1e3)
         report("word", result["word"])
         report("threshold_mv", result["threshold"], 1e3)
-        for amplitude, delay in zip(AMPLITUDES, result["delays"]):
+        for amplitude, delay, tot in zip(AMPLITUDES, result["delays"], result["tots"]):
             report(f"delay_{amplitude * 1e3:.0f}mv_ns", delay, 1e9)
-        report("walk_ns", walk(result["delays"]), 1e9)
+            report(f"tot_{amplitude * 1e3:.0f}mv_ns", tot, 1e9)
+        within = [delay for amplitude, delay in zip(AMPLITUDES, result["delays"])
+                  if amplitude <= WALK_TOP]
+        report("walk_ns", walk(within), 1e9)
+
+        # Walk left by the table of the typical corner
+        sets = {"standard": (result["delays"], result["tots"])}
+        for shape, amplitude, delay, tot in result["shaped"]:
+            label = f"{shape}_{amplitude * 1e3:.0f}mv"
+            if shape == "standard":
+                label = f"repeat_{amplitude * 1e3:.0f}mv"
+                report(f"corrected_{label}_ns", table.corrected([delay], [tot])[0], 1e9)
+            else:
+                delays, tots = sets.setdefault(shape, ([], []))
+                delays.append(delay)
+                tots.append(tot)
+            report(f"delay_{label}_ns", delay, 1e9)
+            report(f"tot_{label}_ns", tot, 1e9)
+        for shape, (delays, tots) in sets.items():
+            name = "walk" if shape == "standard" else shape
+            report(f"tot_{name}_ns", corrected_walk(table, delays, tots), 1e9)
     except (MeasureError, RawFileError, RuntimeError) as error:
         fail(str(error))
 
