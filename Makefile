@@ -157,9 +157,9 @@ records: setup layout cosim model
 # ToT correction table and its plot, outside CI
 # ------------------------------------------------------------------------------
 
-# The walk bench reads the committed table, so a table that fails to read is
-# restored from git before this is run again. Its corrected figures at tt are
-# not used here, only the delays and ToTs that it prints.
+# The walk bench reads the committed table before it runs, so a table that
+# cannot be read must be restored from git first. Only the delays and ToTs
+# that it prints go into the new table.
 tot-table: setup layout cosim
 	rm -rf build/tot-table
 	mkdir -p build/tot-table

@@ -8,7 +8,10 @@ import numpy as np
 
 from mastic.measure import MeasureError
 
+# ------------------------------------------------------------------------------
 # Pulse shapes at the anode source
+# ------------------------------------------------------------------------------
+
 EDGE = 0.5e-9
 WIDTHS = {"standard": 1.0, "wide": 1.1, "narrow": 0.9}
 MCP_RISE = 0.3e-9
