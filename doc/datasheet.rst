@@ -192,32 +192,43 @@ it must be stable from the release until that edge. A word that changes later
 takes effect at the next reset, and the code never changes while the channel
 is in use.
 
-The timing of one calibration is given in the following table, in cycles of
-the 40 ns clock counted from the release of rst_n.
+The search tries the seven code bits from the MSB down and then repeats the
+trial at its result. Each trial sets its code, waits two cycles for the DAC
+and comparator to settle, and samples the synchronised comparator at three
+successive rising edges. The majority of the three samples decides the trial,
+so one anode pulse whose output covers a sampling edge cannot decide it. The
+timing of one calibration is given in the following table, in rising clock
+edges after the release of rst_n.
 
 .. list-table::
    :header-rows: 1
-   :widths: 55 45
+   :widths: 60 40
 
    * - Event
-     - Time after release
+     - Edge after release
    * - Release seen by the search (two-flop synchroniser)
-     - second rising edge
-   * - word registered, search starts with the MSB set
-     - third rising edge
-   * - Seven code bits, four cycles each (set, two to settle, sample)
-     - 28 cycles
-   * - Verify trial at the search result
-     - 4 cycles
-   * - Final code c0 + 4 x word loaded, done one cycle later
-     - 35.8 cycles (limit 64)
+     - 2
+   * - word registered, code of trial 0 set with the MSB
+     - 3
+   * - Code of trial t set (t = 0 to 7, trial 7 the verify trial)
+     - 3 + 6t
+   * - Samples of trial t taken by the synchroniser
+     - 5 + 6t, 6 + 6t and 7 + 6t
+   * - Final code c0 + 4 x word loaded
+     - 51
+   * - done asserted
+     - 52
 
-out toggles during calibration, so the TDC must ignore it until done is high.
+done rises 51.8 cycles after the release (2.07 us) when the release falls
+halfway between clock edges, against the limit of 64 cycles. The calibrating
+testbenches take 52 cycles as the deadline of done and start their pulses
+50 ns after it, at 2.24 us for a release at 110 ns. out toggles during
+calibration, so the TDC must ignore it until done is high.
 
 ``make power-up`` ramps vdd and iref from zero in 1 us with the coupling
-capacitor empty, holds rst_n low for 11 us and then calibrates. Its last run,
-on the schematic at tt, gave 0 errors, code 73, done after 35.3 cycles and
-6.05 mW (design notes, section 2).
+capacitor empty, holds rst_n low for 11 us and then calibrates. Its last run
+(commit 0ab8191), on the schematics at tt, gave 0 errors, code 73, done after
+51.3 cycles and 6.05 mW (design notes, section 2).
 
 5. Electrical characteristics
 =============================
@@ -595,8 +606,43 @@ the DAC through dac_bridges into the DAC's own switch inverters, and out
 reaches the logic through a kit buffer and an adc_bridge, each bridge with
 100 ps of delay.
 
-The logic has its own testbench and flow, whose results are given in the
-following table (CI run of commit db2aee1).
+After done the code, done and sat are held for as long as the channel runs,
+so every flop whose upset could then change them is held three times. At
+every clock all three copies of a bit are rewritten from the bitwise majority
+of the three, and the outputs are taken from that majority, so one upset is
+outvoted at once and gone at the next edge. The voted bits are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Register
+     - Bits
+     - Reason
+   * - state
+     - 2
+     - FINISHED keeps every other register from reaching the outputs, and an
+       upset into IDLE, SEARCH or VERIFY would rewrite code or sat.
+   * - code
+     - 7
+     - Trim of the DAC, fed after done by itself alone.
+   * - done
+     - 1
+     - Output.
+   * - sat
+     - 1
+     - Output.
+
+The other 27 flops (the reset and comparator synchronisers, the trial phase
+and sample count, the search bounds and the registered word) are read only
+before FINISHED, so an upset of one of them after done reaches no output. The
+copies carry the keep attribute on their process, because synthesis merges
+flops with identical inputs, and the flow counts them in the routed netlist.
+
+The logic has its own testbench around the behavioural model, an Icarus
+reset test, an Icarus upset test and the stock flow, whose results are given
+in the following table (@RUN@).
 
 .. list-table::
    :header-rows: 1
@@ -606,34 +652,73 @@ following table (CI run of commit db2aee1).
      - Result
      - Limit
    * - Logic testbench cases through d_cosim around the model
-     - 60
+     - @CASES@
      -
    * - Failing cases
+     - @FAILURES@
      - 0
+   * - Latest done after the release (cycles)
+     - @CYCLES@
+     - 52 deadline, 64 limit
+   * - Unknown outputs after reset, Icarus reset test (@RESET_SAMPLES@ samples)
+     - @UNKNOWN@
      - 0
-   * - Unknown outputs after reset, Icarus reset test (226 samples)
+   * - Voted copies flipped one at a time after done, Icarus upset test
+     - @FLIPS@
+     - exactly 33
+   * - Outputs wrong at the second edge after a flip
+     - @UPSET_ERRORS@
      - 0
+   * - Flipped copies not rewritten at the next edge
+     - @UPSET_LEFT@
      - 0
    * - Worst setup slack, slow and fast library corners, 5 % derate (ns)
-     - 26.28
+     - @SETUP@
      - at least 0
    * - Worst hold slack, slow and fast library corners, 5 % derate (ns)
-     - 0.161
+     - @HOLD@
      - at least 0
    * - Routing violations after the stock flow
+     - @VIOLATIONS@
      - 0
-     - 0
-   * - Cells after synthesis, of which flops
-     - 180, 37
-     -
+   * - Cells of the routed netlist, flops, voted copies
+     - @CELLS@, @FLOPS@, @VOTED@
+     - at least 33 copies
 
 The testbench covers baselines across the capture window and beyond it, words
 0 to 15, saturation at both ends, the word changed after clock edges 1 to 4
 (only the changes after edges 1 and 2 may count), and reset asserted during
-the search, the verify trial and after done. The flow times the kit's views
-at ss 100 C 1.60 V and ff -40 C 1.95 V, because the kit has no view at 1.62 V
-or 1.98 V. A comparator synchroniser cut to one flop is not seen by the
-testbench, because the model and d_cosim have no metastability.
+the search, the verify trial and after done. Its pulsed cases, at baselines
+c0 = 1, 34, 64 and 67 and word 0, are given in the following table. The model
+has no coupling capacitor, so a pulse moves nothing but the samples that it
+covers. Each pulse is -100 mV at in (580 mV at the comparator) for 10 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Case
+     - Input
+     - Result required
+   * - Pulses on the edges
+     - One pulse a trial, centred on one sampling edge, the sample rotating
+       over the three (trial t on sample t mod 3)
+     - exactly the quiet code
+   * - Pulses off the edges
+     - The same pulses 20 ns later, half a period off every sampling edge
+     - exactly the quiet code
+   * - Quiet near a trip
+     - No pulse, the switching point of code c0 0.1 step above the baseline
+     - exactly c0
+   * - Noise near a trip
+     - As the quiet case, with seeded Gaussian noise at in (a PWL of 1 ns
+       segments from a fixed-seed generator), 0.50 mV rms at the comparator
+     - within one step of c0
+
+The flow times the kit's views at ss 100 C 1.60 V and ff -40 C 1.95 V,
+because the kit has no view at 1.62 V or 1.98 V. A comparator synchroniser
+cut to one flop is not seen by the testbench, because the model and d_cosim
+have no metastability.
 
 11. Layout
 ==========

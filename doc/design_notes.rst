@@ -558,6 +558,35 @@ simulates the schematics, not the drawn core, and gave the results below.
    * - Errors
      - 0
 
+The run was repeated once more on 23 December 2026 (commit 0ab8191) with the
+search of three samples a trial, whose pulses now start at the done deadline
+of the channel harness plus 50 ns (13.14 us). It still simulates the
+schematics of the four blocks, which have lost their wire-load estimates
+since they were drawn, so its figures are not those of the drawn channel. It
+gave the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Cycles from reset release to done
+     - 51.3
+   * - Final code (c0 + 4 x word)
+     - 73, sat low
+   * - 40 mV and 200 mV pulses
+     - one clean edge each, delays 1.47 and 1.25 ns
+   * - 3 mV pulse
+     - no edge
+   * - Idle power
+     - 6.05 mW
+   * - Errors
+     - 0
+
+The release at 11.01 us falls 10.5 ns before a rising clock edge, against
+30.5 ns in the channel testbenches, so the same search counts half a cycle
+fewer here.
+
 3. Crossing runs
 ================
 
