@@ -10,6 +10,7 @@ import numpy as np
 
 from mastic.measure import MeasureError
 from mastic.rate import RATES, START, TRAIN_START, expected_baseline, plan
+from mastic.records import plot
 
 PNG_METADATA = {"Software": "make rate (mastic/rate_plot.py)"}
 KEYS = {"rate", "probes"}
@@ -50,34 +51,24 @@ def mean_scale(results):
 
 
 def draw_results(results, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    scale = mean_scale(results)
 
     # Measured probes and the scaled coupling estimate
-    scale = mean_scale(results)
-    for result in sorted(results, key=lambda item: item["rate"]):
-        probes = result["probes"]
-        times = np.array([probe["time"] for probe in probes])
-        shifts = np.array([probe["shift"] for probe in probes])
-        dense = np.linspace(0, times.max() + 0.1e-6, 800)
-        line, = axes.plot(dense * 1e6, expected_curve(result["rate"], scale, dense)
-                          * 1e12, linewidth=0.8, alpha=0.7)
-        axes.plot(times * 1e6, shifts * 1e12, "o", color=line.get_color(),
-                  label=f"{result['rate'] / 1e6:g} MHz")
-    axes.axvspan(0, 2.0, color="0.9", zorder=0)
+    def draw(axes):
+        for result in sorted(results, key=lambda item: item["rate"]):
+            probes = result["probes"]
+            times = np.array([probe["time"] for probe in probes])
+            shifts = np.array([probe["shift"] for probe in probes])
+            dense = np.linspace(0, times.max() + 0.1e-6, 800)
+            line, = axes.plot(dense * 1e6, expected_curve(result["rate"], scale, dense)
+                              * 1e12, linewidth=0.8, alpha=0.7)
+            axes.plot(times * 1e6, shifts * 1e12, "o", color=line.get_color(),
+                      label=f"{result['rate'] / 1e6:g} MHz")
+        axes.axvspan(0, 2.0, color="0.9", zorder=0)
 
-    axes.set_xlabel("Time from the train's first pulse (us)")
-    axes.set_ylabel("Delay shift of a 40 mV pulse (ps)")
-    axes.set_title(f"200 mV trains of 2 us (shaded), tt. Lines: coupling estimate of in's "
-                   f"rise x {scale * 1e9:.1f} ps/mV", fontsize=8)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, metadata=PNG_METADATA)
-    plt.close(figure)
+    plot(path, f"200 mV trains of 2 us (shaded), tt. Lines: coupling estimate of in's "
+         f"rise x {scale * 1e9:.1f} ps/mV", "Time from the train's first pulse (us)",
+         "Delay shift of a 40 mV pulse (ps)", draw, PNG_METADATA)
 
 
 def main():

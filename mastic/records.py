@@ -147,7 +147,7 @@ def plain_ticks(axes, ticks):
     axes.xaxis.set_minor_formatter(NullFormatter())
 
 
-def plot(path, title, xlabel, ylabel, draw):
+def plot(path, title, xlabel, ylabel, draw, metadata=PNG_METADATA):
     """One datasheet plot, drawn by draw(axes) and written as PNG."""
     import matplotlib
     matplotlib.use("Agg")
@@ -161,7 +161,7 @@ def plot(path, title, xlabel, ylabel, draw):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, metadata=PNG_METADATA)
+    figure.savefig(path, metadata=metadata)
     plt.close(figure)
 
 

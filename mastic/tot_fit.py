@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from mastic.measure import MeasureError
-from mastic.records import read_figures
+from mastic.records import plot, read_figures
 from mastic.tot import SHAPES, Table
 from mastic.walk import AMPLITUDES
 
@@ -68,27 +68,19 @@ def revision():
     return result.stdout.strip()
 
 
-def plot(table, sets, title, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def plot_table(table, sets, title, path):
+    def draw(axes):
+        low = min(float(np.min(tots)) for _, _, tots in sets.values())
+        high = max(float(np.max(tots)) for _, _, tots in sets.values())
+        line = np.linspace(low, high, 200)
+        axes.plot(line * 1e9, table.delay(line) * 1e9, color="k", linewidth=0.8,
+                  label="table")
+        for shape, (_, delays, tots) in sets.items():
+            axes.plot(tots * 1e9, delays * 1e9, MARKERS.get(shape, "x"),
+                      markerfacecolor="none", label=shape)
 
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    low = min(float(np.min(tots)) for _, _, tots in sets.values())
-    high = max(float(np.max(tots)) for _, _, tots in sets.values())
-    line = np.linspace(low, high, 200)
-    axes.plot(line * 1e9, table.delay(line) * 1e9, color="k", linewidth=0.8, label="table")
-    for shape, (amplitudes, delays, tots) in sets.items():
-        axes.plot(tots * 1e9, delays * 1e9, MARKERS.get(shape, "x"), markerfacecolor="none",
-                  label=shape)
-    axes.set_xlabel("Time over threshold (ns)")
-    axes.set_ylabel("Delay from the leading edge's 50 % (ns)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, metadata=PNG_METADATA)
-    plt.close(figure)
+    plot(path, title, "Time over threshold (ns)", "Delay from the leading edge's 50 % (ns)",
+         draw, PNG_METADATA)
 
 
 def main():
@@ -106,7 +98,7 @@ def main():
         word = int(figures["word"])
         table.write(table_path, f"(mastic/tot_fit.py) from the walk bench at {corner}, word "
                     f"{word}, commit {revision()}")
-        plot(table, sets, f"Delay against ToT at {corner}, word {word}: table from the "
+        plot_table(table, sets, f"Delay against ToT at {corner}, word {word}: table from the "
              "standard pulse", plot_path)
     except MeasureError as error:
         raise SystemExit(f"error: {error}")
