@@ -24,6 +24,13 @@ and the gain stage amplifies the difference between the two. Supply,
 temperature and process move both sides alike, so the trim DAC has to remove
 mismatch alone.
 
+The search decides every trial by the majority of three samples, so an anode
+pulse during calibration moves the code by one step at most, and the code,
+done and sat are held in three voted copies that clear an upset at the next
+clock edge. out stays high while the pulse lies above the threshold, so its
+width (the time over threshold) is a second measurement, and a table of delay
+against it corrects walk (section 12).
+
 The channel contains five blocks.
 
 .. list-table::
@@ -176,6 +183,36 @@ run 10 fixed-seed samples at each corner.
      - 70
      - low
 
+A large anode pulse drives in below vss, where the source junctions of the
+input cells conduct and clamp it. The channel fires once and recovers within a
+few nanoseconds, and the charge left on the coupling capacitor lifts in by
+about 1 mV for about a microsecond. The absolute ratings for large pulses are
+given in the following table (double-pulse testbench, CI run of commit
+63988b2, all four blocks extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Parameter
+     - Rating
+     - Note
+   * - Largest incident pulse simulated (standard shape)
+     - 1 V
+     - Five times the largest specified amplitude. Larger pulses were not
+       simulated and are outside the rating.
+   * - Lowest voltage at in during a 1 V pulse
+     - -0.78 V
+     - Worst of the four corners. The source junctions of the input cells
+       are forward biased for about 1 ns.
+   * - Recovery of in to within 1 mV after a 1 V pulse
+     - 4.9 ns
+     - Worst of the four corners, from the pulse's 50 % point at the source.
+       The last millivolt decays with the coupling capacitor's 1 us.
+   * - Delay shift of a 40 mV pulse 40 ns after a 1 V pulse
+     - 0.039 ns
+     - Worst of the four corners, against the project's limit of 0.1 ns.
+
 4. Power-up, reset and word timing
 ==================================
 
@@ -235,8 +272,8 @@ capacitor empty, holds rst_n low for 11 us and then calibrates. Its last run
 
 The characteristics below hold over the four corners of section 3, and where
 marked over 10 fixed-seed mismatch samples at each corner. Typical is tt.
-They come from the CI run of 23 December 2026 on a fresh clone of commit
-db2aee1, with all four blocks extracted, and the limit of each row is the
+They come from the CI run of 24 December 2026 on a fresh clone of commit
+63988b2, with all four blocks extracted, and the limit of each row is the
 specification's unless marked as a design figure.
 
 .. list-table::
@@ -293,9 +330,9 @@ specification's unless marked as a design figure.
      - at most 4
      - mV
    * - Clock cycles from reset release to done (mismatch)
-     - 35.8
-     - 35.8
-     - 35.8
+     - 51.8
+     - 51.8
+     - 51.8
      - at most 64
      - cycles
    * - Calibrated code c0 at word 0 (mismatch)
@@ -376,8 +413,10 @@ The line threshold is the incident amplitude of a standard pulse that just
 fires out. At word w it lies near w counts of 4 s / G above the baseline, so
 it scales with the DAC step over the path gain and moves between corners. The
 walk testbench measures it with staircases of pulses in 0.5 mV steps, after
-calibrations at words 2 and 10, and then uses the word nearest 10 mV. Its
-figures at every corner are given in the following table (CI run of commit db2aee1).
+calibrations at words 2 and 10, and then uses the word nearest 10 mV, where
+it applies standard pulses of 40 to 500 mV and takes the walk from 40 to
+200 mV. Its figures at every corner are given in the following table
+(CI run of commit 63988b2).
 
 .. list-table::
    :header-rows: 1
@@ -436,8 +475,8 @@ noise is the noise of the core's first stage output (trimp - trimn) from
 inputs driven from sources of no resistance at code 34. It holds the pair,
 loads, degeneration, bridge and trim DAC, and the DAC's cells give 42 % of it
 at tt. The two figures are given side by side in the following table
-(CI run of commit db2aee1, all blocks extracted). Their sum in quadrature is only a guide,
-because the first stage's own pole limits the core's band.
+(CI run of commit 63988b2, all blocks extracted). Their sum in quadrature is
+only a guide, because the first stage's own pole limits the core's band.
 
 .. list-table::
    :header-rows: 1
@@ -508,6 +547,65 @@ the following table.
 c0 must lie from 1 to 67 so that word 15 (60 codes) still fits, which sets
 the capture window to -33 s < V <= 34 s.
 
+The search decides each trial by the majority of three samples, so one anode
+pulse during calibration can spoil at most one sample a trial. A pulse also
+moves in through the coupling capacitor (about 0.2 mV for a microsecond after
+a 200 mV pulse), a true shift of the input that the search follows. The
+pulsed calibration testbench therefore calibrates four times at word 0 at
+every corner: quiet, with one 200 mV pulse a trial whose output covers one of
+its sampling edges (out is checked high over each), with the same pulses half
+a clock period off the edges, and with seeded noise at the anode sized for
+about 0.5 mV rms at the comparator at tt. The code error is the larger of the
+difference between the two pulsed codes and the difference between the noisy
+and the quiet code, with a calibration that ends with sat counted as code
+127. Its figures are given in the following table (CI run of commit 63988b2,
+all four blocks extracted, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Code, quiet
+     - 33
+     - 29
+     - 30
+     - 39
+   * - Code, pulses on the sampling edges
+     - 32
+     - 25
+     - 27
+     - 36
+   * - Code, the same pulses off the edges
+     - 32
+     - 25
+     - 27
+     - 36
+   * - Code, anode noise
+     - 33
+     - 29
+     - 30
+     - 39
+   * - Noise at the comparator input in the noise windows (mV rms)
+     - 0.45
+     - 0.54
+     - 0.34
+     - 0.37
+   * - Code error (steps), at most 1
+     - 0
+     - 0
+     - 0
+     - 0
+
+No calibration of this testbench ended with sat. The pulsed codes lie 1 to 4
+steps below the quiet code. Each pulse leaves about 0.2 mV at in, the eight
+pulses add up within the coupling capacitor's 1 us, and the path gain of 4 to
+7 carries that true shift to the comparator as several 1.2 mV steps. Both
+pulsed cases share it, and their codes agree at every corner.
+
 9. Behavioural model
 ====================
 
@@ -547,7 +645,7 @@ pulses. Walk is referred to 100 mV, and the walk error is the larger model
 error at 40 and 200 mV. The delay errors are printed and not judged.
 
 The agreement of the model with the transistors is given in the following
-table (CI run of commit db2aee1).
+table (CI run of commit 63988b2).
 
 .. list-table::
    :header-rows: 1
@@ -642,7 +740,7 @@ flops with identical inputs, and the flow counts them in the routed netlist.
 
 The logic has its own testbench around the behavioural model, an Icarus
 reset test, an Icarus upset test and the stock flow, whose results are given
-in the following table (@RUN@).
+in the following table (CI run of commit 63988b2).
 
 .. list-table::
    :header-rows: 1
@@ -652,37 +750,37 @@ in the following table (@RUN@).
      - Result
      - Limit
    * - Logic testbench cases through d_cosim around the model
-     - @CASES@
+     - 76
      -
    * - Failing cases
-     - @FAILURES@
+     - 0
      - 0
    * - Latest done after the release (cycles)
-     - @CYCLES@
+     - 51.785
      - 52 deadline, 64 limit
-   * - Unknown outputs after reset, Icarus reset test (@RESET_SAMPLES@ samples)
-     - @UNKNOWN@
+   * - Unknown outputs after reset, Icarus reset test (240 samples)
+     - 0
      - 0
    * - Voted copies flipped one at a time after done, Icarus upset test
-     - @FLIPS@
+     - 33
      - exactly 33
    * - Outputs wrong at the second edge after a flip
-     - @UPSET_ERRORS@
+     - 0
      - 0
    * - Flipped copies not rewritten at the next edge
-     - @UPSET_LEFT@
+     - 0
      - 0
    * - Worst setup slack, slow and fast library corners, 5 % derate (ns)
-     - @SETUP@
+     - 26.13
      - at least 0
    * - Worst hold slack, slow and fast library corners, 5 % derate (ns)
-     - @HOLD@
+     - 0.155
      - at least 0
    * - Routing violations after the stock flow
-     - @VIOLATIONS@
+     - 0
      - 0
    * - Cells of the routed netlist, flops, voted copies
-     - @CELLS@, @FLOPS@, @VOTED@
+     - 228, 60, 33
      - at least 33 copies
 
 The testbench covers baselines across the capture window and beyond it, words
@@ -769,5 +867,298 @@ GDS by ``make picture``.
 
 Every block passes DRC in the kit's KLayout deck and in Magic's full rules,
 and its extracted netlist matches the schematic in Netgen, each in its own
-sign-off configuration (CI run of commit db2aee1). Extraction is of
+sign-off configuration (CI run of commit 63988b2). Extraction is of
 capacitance only. No antenna or density check is run on the blocks.
+
+12. Time over threshold
+=======================
+
+out stays high while the pulse at the comparator lies above the switching
+point, so the width of out is the time over threshold (ToT), and a TDC that
+times both edges of out reads it. ToT rises with amplitude, so a table of
+delay against ToT removes most of the walk of the standard pulse. One table is
+fitted at tt on the standard pulse at the word nearest a 10 mV line threshold
+and read piecewise linearly in ToT between its eight points. Below the first
+point the first segment is extended, and above the last point the last delay
+is held, because the delay has all but stopped falling at 500 mV. At tt the
+table reads its own pulses exactly, so ToT is characterised and not judged.
+The table is made by ``make tot-table`` from the walk testbench at tt, and the
+walk testbench applies it at every corner.
+
+The table holds for the standard pulse on a quiet baseline. The shapes that
+the walk testbench applies are given in the following table. The wide, narrow
+and MCP-shaped pulses run in a calibration of their own at the walk word, 40 ns
+apart, because every pulse moves the baseline through the coupling capacitor
+for about a microsecond and a 40 mV pulse's ToT is far more sensitive to that
+than its delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shape
+     - Rise (ns)
+     - Top (ns)
+     - Fall (ns)
+     - Amplitudes (mV)
+   * - Standard (the table's own)
+     - 0.5 linear
+     - 0.5
+     - 0.5 linear
+     - 40, 50, 70, 100, 140, 200, 350, 500
+   * - Wide
+     - 0.55 linear
+     - 0.55
+     - 0.55 linear
+     - 40, 200, 500
+   * - Narrow
+     - 0.45 linear
+     - 0.45
+     - 0.45 linear
+     - 40, 200, 500
+   * - MCP
+     - 0.3 linear
+     - none
+     - exponential, 1.5 ns time constant, cut at 15 ns
+     - 40, 200, 500
+
+The points of the table, ToT and delay of the standard pulse at tt and word 8,
+are given in the following table (``make tot-table`` of commit 3e8638e, all
+four blocks extracted). The delay runs from the 50 % point of the pulse's
+leading edge at the source to out at vdd/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (mV)
+     - ToT (ns)
+     - Delay (ns)
+   * - 40
+     - 2.215
+     - 1.600
+   * - 50
+     - 2.392
+     - 1.550
+   * - 70
+     - 2.593
+     - 1.481
+   * - 100
+     - 2.768
+     - 1.427
+   * - 140
+     - 2.913
+     - 1.386
+   * - 200
+     - 3.051
+     - 1.352
+   * - 350
+     - 3.192
+     - 1.321
+   * - 500
+     - 3.229
+     - 1.318
+
+ToT grows by 1.01 ns from 40 to 500 mV while the delay falls by 0.28 ns, but
+only by 37 ps from 350 to 500 mV. The plot below shows the delay against ToT
+with the table and the other shapes at tt (``make tot-table``, same run).
+
+.. image:: tot_curve.png
+   :width: 70 %
+
+The walk that the tt table leaves from 40 to 500 mV is given in the following
+table for each shape and corner (CI run of commit 63988b2, stretch rows that
+gate nothing). The spread is taken within each shape.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Walk without correction, 40 to 200 mV (walk row)
+     - 0.247
+     - 0.235
+     - 0.267
+     - 0.245
+   * - Standard pulse after the table (tot_walk)
+     - 0.000
+     - 0.060
+     - 0.062
+     - 0.007
+   * - Pulse 10 % wider (tot_wide)
+     - 0.057
+     - 0.105
+     - 0.078
+     - 0.018
+   * - Pulse 10 % narrower (tot_narrow)
+     - 0.021
+     - 0.043
+     - 0.069
+     - 0.022
+   * - MCP-shaped pulse (tot_mcp)
+     - 0.186
+     - 0.169
+     - 0.219
+     - 0.197
+   * - Word at the walk
+     - 8
+     - 9
+     - 6
+     - 7
+
+At slow and slow_hot ToT at 200 mV and above is 0.25 to 0.34 ns longer than at
+tt, so it lies beyond the table's last point and the held delay applies. Every
+corner also has its own constant offset after the tt table, which the spread
+leaves out and a timing system removes by its own calibration. The MCP-shaped
+pulse has a ToT of 3.7 to 7.3 ns at tt, beyond every standard pulse, so the
+table reads each one as a 500 mV pulse and corrects none of its walk: a table
+for MCP pulses must be fitted on MCP pulses.
+
+The error per percent of pulse width is the corrected delay of the wide pulse
+less that of the narrow pulse at the same amplitude, divided by 20 %. No
+testbench prints it: it was computed through the table from the delays and
+ToTs that the walk testbench printed in the CI run of commit 63988b2, and is
+given in the following table in ps per %. The delay is referred to the 50 %
+point of each pulse's own leading edge, which moves by 2.5 ps per % of width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (mV)
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - 40
+     - 3.3
+     - 4.2
+     - 3.7
+     - 3.4
+   * - 200
+     - 1.5
+     - -2.0
+     - -1.0
+     - 2.1
+   * - 500
+     - -0.6
+     - -2.7
+     - -2.6
+     - 1.4
+
+A pulse 10 % wider than the standard one therefore reads about 33 ps late at
+40 mV at tt. At 200 and 500 mV the error is at most 2.7 ps per %, of either
+sign.
+
+The model testbench prints the model's ToT beside the transistors' at 40 and
+200 mV and judges neither. Its comparator is fitted to the rising edge alone,
+so its ToT is shorter than the transistors', as given in the following table
+(CI run of commit 63988b2, transistors with all four blocks extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - ToT at 40 mV, transistors
+     - 2.21
+     - 2.42
+     - 2.16
+     - 2.03
+   * - ToT at 40 mV, model
+     - 1.86
+     - 2.12
+     - 1.98
+     - 1.77
+   * - ToT at 200 mV, transistors
+     - 3.07
+     - 3.42
+     - 3.33
+     - 2.87
+   * - ToT at 200 mV, model
+     - 2.69
+     - 3.34
+     - 2.84
+     - 2.75
+
+13. Pulse rate
+==============
+
+Pulses at a steady rate lift in through the anode coupling capacitor by the
+pulses' mean incident voltage, 200 mV x 1 ns x rate at steady state (2 mV at
+10 MHz), which builds up and decays with the capacitor's time constant of
+1 us. This is a shift of the input itself and not an error of the channel. A
+40 mV pulse then fires late by about 22.6 ps for each millivolt of that rise.
+
+``make rate`` applies a train of 200 mV pulses for 2 us at 1, 5 and 20 MHz,
+each in its own run at tt and word 10, and compares 40 mV pulses during and
+after the train with an isolated 40 mV pulse before it. The results are given
+in the following table (``make rate`` of commit d251480, all four blocks
+extracted). Times run from the train's first pulse, and the train ends at
+2 us. The estimate of in's rise sums, for every earlier pulse of amplitude A,
+a step of A x 1 ns / 1 us decaying with 1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rate
+     - Time (us)
+     - Delay shift (ps)
+     - Rise of in (mV)
+     - Estimate (mV)
+   * - 1 MHz
+     - 1.52
+     - 4.6
+     - 0.208
+     - 0.192
+   * - 1 MHz
+     - 3.04
+     - 2.0
+     - 0.093
+     - 0.090
+   * - 5 MHz
+     - 1.52
+     - 21.2
+     - 0.897
+     - 0.811
+   * - 5 MHz
+     - 3.04
+     - 8.0
+     - 0.351
+     - 0.331
+   * - 20 MHz
+     - 0.48
+     - 41.3
+     - 1.819
+     - 1.608
+   * - 20 MHz
+     - 1.48
+     - 78.2
+     - 3.500
+     - 3.125
+   * - 20 MHz
+     - 2.12
+     - 76.0
+     - 3.354
+     - 3.033
+   * - 20 MHz
+     - 3.04
+     - 31.3
+     - 1.341
+     - 1.248
+
+The rise of in lies 3 to 13 % above the coupling estimate at every point, and
+the shift divided by the rise stays between 21.3 and 23.7 ps per mV at every
+rate, during and after the trains, so the coupling capacitor accounts for the
+whole shift. Note that a slow rise of in costs about three times more delay
+than the same loss of pulse amplitude (7.65 ps per mV near 40 mV), so the
+amplitude slope must not be used to estimate this shift. The full set of
+probes is in the design notes, and the plot below shows the shift against
+time with the coupling estimate scaled by 22.6 ps per mV (``make rate``, same
+run).
+
+.. image:: rate_shift.png
+   :width: 70 %

@@ -503,6 +503,330 @@ digit. A residual or threshold beyond the new ranges ends its testbench with
 an error, which fails the row as a missed limit would. The fresh-clone CI run
 of commit 479831a then printed every figure unchanged and took 1251 s.
 
+The CI runs since then on a fresh clone with an empty HOME are given in the
+following table, with the wall times that each run printed. Each
+configuration runs at once beside the others, so the whole run follows the
+channel's configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - What the run added
+     - Whole run (s)
+     - Channel configuration (s)
+   * - db2aee1
+     - all four blocks extracted, 40 ns staircases
+     - 1475
+     - 1459
+   * - 3ce2813
+     - documents only, the same GDS
+     - 1835
+     - not recorded here
+   * - 479831a
+     - the staircases cut to the range that the figures use
+     - 1251
+     - 1233
+   * - 02914df
+     - the last run before the pulsed calibration and the ToT
+     - 1586
+     - not recorded here
+   * - 63988b2
+     - three samples a trial (16 more cycles in every calibrating run),
+       calibration_pulsed, the ToT pulses and the 1 V pulse
+     - 1908
+     - 1878 (spec 1769, faults 108)
+
+The run of commit 63988b2 stays under 40 minutes with the added
+testbenches, and ``make sim`` in its own fresh clone
+beside ``make check`` (227 s) added no serial time. The run of 3ce2813 shows
+that the machine's own speed moves the wall time by about a quarter.
+
+1.10 Calibration under pulses and upsets
+----------------------------------------
+
+The search once decided each trial on one sample, so one pulse over a
+sampling edge could move the code silently. Each trial now takes three
+samples, 40 ns apart, and decides by majority, which makes a trial six cycles
+long and a quiet calibration 51.8 cycles long. Every calibrating testbench
+and deck takes its timing from the done deadline of the channel harness
+(52 cycles, pulses 50 ns later), so the change moved every pulse by 0.64 us,
+exactly 16 clock periods, and kept its phase to the clock. The failures met
+on the way are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The pulsed calibration testbench's noise case ran about five times as
+       long as the quiet case and was stopped after 9 minutes (tt, on the
+       code before commit 1dd24fd).
+     - Seeded noise over the whole 2.2 us run as a PWL of 0.25 ns steps puts
+       a breakpoint every 0.25 ns.
+     - Noise is applied from 6 ns before to 1 ns after each of the 24
+       sampling edges, where the decisions rest, and zero elsewhere. The
+       noise run then took 168 s against 113 s for the quiet run (slow_hot).
+   * - Every configuration failed its lock check, which compares all seven
+       locked limit files with the project's copies.
+     - The limits of the test-pulse injector and of the drawn channel top
+       had been added to the lock and not copied.
+     - Both files are copied. No configuration includes them yet, and their
+       rows stand in the pending list.
+   * - A trial Yosys synthesis of the tripled logic gave 38 flops in place of
+       60 with keep on the three copy variables.
+     - Yosys merges flops with identical inputs, and the slang front end
+       gives a variable's keep to its wire only.
+     - keep is placed on the process that holds the copies, whose
+       attributes slang gives to its flops. The routed netlist holds 60
+       flops, 33 of them copies.
+   * - Icarus printed "sorry: constant selects in always_* processes are not
+       fully supported" for two selects in the new next-state block, and the
+       reset test fails on any compiler message.
+     - Icarus does not support a constant part select inside always_comb.
+     - The selects are continuous assignments that the block reads.
+   * - The planted fault sat_at_full_scale no longer applied to the logic.
+     - Its hunk named the two-bit phase of the one-sample search.
+     - The patch is rewritten for the new compare with the same slip. It
+       still fails three cases of the logic testbench.
+
+The noise of the pulsed calibration testbench was sized at tt. Noise of
+0.2 mV rms at the anode gave 0.61 mV rms at the comparator (``signoff sim``
+of commit 1dd24fd), so the source was set to 0.17 mV for about the 0.5 mV of
+the noise testbench's path figure. The fresh-clone CI run of commit 63988b2
+measured 0.45, 0.54, 0.34 and 0.37 mV rms at tt, slow, slow_hot and fast in
+the noise windows, the path gain setting the spread. In that run the codes
+for the quiet case, the pulses on the edges, the pulses off the edges and the
+noise were 33, 32, 32 and 33 at tt, 29, 25, 25 and 29 at slow, 30, 27, 27
+and 30 at slow_hot, and 39, 36, 36 and 39 at fast, so the code error was 0
+at every corner and no case ended with sat. The pulses move the code by one
+to four steps through the coupling capacitor, alike on and off the edges,
+and most at slow, where the path gain is highest.
+
+Three slips of the logic were planted on scratch copies and are kept as
+faults: every trial decided by its third sample alone (three failing pulsed
+cases of the logic testbench, codes 18, 50 and 82 against 1, 34 and 67), code
+bit 3 taken from one copy alone (28 wrong outputs in the upset test), and keep
+removed from the copies (11 voted flops in the routed netlist against at
+least 33).
+
+1.11 Time over threshold
+------------------------
+
+The walk testbench times both edges of its pulses and reads a table of delay
+against ToT fitted at tt. The failures met are given in the following table
+(walk testbench at tt on uncommitted code, all four blocks extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the wide, narrow and MCP-shaped pulses after the walk pulses in
+       the walk run, 40 ns apart, the 500 mV pulse read a shorter ToT than the
+       350 mV one (3.017 against 3.059 ns).
+     - Every pulse moves the baseline through the coupling capacitor for
+       about 1 us. A 40 mV pulse after those 27 pulses read 0.119 ns late
+       with a ToT 0.525 ns short.
+     - The other shapes get a run of their own at the walk word, and 350 and
+       500 mV follow the walk pulses 100 ns apart.
+   * - The corrected delay of the 500 mV MCP-shaped pulse came out 0.45 ns
+       late.
+     - The table extended its last segment, and MCP-shaped pulses have ToTs
+       of 3.7 to 7.3 ns against 3.23 ns at 500 mV on the standard pulse.
+     - Above its last point the table holds the last delay.
+
+The 40 ns spacing of the shaped pulses was set by a recovery run at tt, word
+8, from a script outside the project on the same extracted blocks. A 500 mV
+MCP-shaped pulse delays a 40 mV pulse by 18 to 20 ps and shortens its ToT by
+0.10 to 0.12 ns from 20 to 100 ns after it, a slow shift through the coupling
+capacitor that decays with about 1 us (8.9 ps and 0.045 ns after 900 ns). The
+fast recovery of out and the front end has fallen below 2 ps by 40 ns, while a
+pulse 15 ns after it read 0.24 ns late. The shaped pulses were first run at
+40, 100, 200 and 500 mV, and the spread of every shape was the same to 1 ps
+without 100 mV, which was left out.
+
+The walk testbench at tt took 696 s of ngspice CPU time in three runs before
+the change (commit 4f221c0) and 913 s in four runs after it (commit 3e8638e),
+31 % more, of which the threshold runs, the same decks in both, account for
+9 % through the load of the machine.
+
+1.12 Large pulses, pulse rate and the first command
+---------------------------------------------------
+
+The double-pulse testbench now applies, in this order, an isolated 40 mV
+pulse, an isolated 200 mV pulse, the 200 mV pair, and a 1 V pulse with a 40 mV
+pulse 40 ns after it. The isolated 40 mV pulse comes before any large pulse,
+because each large pulse lifts in through the coupling capacitor for
+microseconds. The failures met are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``make sim`` on a fresh clone stopped with "layout of mastic_bias:
+       there is no file build/gds/mastic_bias.gds".
+     - The target built only the logic, while the channel configuration
+       takes every leaf from its layout. CI drew the layouts first in
+       ``make check``, so it never saw the fault.
+     - ``make sim`` depends on the layouts, and CI runs it in its own fresh
+       clone beside ``make check``.
+   * - The rate testbench's first run ended with an error after printing its
+       figures.
+     - The calibrated code was a numpy integer, which the JSON writer of the
+       results refuses.
+     - The code is written as an integer.
+   * - An estimate of the rate shift from the delay's slope against pulse
+       amplitude came out three times too small (26.8 against 78.2 ps at
+       20 MHz).
+     - A slow rise of in delays the comparator more than the same loss of
+       pulse amplitude (22.6 against 7.65 ps per mV), most likely through the
+       comparator's idle point. No run has isolated that cause.
+     - The testbench prints the measured rise of in beside its coupling
+       estimate and the shift per millivolt of rise.
+
+About 24 ps of the 36 ps overload shift at tt follow from the 1.06 mV that the
+1 V pulse leaves on in, at the 22.6 ps per mV of the rate run, and the rest is
+the channel's own recovery 40 ns after the overload. The design review quoted
+23 to 27 ps for the same case from a testbench whose reference pulse was not
+recorded. The figures here compare with a 40 mV pulse placed before any large
+pulse, so they hold the whole effect of the coupling capacitor.
+
+Every probe of ``make rate`` (commit d251480, tt, word 10, all four blocks
+extracted) is given in the following table. Times run from the train's first
+pulse, and the train ends at 2 us. The estimate of in's rise sums, for every
+earlier pulse of amplitude A, a step of A x 1 ns / 1 us decaying with 1 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 16 16 16 16
+
+   * - Rate
+     - Phase
+     - Time (us)
+     - Delay shift (ps)
+     - Rise of in (mV)
+     - Estimate (mV)
+     - Shift per rise (ps/mV)
+   * - 1 MHz
+     - during
+     - 0.52
+     - 3.7
+     - 0.171
+     - 0.157
+     - 21.8
+   * - 1 MHz
+     - during
+     - 1.52
+     - 4.6
+     - 0.208
+     - 0.192
+     - 21.9
+   * - 1 MHz
+     - after
+     - 2.12
+     - 2.9
+     - 0.135
+     - 0.127
+     - 21.7
+   * - 1 MHz
+     - after
+     - 2.52
+     - 2.5
+     - 0.117
+     - 0.112
+     - 21.5
+   * - 1 MHz
+     - after
+     - 3.04
+     - 2.0
+     - 0.093
+     - 0.090
+     - 21.3
+   * - 5 MHz
+     - during
+     - 0.52
+     - 12.3
+     - 0.534
+     - 0.480
+     - 23.1
+   * - 5 MHz
+     - during
+     - 1.52
+     - 21.2
+     - 0.897
+     - 0.811
+     - 23.7
+   * - 5 MHz
+     - after
+     - 2.12
+     - 18.9
+     - 0.801
+     - 0.731
+     - 23.6
+   * - 5 MHz
+     - after
+     - 2.52
+     - 12.9
+     - 0.558
+     - 0.517
+     - 23.1
+   * - 5 MHz
+     - after
+     - 3.04
+     - 8.0
+     - 0.351
+     - 0.331
+     - 22.6
+   * - 20 MHz
+     - during
+     - 0.48
+     - 41.3
+     - 1.819
+     - 1.608
+     - 22.7
+   * - 20 MHz
+     - during
+     - 1.48
+     - 78.2
+     - 3.500
+     - 3.125
+     - 22.3
+   * - 20 MHz
+     - after
+     - 2.12
+     - 76.0
+     - 3.354
+     - 3.033
+     - 22.7
+   * - 20 MHz
+     - after
+     - 2.52
+     - 52.3
+     - 2.249
+     - 2.060
+     - 23.3
+   * - 20 MHz
+     - after
+     - 3.04
+     - 31.3
+     - 1.341
+     - 1.248
+     - 23.3
+
+The newcomer step of CI was tested alone, as root with HOME set to an empty
+folder, on commits 11a5663 (171 s, with an otherwise empty environment) and
+70efa09 (175 s). The function testbench at tt printed 0 errors, 51.8 cycles,
+code 73 and 6.05 mW both times, and the editable install of the package
+pointed to the same tree before and after.
+
 2. Power-up run
 ===============
 
@@ -1348,5 +1672,21 @@ CORNERS = slow fast, using the kit's views at ss 100 C 1.60 V and ff -40 C
 net delays by 5 % (0.95 early, 1.05 late). rst_n clears every register
 directly, so its input window of 1 to 12 ns after the clock edge is what keeps
 the release out of the recovery and removal windows, and the flow adds a delay
-cell on rst_n to meet removal at the fast corner. Synthesis gives 180 cells
-with 37 flops.
+cell on rst_n to meet removal at the fast corner. Synthesis gave 180 cells
+with 37 flops before the search took three samples a trial and the outputs
+were voted. The voted logic routes to 228 cells with 60 flops, 33 of them the
+voted copies (flow testbench, commit a32812b).
+
+The testbench now holds 76 cases, and its reset test samples the outputs
+240 times. At baselines c0 = 1, 34, 64 and 67, 16 of its cases put one pulse
+on a sampling edge of every trial, the same pulses half a clock period off
+the edges, a quiet input with the switching point 0.1 step above the
+baseline, and the same with seeded noise of 0.50 mV rms at the comparator.
+The testbench prints the 12 with pulses or noise as pulsed_cases. In the
+fresh-clone CI run of commit 63988b2 no case of the 76 failed: the pulsed
+and quiet cases gave exactly the code required, and the noisy cases were
+within the one step that they allow. The Icarus upset
+test calibrates to code 54 (baseline 34, word 5), flips each of the 33 voted
+copies once, 5 ns after a falling clock edge, and checks that the copy is
+rewritten at the next rising edge and that code, done and sat are right
+after the second.
