@@ -536,10 +536,15 @@ channel's configuration.
        calibration_pulsed, the ToT pulses and the 1 V pulse
      - 1908
      - 1878 (spec 1769, faults 108)
+   * - 4e8accc
+     - documents only, every figure the same
+     - 1793
+     - 1773 (spec 1668, faults 105)
 
 The run of commit 63988b2 stays under 40 minutes with the added
 testbenches, and ``make sim`` in its own fresh clone
-beside ``make check`` (227 s) added no serial time. The run of 3ce2813 shows
+beside ``make check`` (227 s, and 242 s in the run of 4e8accc) added no
+serial time. The run of 3ce2813 shows
 that the machine's own speed moves the wall time by about a quarter.
 
 1.10 Calibration under pulses and upsets
