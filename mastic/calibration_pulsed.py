@@ -8,17 +8,11 @@ import numpy as np
 
 from mastic import deck
 from mastic.channel import (
-    CLOCK_PERIOD, RELEASE, anode_pulse, calibration_result, fail, ready, report, rising_edge,
-    run_folder, supply,
+    CLOCK_PERIOD, RELEASE, SAMPLE_EDGES, anode_pulse, calibration_result, fail, ready, report,
+    run_folder, sampling_edges, supply,
 )
 from mastic.measure import MeasureError, average
 from mastic.rawfile import RawFileError, read_raw
-
-# Search schedule of the calibration logic, in rising edges after the release
-FIRST_TRIAL_EDGE = 3
-TRIAL_CYCLES = 6
-SAMPLE_EDGES = (2, 3, 4)
-TRIALS = 8
 
 # A 200 mV pulse's output is high from about 1.6 to 4.5 ns after the pulse
 # starts at tt, so the pulse starts 3 ns before the edge that it covers.
@@ -44,12 +38,6 @@ RELEASED = RELEASE + 0.5e-9
 DIFFERENTIAL = ["v(xchannel.gp)", "v(xchannel.gn)"]
 TRACES = ["time", "v(out)", "v(done)", "v(sat)"] + DIFFERENTIAL + [
     f"v(code{bit})" for bit in range(7)]
-
-
-def sampling_edges(release=RELEASED):
-    """Times of the sampling edges of every trial, one list a trial."""
-    return [[rising_edge(release, FIRST_TRIAL_EDGE + TRIAL_CYCLES * trial + sample)
-             for sample in SAMPLE_EDGES] for trial in range(TRIALS)]
 
 
 def targets(release=RELEASED):
@@ -114,7 +102,7 @@ def main():
     folder = run_folder()
     vdd = supply()
     edges = targets()
-    every_edge = [edge for trial in sampling_edges() for edge in trial]
+    every_edge = [edge for trial in sampling_edges(RELEASED) for edge in trial]
     cases = {
         "quiet": [(0.0, 0.0)],
         "on_edges": pulse_train([edge - LEAD for edge in edges]),

@@ -4,8 +4,10 @@
 
 import numpy as np
 
-from mastic.channel import edges, fail, first_pulse, pulse_midpoint, report, run_folder, supply
-from mastic.measure import MeasureError, average, window
+from mastic.channel import (
+    fail, first_pulse, pulse_delay, pulse_midpoint, report, run_folder, supply,
+)
+from mastic.measure import MeasureError, average, time_over_threshold, window
 from mastic.rawfile import RawFileError, read_raw
 
 SMALL_ISOLATED = first_pulse()
@@ -25,19 +27,7 @@ QUIET = 20e-9
 
 
 def delay(time, out, vdd, start):
-    rising, _ = edges(time, out, vdd, start, start + WINDOW)
-    if rising.size != 1:
-        raise MeasureError(f"pulse at {start * 1e6:.3f} us gave {rising.size} rising edges")
-    return rising[0] - pulse_midpoint(start)
-
-
-def width(time, out, vdd, start, stop):
-    """Time over threshold of the one output pulse between start and stop."""
-    rising, falling = edges(time, out, vdd, start, stop)
-    if rising.size != 1 or falling.size != 1 or falling[0] <= rising[0]:
-        raise MeasureError(f"pulse at {start * 1e6:.3f} us gave {rising.size} rising and "
-                           f"{falling.size} falling edges")
-    return falling[0] - rising[0]
+    return pulse_delay(time, out, vdd, start, start + WINDOW)
 
 
 def lowest(time, signal, start, stop):
@@ -81,7 +71,7 @@ def main():
         # 1 V overload and the 40 mV pulse after it
         small_isolated = delay(time, out, vdd, SMALL_ISOLATED)
         overload = delay(time, out, vdd, OVERLOAD)
-        overload_width = width(time, out, vdd, OVERLOAD, AFTER_OVERLOAD)
+        overload_width = time_over_threshold(time, out, vdd / 2, OVERLOAD, AFTER_OVERLOAD)
         after = delay(time, out, vdd, AFTER_OVERLOAD)
         quiet = average(time, line, OVERLOAD - QUIET, OVERLOAD)
         low = lowest(time, line, OVERLOAD, OVERLOAD + QUIET)

@@ -11,7 +11,10 @@ from dataclasses import dataclass
 import numpy as np
 
 from mastic import deck
-from mastic.channel import CLOCK_PERIOD, CYCLE_LIMIT, RELEASE, fail, report, run_folder
+from mastic.channel import (
+    CLOCK_PERIOD, CYCLE_LIMIT, FIRST_TRIAL_EDGE, RELEASE, SAMPLE_EDGES, TRIAL_CYCLES, TRIALS, fail,
+    report, rising_edge, run_folder, sampling_edges,
+)
 from mastic.measure import MeasureError, crossings
 from mastic.rawfile import RawFileError, read_raw
 
@@ -24,18 +27,12 @@ MODEL = ROOT / "build" / "model" / "mastic_channel.osdi"
 COSIM = ROOT / "build" / "cosim" / "mastic_cal_cosim.so"
 
 # Clock and reset, as in the channel testbench
-FIRST_EDGE = 20e-9
 SOURCE_EDGE = 1e-9
 CAPTURE_EDGE = 3
 CHANGE_AFTER_EDGE = 5e-9
 
-# Search of 7 bits and a verify trial, 6 cycles each, and the code range.
-# Trial t sets its code at rising edge 3 + 6t after the release and samples
-# the comparator at the three edges from 5 + 6t on; done rises at edge 52.
-TRIALS = 8
-TRIAL_CYCLES = 6
-FIRST_TRIAL_EDGE = 3
-SAMPLE_EDGES = (2, 3, 4)
+# Search of 7 bits and a verify trial, on the schedule of the channel benches,
+# and the code range; done rises at edge 52.
 SEARCH_CYCLES = TRIALS * TRIAL_CYCLES
 DONE_EDGE = FIRST_TRIAL_EDGE + SEARCH_CYCLES + 1
 HIGHEST_CODE = 127
@@ -121,22 +118,10 @@ class Case:
     tolerance: int = 0
 
 
-def rising_edge(after, count):
-    """Midpoint of the count-th rising clock edge after a time."""
-    first = math.floor((after - FIRST_EDGE - SOURCE_EDGE / 2) / CLOCK_PERIOD) + 1
-    return FIRST_EDGE + SOURCE_EDGE / 2 + (first + count - 1) * CLOCK_PERIOD
-
-
-def sampling_edge(trial, sample, release=RELEASE):
-    """Midpoint of the clock edge of one sample of one trial after a release."""
-    edge = FIRST_TRIAL_EDGE + TRIAL_CYCLES * trial + SAMPLE_EDGES[sample]
-    return rising_edge(release + SOURCE_EDGE / 2, edge)
-
-
 def pulse_centres(shift=0.0):
     """One pulse a trial on one sampling edge, the sample rotating over the three."""
-    return tuple(sampling_edge(trial, trial % len(SAMPLE_EDGES)) + shift
-                 for trial in range(TRIALS))
+    return tuple(edges[trial % len(SAMPLE_EDGES)] + shift
+                 for trial, edges in enumerate(sampling_edges(RELEASE + SOURCE_EDGE / 2)))
 
 
 def baseline_name(code):
@@ -410,7 +395,7 @@ def judge_calibration(time, traces, vdd, calibration):
     index = min(int(np.searchsorted(time, rises[0] + READ_DELAY)), time.size - 1)
     code = code_at(traces, index, vdd)
     sat = level(traces["v(sat)"][index], vdd)
-    answers = calibration.get("answers", [calibration])
+    answers = calibration["answers"]
     answer = next((answer for answer in answers
                    if code == answer["code"] and sat == int(answer["sat"])), None)
     if answer is None and len(answers) == 1:

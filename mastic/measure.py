@@ -12,12 +12,16 @@ class MeasureError(Exception):
 
 
 def spice_number(text):
-    """A SPICE value such as 50n or 0.5p as a float."""
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)\w*", text)
+    """A SPICE value such as 50n, 0.5p or 2meg as a float. As in SPICE, m is
+    milli and meg is mega, in either case, and letters after the scale are
+    ignored."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+              "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         text, re.IGNORECASE)
     if match is None:
         raise MeasureError(f"unreadable value {text!r}")
-    return float(match.group(1)) * scales.get(match.group(2).lower(), 1.0)
+    return float(match.group(1)) * scales.get((match.group(2) or "").lower(), 1.0)
 
 
 # ------------------------------------------------------------------------------

@@ -9,8 +9,8 @@ import numpy as np
 
 from mastic import deck
 from mastic.channel import (
-    CLOCK_PERIOD, RELEASE, anode_pulse, calibration_result, edges, fail, first_pulse,
-    pulse_midpoint, ready, report, run_folder, supply,
+    CLOCK_PERIOD, RELEASE, anode_pulse, calibration_result, fail, first_pulse, pulse_delay,
+    ready, report, run_folder, supply,
 )
 from mastic.measure import MeasureError, average
 from mastic.rawfile import RawFileError, read_raw
@@ -101,13 +101,6 @@ def expected_baseline(pulses, time, coupling_time=COUPLING_TIME, area=PULSE_AREA
 # Measurement
 # ------------------------------------------------------------------------------
 
-def delay(time, out, vdd, start, stop):
-    rising, _ = edges(time, out, vdd, start, stop)
-    if rising.size != 1:
-        raise MeasureError(f"pulse at {start * 1e6:.4f} us gave {rising.size} rising edges")
-    return float(rising[0] - pulse_midpoint(start))
-
-
 def baseline(time, signal, start):
     return average(time, signal, start - BASELINE_WINDOW - 1e-9, start - 1e-9)
 
@@ -125,8 +118,8 @@ def measure(time, out, line, vdd, pulses, probes):
         later = [other for other in starts if other > start]
         return min(start + EDGE_WINDOW, later[0] - 1e-9) if later else start + EDGE_WINDOW
 
-    isolated = delay(time, out, vdd, START, window_end(START))
-    smaller = delay(time, out, vdd, SLOPE_START, window_end(SLOPE_START))
+    isolated = pulse_delay(time, out, vdd, START, window_end(START))
+    smaller = pulse_delay(time, out, vdd, SLOPE_START, window_end(SLOPE_START))
     quiet = baseline(time, line, START)
     lift = baseline(time, line, SLOPE_START) - quiet
     slope = (smaller - isolated) / (PROBE_AMPLITUDE - SLOPE_AMPLITUDE + lift)
@@ -139,7 +132,7 @@ def measure(time, out, line, vdd, pulses, probes):
         rise = baseline(time, line, start) - quiet
         if rise <= 0:
             raise MeasureError(f"in did not rise before the probe at {start * 1e6:.4f} us")
-        shift = delay(time, out, vdd, start, window_end(start)) - isolated
+        shift = pulse_delay(time, out, vdd, start, window_end(start)) - isolated
         rows.append({
             "phase": phase,
             "time": start - TRAIN_START,

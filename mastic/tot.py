@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# tot.py   pulse shapes and the walk correction by time over threshold
+# tot.py   walk correction by time over threshold
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
@@ -7,44 +7,6 @@ from pathlib import Path
 import numpy as np
 
 from mastic.measure import MeasureError
-
-# ------------------------------------------------------------------------------
-# Pulse shapes at the anode source
-# ------------------------------------------------------------------------------
-
-EDGE = 0.5e-9
-WIDTHS = {"standard": 1.0, "wide": 1.1, "narrow": 0.9}
-MCP_RISE = 0.3e-9
-MCP_TAIL = 1.5e-9
-MCP_SAMPLE = 0.2e-9
-MCP_LENGTH = 10 * MCP_TAIL
-SHAPES = [*WIDTHS, "mcp"]
-
-
-def pulse_corners(shape, start, amplitude):
-    """PWL corners of one pulse at the source, twice the incident amplitude."""
-    height = -2.0 * amplitude
-    if shape in WIDTHS:
-        edge = EDGE * WIDTHS[shape]
-        return [(start, 0.0), (start + edge, height), (start + 2 * edge, height),
-                (start + 3 * edge, 0.0)]
-    if shape == "mcp":
-        peak = start + MCP_RISE
-        tail = np.arange(1, round(MCP_LENGTH / MCP_SAMPLE) + 1) * MCP_SAMPLE
-        return ([(start, 0.0), (peak, height)]
-                + [(peak + step, height * float(np.exp(-step / MCP_TAIL))) for step in tail]
-                + [(peak + MCP_LENGTH + MCP_SAMPLE, 0.0)])
-    raise ValueError(f"unknown pulse shape {shape!r}")
-
-
-def leading_midpoint(shape, start):
-    """50 % point of a pulse's leading edge, from which its delay is taken."""
-    if shape in WIDTHS:
-        return start + EDGE * WIDTHS[shape] / 2
-    if shape == "mcp":
-        return start + MCP_RISE / 2
-    raise ValueError(f"unknown pulse shape {shape!r}")
-
 
 # ------------------------------------------------------------------------------
 # Correction table

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
+from mastic.channel import SHAPES
 from mastic.measure import MeasureError
 from mastic.records import plot, read_figures
-from mastic.tot import SHAPES, Table
+from mastic.tot import Table
 from mastic.walk import AMPLITUDES
 
 STANDARD = re.compile(r"^(delay|tot)_(\d+)mv_ns$")

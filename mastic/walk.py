@@ -8,12 +8,12 @@ import numpy as np
 
 from mastic import deck
 from mastic.channel import (
-    RELEASE, anode_pulse, calibration_result, edges, fail, first_pulse, ready, report,
-    run_folder, supply,
+    RELEASE, WIDTHS, anode_pulse, calibration_result, edges, fail, first_pulse,
+    leading_midpoint, pulse_corners, ready, report, run_folder, supply,
 )
 from mastic.measure import MeasureError, pulse_edges, switching_point, walk
 from mastic.rawfile import RawFileError, read_raw
-from mastic.tot import leading_midpoint, pulse_corners, read_table
+from mastic.tot import read_table
 
 DONE_BY = ready()
 START = first_pulse()
@@ -155,6 +155,18 @@ def corrected_walk(table, delays, tots):
     return walk(table.corrected(delays, tots))
 
 
+def width_errors(table, shaped):
+    """Corrected delay of the wide pulse less that of the narrow one, per
+    percent of width, at each amplitude where both were applied."""
+    corrected = {(shape, amplitude): table.corrected([delay], [tot])[0]
+                 for shape, amplitude, delay, tot in shaped}
+    percent = (WIDTHS["wide"] - WIDTHS["narrow"]) * 100
+    return {amplitude: (corrected[("wide", amplitude)] - corrected[("narrow", amplitude)])
+            / percent
+            for shape, amplitude in corrected
+            if shape == "wide" and ("narrow", amplitude) in corrected}
+
+
 def main():
     folder = run_folder()
     vdd = supply()
@@ -189,6 +201,8 @@ def main():
         for shape, (delays, tots) in sets.items():
             name = "walk" if shape == "standard" else shape
             report(f"tot_{name}_ns", corrected_walk(table, delays, tots), 1e9)
+        for amplitude, error in width_errors(table, result["shaped"]).items():
+            report(f"width_error_{amplitude * 1e3:.0f}mv_ps_per_pct", error, 1e12)
     except (MeasureError, RawFileError, RuntimeError) as error:
         fail(str(error))
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mastic import calibration_pulsed as pulsed
-from mastic.channel import CLOCK_PERIOD, rising_edge
+from mastic.channel import CLOCK_PERIOD, rising_edge, sampling_edges
 from mastic.measure import MeasureError
 
 VDD = 1.8
@@ -19,7 +19,7 @@ def test_rising_edges_are_counted_after_a_time():
 
 
 def test_sampling_edges_follow_the_search_schedule():
-    edges = pulsed.sampling_edges(110.5e-9)
+    edges = sampling_edges(110.5e-9)
     assert len(edges) == 8
     # Trial 0 is set at the third edge (220.5 ns) and sampled two to four edges later
     assert edges[0] == pytest.approx([300.5e-9, 340.5e-9, 380.5e-9])
@@ -29,7 +29,7 @@ def test_sampling_edges_follow_the_search_schedule():
 
 
 def test_targets_rotate_over_the_three_samples():
-    edges = pulsed.sampling_edges(110.5e-9)
+    edges = sampling_edges(110.5e-9)
     chosen = pulsed.targets(110.5e-9)
     assert chosen[0] == edges[0][0]
     assert chosen[1] == edges[1][1]

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from mastic import double_pulse
-from mastic.double_pulse import delay, lowest, settling, width
-from mastic.measure import MeasureError
+from mastic.double_pulse import delay, lowest, settling
+from mastic.measure import MeasureError, time_over_threshold
 
 VDD = 1.8
 STEP = 0.01e-9
@@ -50,18 +50,22 @@ def test_delay_needs_exactly_one_edge():
         delay(time, output(time, [(12e-9, 14e-9), (16e-9, 18e-9)]), VDD, 10e-9)
 
 
+def width(time, out, start, stop):
+    return time_over_threshold(time, out, VDD / 2, start, stop)
+
+
 def test_width_of_one_pulse():
     time = np.arange(0, 60e-9, STEP)
     out = output(time, [(11.5e-9, 14.7e-9)])
-    assert width(time, out, VDD, 10e-9, 50e-9) == pytest.approx(3.2e-9, abs=1e-13)
+    assert width(time, out, 10e-9, 50e-9) == pytest.approx(3.2e-9, abs=1e-13)
 
 
 def test_width_refuses_a_retrigger_or_a_pulse_still_high():
     time = np.arange(0, 60e-9, STEP)
     with pytest.raises(MeasureError):
-        width(time, output(time, [(11e-9, 14e-9), (20e-9, 22e-9)]), VDD, 10e-9, 50e-9)
+        width(time, output(time, [(11e-9, 14e-9), (20e-9, 22e-9)]), 10e-9, 50e-9)
     with pytest.raises(MeasureError):
-        width(time, output(time, [(11e-9, 55e-9)]), VDD, 10e-9, 50e-9)
+        width(time, output(time, [(11e-9, 55e-9)]), 10e-9, 50e-9)
 
 
 # ------------------------------------------------------------------------------

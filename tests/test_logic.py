@@ -91,9 +91,10 @@ def test_deck_places_the_switching_point_half_a_step_above_the_baseline():
 
 def test_search_schedule_ends_at_the_harness_deadline():
     assert logic.DONE_EDGE == DONE_CYCLES == 52
-    assert logic.sampling_edge(0, 0) == pytest.approx(logic.rising_edge(RELEASE, 5))
-    assert logic.sampling_edge(0, 2) == pytest.approx(logic.rising_edge(RELEASE, 7))
-    assert logic.sampling_edge(7, 2) == pytest.approx(logic.rising_edge(RELEASE, 49))
+    edges = logic.sampling_edges(RELEASE + logic.SOURCE_EDGE / 2)
+    assert edges[0][0] == pytest.approx(logic.rising_edge(RELEASE, 5))
+    assert edges[0][2] == pytest.approx(logic.rising_edge(RELEASE, 7))
+    assert edges[7][2] == pytest.approx(logic.rising_edge(RELEASE, 49))
 
 
 def test_pulses_rotate_over_the_three_samples():

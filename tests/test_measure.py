@@ -7,7 +7,7 @@ import pytest
 
 from mastic.measure import (
     MeasureError, average, crossings, first_crossing, offset_untrimmed,
-    return_loss_db, switching_point, walk,
+    return_loss_db, spice_number, switching_point, walk,
 )
 
 
@@ -170,3 +170,16 @@ def test_return_loss_curve_of_a_75_ohm_port():
     band, loss = return_loss_curve(frequency, np.full(4, 75.0), np.ones(4), low=5e6, high=5e8)
     assert band == pytest.approx([1e7, 1e8])
     assert loss == pytest.approx([20 * np.log10(125 / 25)] * 2)
+
+
+def test_spice_numbers_take_their_scale_as_spice_does():
+    assert spice_number("50n") == pytest.approx(50e-9)
+    assert spice_number("10nF") == pytest.approx(10e-9)
+    assert spice_number("1M") == pytest.approx(1e-3)
+    assert spice_number("2meg") == pytest.approx(2e6)
+    assert spice_number("2MEG") == pytest.approx(2e6)
+    assert spice_number("3k") == pytest.approx(3e3)
+    assert spice_number("1.5e-3m") == pytest.approx(1.5e-6)
+    for text in ("fifty", "1..2", ""):
+        with pytest.raises(MeasureError):
+            spice_number(text)

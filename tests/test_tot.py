@@ -5,13 +5,13 @@
 import numpy as np
 import pytest
 
-from mastic.channel import anode_pulse
-from mastic.measure import MeasureError, pulse_edges, time_over_threshold
-from mastic.tot import (
-    HEADER, MCP_RISE, MCP_TAIL, Table, leading_midpoint, pulse_corners, read_table,
+from mastic.channel import (
+    MCP_RISE, MCP_TAIL, anode_pulse, leading_midpoint, pulse_corners, pulse_midpoint,
 )
+from mastic.measure import MeasureError, pulse_edges, time_over_threshold
+from mastic.tot import HEADER, Table, read_table
 from mastic.tot_fit import fit, pulse_sets
-from mastic.walk import AMPLITUDES, SHAPED, SHAPED_SPACING, corrected_walk
+from mastic.walk import AMPLITUDES, SHAPED, SHAPED_SPACING, corrected_walk, width_errors
 
 
 def trapezoid(time, start, rise, top, fall):
@@ -25,8 +25,10 @@ def trapezoid(time, start, rise, top, fall):
 # ------------------------------------------------------------------------------
 
 def test_standard_shape_is_the_anode_pulse():
-    assert pulse_corners("standard", 1e-6, 40e-3) == anode_pulse(1e-6, 40e-3)
-    assert leading_midpoint("standard", 1e-6) == pytest.approx(1e-6 + 0.25e-9, abs=1e-18)
+    times, heights = zip(*anode_pulse(1e-6, 40e-3))
+    assert times == pytest.approx([1e-6, 1.0005e-6, 1.001e-6, 1.0015e-6], abs=1e-18)
+    assert heights == pytest.approx([0.0, -80e-3, -80e-3, 0.0])
+    assert pulse_midpoint(1e-6) == pytest.approx(1e-6 + 0.25e-9, abs=1e-18)
 
 
 def test_wide_and_narrow_scale_time_not_height():
@@ -134,6 +136,16 @@ def test_corrected_walk_in_both_orders():
     assert table().corrected(delays, tots) == pytest.approx([0.02e-9, 0.0, -0.01e-9], abs=1e-18)
     assert corrected_walk(table(), delays, tots) == pytest.approx(0.03e-9)
     assert corrected_walk(table(), delays[::-1], tots[::-1]) == pytest.approx(0.03e-9)
+
+
+def test_width_error_is_per_percent_of_width():
+    # Wide and narrow pulses at the same ToT, 2 ps apart in delay over 20 %
+    shaped = [("standard", 40e-3, 1.6e-9, 2e-9),
+              ("wide", 40e-3, 1.602e-9, 2.5e-9), ("narrow", 40e-3, 1.5e-9, 2.5e-9),
+              ("wide", 200e-3, 1.4e-9, 3e-9), ("mcp", 200e-3, 1.5e-9, 6e-9)]
+    errors = width_errors(table(), shaped)
+    assert list(errors) == [40e-3]
+    assert errors[40e-3] == pytest.approx(0.102e-9 / 20)
 
 
 def test_a_longer_tot_corrects_late():

@@ -18,15 +18,8 @@ module mastic_cal_reset_tb;
   int samples = 0;
   int unknown = 0;
 
-  mastic_cal calibration (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .comp  (comp),
-    .word  (word),
-    .code  (code),
-    .done  (done),
-    .sat   (sat)
-  );
+  // Every port is connected to the signal of its own name
+  mastic_cal calibration (.*);
 
   // Clock, rising at 20 ns and every 40 ns after
   always #20 clk = ~clk;
