@@ -1016,11 +1016,11 @@ table reads each one as a 500 mV pulse and corrects none of its walk: a table
 for MCP pulses must be fitted on MCP pulses.
 
 The error per percent of pulse width is the corrected delay of the wide pulse
-less that of the narrow pulse at the same amplitude, divided by 20 %. No
-testbench prints it: it was computed through the table from the delays and
-ToTs that the walk testbench printed in the CI run of commit 63988b2, and is
-given in the following table in ps per %. The delay is referred to the 50 %
-point of each pulse's own leading edge, which moves by 2.5 ps per % of width.
+less that of the narrow pulse at the same amplitude, divided by 20 %. The
+walk testbench prints it from the pulses that it runs, and it is given in the
+following table in ps per % (CI run of commit 1d967cf, whose other figures
+equal those of the run of 63988b2). The delay is referred to the 50 % point
+of each pulse's own leading edge, which moves by 2.5 ps per % of width.
 
 .. list-table::
    :header-rows: 1

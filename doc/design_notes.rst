@@ -540,10 +540,15 @@ channel's configuration.
      - documents only, every figure the same
      - 1793
      - 1773 (spec 1668, faults 105)
+   * - 1d967cf
+     - shared pulse shapes and schedule, the width error printed, every
+       other figure the same
+     - 1713
+     - 1692 (spec 1590, faults 101)
 
 The run of commit 63988b2 stays under 40 minutes with the added
 testbenches, and ``make sim`` in its own fresh clone
-beside ``make check`` (227 s, and 242 s in the run of 4e8accc) added no
+beside ``make check`` (227 s, 242 s and 262 s in the three runs) added no
 serial time. The run of 3ce2813 shows
 that the machine's own speed moves the wall time by about a quarter.
 

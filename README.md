@@ -94,10 +94,10 @@ test and the stock OpenROAD flow on sky130hd.
 ## 2 Results
 
 The figures below come from the CI run of 24 December 2026 on a fresh clone of
-commit 4e8accc, in which `make check` ran `signoff run` on all five sign-off
+commit 1d967cf, in which `make check` ran `signoff run` on all five sign-off
 configurations. Every figure that its testbenches printed equals, to the last
-digit, that of the run of commit 63988b2, the last change of circuits, logic
-or testbenches, from which the datasheet takes its figures. In every channel testbench the four blocks (input stage, gain
+digit, that of the run of commit 63988b2, from which the datasheet takes most
+of its figures; the walk testbench's width error per percent is new in it. In every channel testbench the four blocks (input stage, gain
 stage, core and bias block) are the netlists extracted from their layouts,
 with wiring capacitance, and only the kit's logic cells (the TDC load and the
 comparator's buffer to the logic) are simulated from their schematics.
@@ -159,10 +159,10 @@ stage's baseline filter and of the bias block alone cover 20700 um2.
 All five configurations end in SIGNOFF PASS. Every block passes DRC in the
 kit's KLayout deck and Magic's full rules and matches its schematic in LVS,
 and the ten planted faults fail their items as they must. The whole CI run
-took 1793 s on 8 cores with the five configurations run at once, of which
-the channel's configuration took 1773 s (spec 1668 s, faults 105 s), the
-core's 326 s and each of the other three under 40 s. `make sim` in its own
-fresh clone, run beside them, passed in 242 s. The history of earlier CI
+took 1713 s on 8 cores with the five configurations run at once, of which
+the channel's configuration took 1692 s (spec 1590 s, faults 101 s), the
+core's 352 s and each of the other three under 40 s. `make sim` in its own
+fresh clone, run beside them, passed in 262 s. The history of earlier CI
 times is in the design notes (section 1.9). The design budgets of the
 architecture that are not met yet, and the parts not built yet, stand in
 `signoff/pending` with their reasons. The budgets are not rows of the
