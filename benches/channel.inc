@@ -22,7 +22,9 @@ Vprobe       line_b        in         0
 Cpad         in            0          0.5p
 
 * Channel
-Xchannel     in out iref code6 code5 code4 code3 code2 code1 code0 vdd 0 mastic_frontend
+* Each bench drives tp, tp_high and sleep with its own sources.
+Xchannel     in out iref tp tp_high sleep code6 code5 code4 code3 code2 code1 code0 vdd 0
++            mastic_frontend
 
 * TDC load
 Xtdc         out 0 0 vdd_tdc vdd_tdc tdc_in sky130_fd_sc_hd__clkbuf_4

@@ -11,6 +11,11 @@ MASTIC double pulse bench
 .param supply_start = 1
 .param supply_ramp  = 1n
 
+* Modes
+Vtp          tp            0          0
+Vtp_high     tp_high       0          0
+Vsleep       sleep         0          0
+
 * Anode pulses
 * 40 mV isolated at t_pulses, 200 mV isolated at 120 ns, a 200 mV pair at 240
 * and 280 ns, then 1 V at 400 ns and 40 mV at 440 ns. The isolated 40 mV pulse

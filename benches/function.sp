@@ -11,6 +11,11 @@ MASTIC function bench
 .param supply_start = 1
 .param supply_ramp  = 1n
 
+* Modes
+Vtp          tp            0          0
+Vtp_high     tp_high       0          0
+Vsleep       sleep         0          0
+
 * Anode pulses
 * 40, 200 and 3 mV incident, 0.5 ns edges and 0.5 ns top, 80 ns apart from t_pulses.
 Vanode anode 0 pwl(

@@ -11,6 +11,11 @@ MASTIC input return loss
 .param supply_start = 1
 .param supply_ramp  = 1n
 
+* Modes
+Vtp          tp            0          0
+Vtp_high     tp_high       0          0
+Vsleep       sleep         0          0
+
 * Anode source
 * The reference plane is the pad node in, so the pad capacitor counts as part
 * of the chip.

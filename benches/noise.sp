@@ -12,6 +12,11 @@ MASTIC noise bench
 .param supply_ramp  = 1n
 
 * Quiet anode
+* Modes
+Vtp          tp            0          0
+Vtp_high     tp_high       0          0
+Vsleep       sleep         0          0
+
 Vanode anode 0 dc 0 ac 1
 
 * KLU breaks .noise in this ngspice, so the sparse solver is used.

@@ -21,6 +21,11 @@ MASTIC power-up run
 .param supply_ramp  = 1u
 .param t_release    = 11.01u
 
+* Modes
+Vtp          tp            0          0
+Vtp_high     tp_high       0          0
+Vsleep       sleep         0          0
+
 * Anode pulses
 * 40, 200 and 3 mV incident after calibration, as in the function bench.
 Vanode anode 0 pwl(

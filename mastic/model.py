@@ -438,7 +438,8 @@ def model_frontend(parameters):
     """The model in place of the analog top, under the top's own name."""
     return "\n".join([
         model_card(MODEL_CARD, parameters),
-        ".subckt mastic_frontend in out iref code6 code5 code4 code3 code2 code1 code0 vdd vss",
+        ".subckt mastic_frontend in out iref tp tp_high sleep code6 code5 code4 code3 code2 code1 code0",
+        "+ vdd vss",
         f"Nchannel in out iref code6 code5 code4 code3 code2 code1 code0 vdd vss {MODEL_CARD}",
         ".ends mastic_frontend",
     ])

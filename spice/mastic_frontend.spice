@@ -2,7 +2,7 @@
 * mastic_frontend.spice   analog top of one channel
 * ------------------------------------------------------------------------------
 
-.subckt mastic_frontend in out iref code6 code5 code4 code3 code2 code1 code0 vdd vss
+.subckt mastic_frontend in out iref tp tp_high sleep code6 code5 code4 code3 code2 code1 code0 vdd vss
 
 * Bias
 Xbias     iref vg vbn vbnc vbd vbdc vdd vss        mastic_bias
