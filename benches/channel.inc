@@ -56,9 +56,9 @@ Vword0       word0         0          {vdd * (word - 2 * floor(word / 2))}
 .param t_pulses    = {t_ready + settle_gap}
 
 * Calibration logic
-abridge_in   [clk rst_n out_buffered word3 word2 word1 word0]
-+            [d_clk d_rst_n d_comp d_word3 d_word2 d_word1 d_word0] bridge_in
-acalibration [d_clk d_rst_n d_comp d_word3 d_word2 d_word1 d_word0]
+abridge_in   [clk rst_n sleep out_buffered word3 word2 word1 word0]
++            [d_clk d_rst_n d_sleep d_comp d_word3 d_word2 d_word1 d_word0] bridge_in
+acalibration [d_clk d_rst_n d_sleep d_comp d_word3 d_word2 d_word1 d_word0]
 +            [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_sat] calibration
 abridge_out  [d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_sat]
 +            [code6 code5 code4 code3 code2 code1 code0 done sat] bridge_out

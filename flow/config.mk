@@ -45,6 +45,15 @@ export PRE_CTS_TCL                      = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DIR)/padding.tcl
 
 # ------------------------------------------------------------------------------
+# Clock tree
+# ------------------------------------------------------------------------------
+
+# Only the gated clock gets a tree. The free clock reaches just the clock gate
+# and the two flops of the sleep synchroniser, and every kit clock buffer on it
+# would draw about 3 uA in sleep, more than the logic's whole standby budget.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gate.gated_clock
+
+# ------------------------------------------------------------------------------
 # Timing repair
 # ------------------------------------------------------------------------------
 

@@ -35,11 +35,11 @@ set output_min  0.0
 # rst_n and word come from pins and are taken to settle between 1 ns and 12 ns
 # after a rising clock edge, which covers the release of rst_n 10 ns after an
 # edge in the channel benches. rst_n clears the registers directly, so this
-# window is what keeps its release clear of recovery and removal. comp comes
-# from the comparator's kit buffer with no relation to the clock and reaches
-# only the first flop of its synchroniser. It is given the same window, which
-# keeps its path short against the period.
-set inputs [get_ports {rst_n comp word[*]}]
+# window is what keeps its release clear of recovery and removal. comp and
+# sleep have no relation to the clock and each reaches only the first flop of
+# its synchroniser. They are given the same window, which keeps their paths
+# short against the period.
+set inputs [get_ports {rst_n sleep comp word[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay -clock clk -max $input_max $inputs
 set_input_delay -clock clk -min $input_min $inputs

@@ -43,6 +43,9 @@ foreach cell [get_cells *] {
 foreach register [all_registers -cells -edge_triggered] {
   puts $out "register [get_full_name $register]"
 }
+foreach gate [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*" *] {
+  puts $out "clock_gate [get_full_name $gate]"
+}
 close $out
 
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 4 >> $report

@@ -16,10 +16,18 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
 TIMING_SCRIPT = ROOT / "flow" / "timing.tcl"
+POWER_SCRIPT = ROOT / "flow" / "power.tcl"
 CORES = 2
 CORNERS = ("slow", "fast")
 VARIABLES = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "OPENROAD_EXE"] + [
     f"{corner.upper()}_{kind}" for corner in CORNERS for kind in ("LIB_FILES", "RCX_RULES")]
+
+# Power is taken at typical, from the kit's own view and nominal extraction rules
+KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+TYPICAL_LIB = KIT_ROOT / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+TYPICAL_RULES = KIT_ROOT / "libs.tech" / "openlane" / "rules.openrcx.sky130A.nom.calibre"
+TYPICAL_SUPPLY = 1.8
+POWER_MODES = ("asleep", "awake")
 
 # OpenSTA prints INF for a slack when no path was timed. A slack this large
 # is taken the same way.
@@ -30,6 +38,10 @@ SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 VARIABLE_LINE = re.compile(r"^([A-Z_]+): (.*)$", re.MULTILINE)
 CELL_LINE = re.compile(r"^cell (\S+)$", re.MULTILINE)
 REGISTER_LINE = re.compile(r"^register (\S+)$", re.MULTILINE)
+CLOCK_GATE_LINE = re.compile(r"^clock_gate (\S+)$", re.MULTILINE)
+MODE_LINE = re.compile(r"^mode (\S+)$", re.MULTILINE)
+ACTIVITY_LINE = re.compile(r"^clock_activity (\S+) (\S+)$", re.MULTILINE)
+TOTAL_POWER_LINE = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
 
 # The three copies of the logic's voted bits, named after their registers
 VOTED_REGISTER = re.compile(r"^voted_[abc]\[\d+\]")
@@ -97,9 +109,11 @@ def worst_slacks(text):
 
 
 def netlist_counts(text):
-    """Cells, flops and flops of the voted copies listed in one corner's report."""
+    """Cells, flops, flops of the voted copies and clock gates listed in one
+    corner's report."""
     cells = CELL_LINE.findall(text)
     registers = REGISTER_LINE.findall(text)
+    gates = CLOCK_GATE_LINE.findall(text)
     if not cells:
         raise FlowError("the report lists no cells")
     if not registers:
@@ -109,8 +123,46 @@ def netlist_counts(text):
             raise FlowError(f"the report lists a {kind} twice")
     if not set(registers) <= set(cells):
         raise FlowError("the report lists a register that is not among its cells")
+    if not set(gates) <= set(cells):
+        raise FlowError("the report lists a clock gate that is not among its cells")
     voted = sum(1 for name in registers if VOTED_REGISTER.match(name))
-    return {"cells": len(cells), "flops": len(registers), "voted_flops": voted}
+    return {"cells": len(cells), "flops": len(registers), "voted_flops": voted,
+            "clock_gates": len(gates)}
+
+
+def power_modes(text, flops):
+    """Total power in watts and the flops clocked, for each mode of the power report.
+
+    Every flop must be listed once in each mode, and every one must be
+    clocked awake, or the report cannot show which flops sleep."""
+    parts = MODE_LINE.split(text)
+    modes = {}
+    for mode, body in zip(parts[1::2], parts[2::2]):
+        if mode in modes:
+            raise FlowError(f"the power report gives the mode {mode} twice")
+        totals = TOTAL_POWER_LINE.findall(body)
+        if len(totals) != 1:
+            raise FlowError(f"the power report gives {len(totals)} totals for {mode}")
+        activities = ACTIVITY_LINE.findall(body)
+        names = [name for name, _ in activities]
+        if len(set(names)) != len(names) or len(names) != flops:
+            raise FlowError(f"the power report lists {len(names)} clock activities for {mode}, "
+                            f"not one for each of {flops} flops")
+        try:
+            total = float(totals[0][3])
+            clocked = sum(1 for _, density in activities if float(density) > 0)
+        except ValueError:
+            raise FlowError(f"the power report of {mode} holds a value that is not a number") \
+                from None
+        if not math.isfinite(total) or total <= 0:
+            raise FlowError(f"the total power of {mode} is {total}")
+        modes[mode] = {"power": total, "clocked": clocked}
+    for mode in POWER_MODES:
+        if mode not in modes:
+            raise FlowError(f"the power report has no mode {mode}")
+    if modes["awake"]["clocked"] != flops:
+        raise FlowError(f"only {modes['awake']['clocked']} of {flops} flops are clocked awake")
+    return modes
 
 
 def same_counts(counts):
@@ -168,6 +220,28 @@ def time_corner(folder, openroad, odb, corner, variables):
     return worst_slacks(text), netlist_counts(text)
 
 
+def power_run(folder, openroad, odb):
+    """Power report of the routed block at typical, asleep and awake."""
+    power_report = folder / "power_typical.rpt"
+    power_report.unlink(missing_ok=True)
+    for needed in (TYPICAL_LIB, TYPICAL_RULES):
+        if not needed.is_file():
+            raise FlowError(f"{needed} is missing")
+    env = dict(os.environ,
+               POWER_LIB=str(TYPICAL_LIB),
+               POWER_RULES=str(TYPICAL_RULES),
+               POWER_ODB=str(odb),
+               POWER_SDC=str(SDC),
+               POWER_SPEF=str(folder / "power_typical.spef"),
+               POWER_REPORT=str(power_report))
+    log = folder / "power_typical.log"
+    command = [openroad, "-no_init", "-no_splash", "-threads", CORES, "-exit", POWER_SCRIPT]
+    status = run_logged(command, log, env)
+    if status:
+        raise FlowError(f"the power run stopped with exit {status}, see {log}")
+    return read_report(power_report)
+
+
 def main():
     folder = run_folder().resolve()
     flow_home = os.environ.get("FLOW_HOME")
@@ -211,6 +285,12 @@ def main():
         _, setup_slack = worst(setup)
         _, hold_slack = worst(hold)
         netlist = same_counts(counts)
+        if netlist["clock_gates"] != 1:
+            raise FlowError(f"the routed netlist holds {netlist['clock_gates']} clock gates, "
+                            f"not one")
+
+        # Power at typical
+        modes = power_modes(power_run(folder, variables["OPENROAD_EXE"], odb), netlist["flops"])
     except FlowError as error:
         fail(str(error))
 
@@ -220,6 +300,10 @@ def main():
     report("cells", netlist["cells"])
     report("flops", netlist["flops"])
     report("voted_flops", netlist["voted_flops"])
+    report("clock_gates", netlist["clock_gates"])
+    report("free_clock_flops", modes["asleep"]["clocked"])
+    report("logic_standby_ua", modes["asleep"]["power"] / TYPICAL_SUPPLY, 1e6)
+    report("logic_awake_ua", modes["awake"]["power"] / TYPICAL_SUPPLY, 1e6)
 
 
 if __name__ == "__main__":

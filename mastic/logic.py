@@ -38,8 +38,19 @@ DONE_EDGE = FIRST_TRIAL_EDGE + SEARCH_CYCLES + 1
 HIGHEST_CODE = 127
 NO_QUIET_CODE = 128
 
+# Sleep, in rising edges after a change of the pin. done, sat and code are low
+# from edge 4 after the rise (synchroniser and filter). After the fall the gate
+# opens at edge 3, the wake counter reaches zero 250 edges later, and the search
+# starts at the next edge, so done rises at edge 302.
+SLEEP_EDGE = 4
+WAKE_CYCLES = 250
+WAKE_SEARCH_EDGE = FIRST_TRIAL_EDGE + WAKE_CYCLES
+WAKE_DONE_EDGE = WAKE_SEARCH_EDGE + DONE_EDGE - FIRST_TRIAL_EDGE
+GLITCH_WIDTH = 30e-9
+DONE_SLACK = 5e-9
+
 # Upset test: state, code, done and sat, three copies each
-VOTED_BITS = 11
+VOTED_BITS = 12
 COPIES = 3
 
 # Model card, given whole so that a changed default moves no case
@@ -69,7 +80,7 @@ READ_DELAY = 5e-9
 SETTLED_BEFORE_DONE = 30e-9
 CODE_BITS = [f"v(code{bit})" for bit in range(6, -1, -1)]
 TRACES = ["time", "v(done)", "v(sat)", "v(out)", "v(in)"] + CODE_BITS
-SAVED = ["v(rst_n)", "v(out)", "v(in)", "v(done)", "v(sat)"] + CODE_BITS + [
+SAVED = ["v(rst_n)", "v(sleep)", "v(out)", "v(in)", "v(done)", "v(sat)"] + CODE_BITS + [
     f"v(word{bit})" for bit in range(3, -1, -1)]
 
 # An ngspice run that prints any of these is not a result, even when its exit
@@ -101,10 +112,12 @@ class Case:
     baseline is the code b for which S(c) = (c - b + margin) x step with in
     at 0 V, so c0 = b inside 0 to 127, and a b outside that range lies beyond
     the trim window. Changes are (time, value) pairs, resets are (assertion,
-    release) pairs after the first release at RELEASE. pulses are the
-    centres of pulses at in, at each of which out must be high. noise_seed
-    adds seeded noise at in, and tolerance is the number of steps by which
-    the quiet code may then move.
+    release) pairs after the first release at RELEASE, and sleeps are
+    (assertion, fall) pairs of the sleep pin. glitches are the starts of
+    sleep pulses GLITCH_WIDTH long, each over one rising edge, which the logic
+    must ignore. pulses are the centres of pulses at in, at each of which out
+    must be high. noise_seed adds seeded noise at in, and tolerance is the
+    number of steps by which the quiet code may then move.
     """
     name: str
     baseline: int
@@ -112,6 +125,8 @@ class Case:
     word_changes: tuple = ()
     baseline_changes: tuple = ()
     resets: tuple = ()
+    sleeps: tuple = ()
+    glitches: tuple = ()
     margin: float = 0.5
     pulses: tuple = ()
     noise_seed: int = None
@@ -167,7 +182,27 @@ def cases():
                       baseline_changes=((2750e-9, 90),), resets=((2700e-9, 2830e-9),)))
     found.append(Case("reset_after_saturation", NO_QUIET_CODE, 15, word_changes=((2750e-9, 3),),
                       baseline_changes=((2750e-9, 40),), resets=((2700e-9, 2830e-9),)))
-    return found + pulsed_cases()
+    return found + sleep_cases() + pulsed_cases()
+
+
+def sleep_cases():
+    """Sleep during the search and after done, resets around the wait, and
+    one-cycle glitches. Pin changes come 10 ns after a rising edge and the
+    baseline moves during sleep, so that a code kept from before sleep fails."""
+    return [
+        Case("sleep_mid_search", 50, 5, baseline_changes=((1200e-9, 30),),
+             sleeps=((750e-9, 1990e-9),)),
+        Case("sleep_after_done", 50, 5, baseline_changes=((3000e-9, 90),),
+             sleeps=((2710e-9, 3510e-9),)),
+        Case("sleep_with_reset", 50, 5, baseline_changes=((3000e-9, 20),),
+             resets=((2710e-9, 3010e-9),), sleeps=((2710e-9, 3510e-9),)),
+        Case("reset_in_wake_wait", 50, 5, baseline_changes=((3000e-9, 40),),
+             resets=((5030e-9, 7030e-9),), sleeps=((2710e-9, 3510e-9),)),
+        Case("sleep_in_wake_wait", 50, 5, baseline_changes=((3000e-9, 60),),
+             sleeps=((2710e-9, 3510e-9), (6030e-9, 6830e-9))),
+        Case("glitch_mid_search", 50, 5, glitches=(1005e-9,)),
+        Case("glitch_after_done", 50, 5, glitches=(2365e-9,)),
+    ]
 
 
 def pulsed_cases():
@@ -206,21 +241,66 @@ def releases(case):
 
 
 def stop_time(case):
-    return releases(case)[-1] + (CYCLE_LIMIT + 2) * CLOCK_PERIOD
+    stop = releases(case)[-1] + (CYCLE_LIMIT + 2) * CLOCK_PERIOD
+    for _, fall in case.sleeps:
+        stop = max(stop, fall + (WAKE_DONE_EDGE + 15) * CLOCK_PERIOD)
+    for glitch in case.glitches:
+        stop = max(stop, glitch + 15 * CLOCK_PERIOD)
+    return stop
+
+
+def inside(time, spans):
+    return any(start < time < end for start, end in spans)
+
+
+def starts(case):
+    """Releases of rst_n outside sleep and falls of sleep outside reset, in order.
+
+    Each can start a calibration. Power-up holds rst_n low until RELEASE."""
+    resets = [(0.0, RELEASE)] + list(case.resets)
+    found = [release for release in releases(case) if not inside(release, case.sleeps)]
+    found += [fall for _, fall in case.sleeps if not inside(fall, resets)]
+    return sorted(found)
+
+
+def search_start(case, start):
+    """Midpoint of the rising edge at which the search from a start begins.
+
+    That is the later of the capture edge after the last release of rst_n and
+    the edge after the wake counter reaches zero, counted from the last fall
+    of sleep."""
+    release = max(each for each in releases(case) if each <= start)
+    edge = rising_edge(release + SOURCE_EDGE / 2, CAPTURE_EDGE)
+    falls = [fall for _, fall in case.sleeps if fall <= start]
+    if falls:
+        edge = max(edge, rising_edge(falls[-1] + SOURCE_EDGE / 2, WAKE_SEARCH_EDGE))
+    return edge
 
 
 def calibrations(case):
-    """Each release with its window, the word captured and the answer due."""
+    """Each start with its window, the word captured and the answer due.
+
+    A calibration that waits for the wake counter carries the fall of sleep
+    that it counts from and the time at which done is due."""
     found = []
-    ends = [assertion for assertion, _ in case.resets] + [stop_time(case)]
-    for release, end in zip(releases(case), ends):
-        start = release + SOURCE_EDGE / 2
-        word = value_at(case.word, case.word_changes, rising_edge(start, CAPTURE_EDGE))
+    assertions = sorted([assertion for assertion, _ in case.resets]
+                        + [assertion for assertion, _ in case.sleeps])
+    for time in starts(case):
+        start = time + SOURCE_EDGE / 2
+        end = min([each for each in assertions if each > time] + [stop_time(case)])
+        search = search_start(case, time)
+        word = value_at(case.word, case.word_changes, search)
         baseline = value_at(case.baseline, case.baseline_changes, start)
         answers = [{"baseline": near, **expected(near, word)}
                    for near in range(baseline - case.tolerance, baseline + case.tolerance + 1)]
-        found.append({"start": start, "end": end, "word": word, "baseline": baseline,
-                      "answers": answers, **expected(baseline, word)})
+        calibration = {"start": start, "end": end, "word": word, "baseline": baseline,
+                       "answers": answers, **expected(baseline, word)}
+        release = max(each for each in releases(case) if each <= time)
+        if search > rising_edge(release + SOURCE_EDGE / 2, CAPTURE_EDGE):
+            falls = [fall for _, fall in case.sleeps if fall <= time]
+            calibration["fall"] = falls[-1] + SOURCE_EDGE / 2
+            calibration["due"] = search + (DONE_EDGE - CAPTURE_EDGE) * CLOCK_PERIOD
+        found.append(calibration)
     return found
 
 
@@ -242,6 +322,15 @@ def source(corners):
     if len(corners) == 1:
         return f"{corners[0][1]:.6e}"
     return deck.pwl(corners)
+
+
+def sleep_corners(case, vdd):
+    """PWL corners of the sleep pin, its sleeps and glitches in order."""
+    pulses = sorted(list(case.sleeps) + [(start, start + GLITCH_WIDTH) for start in case.glitches])
+    corners = [(0.0, 0.0)]
+    for rise, fall in pulses:
+        corners += [(rise, 0.0), (rise + SOURCE_EDGE, vdd), (fall, vdd), (fall + SOURCE_EDGE, 0.0)]
+    return corners
 
 
 def reset_corners(case, vdd):
@@ -316,6 +405,7 @@ def deck_text(case, vdd):
         f".model channel mastic_channel gain={GAIN} step={STEP} zero_code={ZERO_CODE} "
         f"offset={offset:.6e}",
         f"Vreset rst_n 0 {deck.pwl(reset_corners(case, vdd))}",
+        f"Vsleep sleep 0 {source(sleep_corners(case, vdd))}",
     ]
     for bit in range(3, -1, -1):
         corners = steps(case.word, case.word_changes, lambda word: vdd * ((word >> bit) & 1))
@@ -380,16 +470,27 @@ def judge_calibration(time, traces, vdd, calibration):
     rises = crossings(time, done, vdd / 2, "rise", start=start, stop=end)
     window = (end - start) / CLOCK_PERIOD
 
-    # A calibration cut short by reset needs no done
+    due = calibration.get("due")
+
+    # A calibration cut short by reset or sleep needs no done
     if rises.size == 0:
-        if window >= CYCLE_LIMIT:
+        if due is None and window >= CYCLE_LIMIT:
             differences.append(f"done did not rise within {CYCLE_LIMIT} cycles")
+        if due is not None and end > due + DONE_SLACK:
+            differences.append(f"done did not rise by {due * 1e9:.1f} ns after the wake wait")
         return differences, None
-    cycles = float((rises[0] - start) / CLOCK_PERIOD)
-    if cycles < SEARCH_CYCLES:
-        differences.append(f"done at {cycles:.2f} cycles, before the search can end")
-    if cycles > CYCLE_LIMIT:
-        differences.append(f"done at {cycles:.2f} cycles, limit {CYCLE_LIMIT}")
+    if due is None:
+        cycles = float((rises[0] - start) / CLOCK_PERIOD)
+        if cycles < SEARCH_CYCLES:
+            differences.append(f"done at {cycles:.2f} cycles, before the search can end")
+        if cycles > CYCLE_LIMIT:
+            differences.append(f"done at {cycles:.2f} cycles, limit {CYCLE_LIMIT}")
+    else:
+        # Counted from the fall of sleep, so that a reset during the wait shows
+        cycles = float((rises[0] - calibration["fall"]) / CLOCK_PERIOD)
+        if abs(rises[0] - due) > DONE_SLACK:
+            differences.append(f"done at {rises[0] * 1e9:.1f} ns, {cycles:.2f} cycles after "
+                               f"the fall of sleep, due at {due * 1e9:.1f} ns")
 
     # Result after done
     index = min(int(np.searchsorted(time, rises[0] + READ_DELAY)), time.size - 1)
@@ -454,6 +555,23 @@ def stimulus_differences(case, time, traces, vdd):
     return differences
 
 
+def sleep_differences(case, time, traces, vdd):
+    """done, sat or code not low in sleep, from SLEEP_EDGE after its rise to its fall."""
+    differences = []
+    for assertion, fall in case.sleeps:
+        low_from = rising_edge(assertion + SOURCE_EDGE / 2, SLEEP_EDGE) + READ_DELAY
+        span = (time >= low_from) & (time <= fall)
+        if not np.any(span):
+            raise MeasureError(f"no samples in the sleep from {assertion * 1e9:.1f} ns")
+        where = f"in the sleep from {assertion * 1e9:.1f} ns"
+        for name in ("v(done)", "v(sat)"):
+            if {level(value, vdd) for value in traces[name][span]} != {0}:
+                differences.append(f"{name[2:-1]} not low {where}")
+        if {code_at(traces, index, vdd) for index in np.nonzero(span)[0]} != {0}:
+            differences.append(f"code not cleared {where}")
+    return differences
+
+
 def check_traces(time, traces):
     for name in TRACES[1:]:
         if name not in traces:
@@ -464,18 +582,22 @@ def check_traces(time, traces):
 
 
 def judge(case, time, traces, vdd):
-    """Differences of a case from its answers, and the done times in cycles."""
+    """Differences of a case from its answers, the done times of the
+    calibrations from a release in cycles, and those after a wake wait in
+    cycles from the fall of sleep."""
     time = np.asarray(time, dtype=float)
     check_traces(time, traces)
-    differences, cycles = stimulus_differences(case, time, traces, vdd), []
+    differences = stimulus_differences(case, time, traces, vdd)
+    differences += sleep_differences(case, time, traces, vdd)
+    cycles, wakes = [], []
     found = calibrations(case)
     for number, calibration in enumerate(found, start=1):
         missed, taken = judge_calibration(time, traces, vdd, calibration)
         prefix = f"calibration {number}: " if len(found) > 1 else ""
         differences += [prefix + text for text in missed]
         if taken is not None:
-            cycles.append(taken)
-    return differences, cycles
+            (wakes if "due" in calibration else cycles).append(taken)
+    return differences, cycles, wakes
 
 
 def summary(results):
@@ -498,11 +620,11 @@ def simulate(folder, case, vdd):
     time = np.abs(traces["time"])
     if time[-1] < stop_time(case) * (1 - 1e-6):
         raise CaseError(f"{case.name}: the raw file ends at {time[-1]:.4g} s")
-    differences, cycles = judge(case, time, traces, vdd)
+    differences, cycles, wakes = judge(case, time, traces, vdd)
     rms = None
     if case.noise_seed is not None:
         rms = comparator_rms(time, traces["v(in)"], RELEASE)
-    return differences, cycles, rms
+    return differences, cycles, wakes, rms
 
 
 def printed_counts(text, names, error):
@@ -588,7 +710,7 @@ def main():
             OSError, subprocess.SubprocessError) as error:
         fail(str(error))
 
-    results = [(differences, cycles) for differences, cycles, _ in runs]
+    results = [(differences, cycles) for differences, cycles, _, _ in runs]
     for case, (differences, _) in zip(every, results):
         if differences:
             print(f"miss {case.name}: {', '.join(differences)}")
@@ -598,7 +720,9 @@ def main():
         print(note)
     failures, latest = summary(results)
     pulsed = [result for case, result in zip(every, results) if case.pulses or case.noise_seed]
-    noise = [rms for _, _, rms in runs if rms is not None]
+    noise = [rms for _, _, _, rms in runs if rms is not None]
+    slept = [case for case in every if case.sleeps or case.glitches]
+    wakes = [value for _, _, taken, _ in runs for value in taken]
     report("cases", len(every))
     report("failures", failures)
     report("pulsed_cases", len(pulsed))
@@ -607,6 +731,11 @@ def main():
         report("noise_rms_mv", min(noise), 1e3)
     if latest is not None:
         report("cycles", latest)
+    report("sleep_cases", len(slept))
+    report("sleep_failures", summary([result for case, result in zip(every, results)
+                                      if case.sleeps or case.glitches])[0])
+    if wakes:
+        report("wake_cycles", max(wakes))
     report("reset_samples", samples)
     report("unknown_outputs", unknown)
     report("upset_flips", flips)

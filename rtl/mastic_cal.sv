@@ -5,6 +5,7 @@
 module mastic_cal (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       sleep,
   input  logic       comp,
   input  logic [3:0] word,
   output logic [6:0] code,
@@ -12,14 +13,22 @@ module mastic_cal (
   output logic       sat
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
     SEARCH,
     VERIFY,
-    FINISHED
+    FINISHED,
+    ASLEEP
   } state_t;
 
-  localparam int VOTED_BITS = 11;
+  localparam int VOTED_BITS  = 12;
+  localparam int WAKE_BITS   = 8;
+
+  // 250 cycles of 40 ns give 10 us, ten time constants of the anode coupling
+  // capacitor and of the replica gate filter, both about 1 us. Behind two such
+  // poles in cascade (1 + 10) exp(-10) = 5e-4 of the offset at the fall of
+  // sleep is left, about a tenth of a trim step for 44 mV at the line.
+  localparam int WAKE_CYCLES = 250;
 
   state_t                 state;
   state_t                 state_next;
@@ -43,6 +52,14 @@ module mastic_cal (
   logic                   trial_end;
   logic                   over_range;
   logic [6:0]             sum_code;
+  logic [1:0]             sleep_pipe;
+  logic                   sleep_sync;
+  logic                   sleep_seen;
+  logic                   sleep_request;
+  logic [WAKE_BITS-1:0]   wake_count;
+  logic                   waking;
+  logic                   clock_enable;
+  logic                   gated_clock;
 
   // ---------------------------------------------------------------------------
   // Voted registers
@@ -52,13 +69,15 @@ module mastic_cal (
   // bit is held three times and all three copies are rewritten from the vote
   // every clock, which clears one upset at the next edge. The bits are:
   //   state      FINISHED is what stops every other register from reaching
-  //              the outputs, and an upset into IDLE, SEARCH or VERIFY would
-  //              rewrite code or sat
+  //              the outputs, and an upset into IDLE, SEARCH, VERIFY or
+  //              ASLEEP would rewrite code, done or sat
   //   code       the DAC's trim, which in FINISHED is fed only by itself
   //   done, sat  outputs held from the end of the search
-  // The synchronisers, phase, votes, base, bit_mask and word_held are read
-  // only in IDLE, SEARCH and VERIFY, so after done none of them reaches an
-  // output while the state vote holds FINISHED.
+  // The reset and comparator synchronisers, phase, votes, base, bit_mask,
+  // word_held and the wake counter are read only in IDLE, SEARCH and VERIFY,
+  // so after done none of them reaches an output while the state vote holds
+  // FINISHED. An upset in the sleep synchroniser or in sleep_seen lasts one
+  // cycle, which the sleep filter ignores.
   logic [VOTED_BITS-1:0] voted_a;
   logic [VOTED_BITS-1:0] voted_b;
   logic [VOTED_BITS-1:0] voted_c;
@@ -66,7 +85,7 @@ module mastic_cal (
   // Bitwise majority
   assign voted = (voted_a & voted_b) | (voted_a & voted_c) | (voted_b & voted_c);
 
-  assign state = state_t'(voted[10:9]);
+  assign state = state_t'(voted[11:9]);
   assign code  = voted[8:2];
   assign done  = voted[1];
   assign sat   = voted[0];
@@ -77,7 +96,7 @@ module mastic_cal (
   // placed on the process, because the slang front end gives a process's
   // attributes to the flops that it makes and a variable's to its wire only.
   (* keep *)
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clock or negedge rst_n) begin
     if (!rst_n) begin
       voted_a <= {IDLE, 7'd0, 1'b0, 1'b0};
       voted_b <= {IDLE, 7'd0, 1'b0, 1'b0};
@@ -90,17 +109,66 @@ module mastic_cal (
   end
 
   // ---------------------------------------------------------------------------
+  // Sleep and clock gate
+  // ---------------------------------------------------------------------------
+
+  // These two flops are the only ones on the free clock. They have no reset,
+  // because the wake-up must outlive rst_n.
+  always_ff @(posedge clk) begin
+    sleep_pipe <= {sleep_pipe[0], sleep};
+  end
+
+  assign sleep_sync = sleep_pipe[1];
+
+  // The gate closes once the logic has entered ASLEEP and opens at the first
+  // edge after the synchronised sleep falls. rst_n forces IDLE and so opens it
+  // too, which lets the wake counter load while both are asserted.
+  assign clock_enable = !(state == ASLEEP && sleep_sync);
+
+  mastic_clock_gate gate (
+    .clk         (clk),
+    .enable      (clock_enable),
+    .gated_clock (gated_clock)
+  );
+
+  // Sleep filter
+  // A one-cycle pulse of sleep_sync, such as a glitch on the pin or an upset
+  // in the synchroniser, is ignored, because sleep is taken only after two
+  // samples in a row. This costs one gated flop instead of a third flop on
+  // the free clock.
+  always_ff @(posedge gated_clock) begin
+    sleep_seen <= sleep_sync;
+  end
+
+  assign sleep_request = sleep_sync && sleep_seen;
+
+  // ---------------------------------------------------------------------------
+  // Wake counter
+  // ---------------------------------------------------------------------------
+
+  // The counter is loaded while sleep is requested and runs down once the gate
+  // opens again. rst_n does not touch it, so a reset during the wait lets the
+  // wait run on, and a plain reset finds it at zero. It has no reset of its
+  // own, so sleep must be held with rst_n at power-up to load it.
+  always_ff @(posedge gated_clock) begin
+    if (sleep_request)   wake_count <= WAKE_BITS'(WAKE_CYCLES);
+    else if (waking)     wake_count <= wake_count - 1'b1;
+  end
+
+  assign waking = wake_count != '0;
+
+  // ---------------------------------------------------------------------------
   // Synchronisers
   // ---------------------------------------------------------------------------
 
   // Reset release
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clock or negedge rst_n) begin
     if (!rst_n) reset_pipe <= 2'b00;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
   end
 
   // Comparator
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clock or negedge rst_n) begin
     if (!rst_n) comp_pipe <= 2'b00;
     else        comp_pipe <= {comp_pipe[0], comp};
   end
@@ -133,6 +201,9 @@ module mastic_cal (
   // them still passing the synchroniser
 
   // Next state, code, done and sat
+  // A sleep request overrides every state. code is cleared with done and sat,
+  // so that the logic sleeps in the state that a reset leaves, and the search
+  // after the wait starts from it.
   always_comb begin
     state_next = state;
     code_next  = code;
@@ -141,7 +212,7 @@ module mastic_cal (
 
     case (state)
       IDLE: begin
-        if (released) begin
+        if (released && !waking) begin
           code_next  = 7'b1000000;
           state_next = SEARCH;
         end
@@ -173,12 +244,25 @@ module mastic_cal (
         done_next = 1'b1;
       end
 
+      ASLEEP: begin
+        if (!sleep_sync) begin
+          state_next = IDLE;
+        end
+      end
+
       default: state_next = IDLE;
     endcase
+
+    if (sleep_request) begin
+      state_next = ASLEEP;
+      code_next  = 7'd0;
+      done_next  = 1'b0;
+      sat_next   = 1'b0;
+    end
   end
 
   // Trial counters, search bounds and the registered word
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clock or negedge rst_n) begin
     if (!rst_n) begin
       phase     <= 3'd0;
       votes     <= 2'd0;
@@ -188,7 +272,7 @@ module mastic_cal (
     end else begin
       case (state)
         IDLE: begin
-          if (released) begin
+          if (released && !waking) begin
             word_held <= word;
             base      <= 7'd0;
             bit_mask  <= 7'b1000000;
@@ -223,5 +307,37 @@ module mastic_cal (
       endcase
     end
   end
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// mastic_clock_gate   kit clock gate, or its model in simulation
+// -----------------------------------------------------------------------------
+
+// Synthesis places the kit's latch-based gate. Icarus and Verilator run the
+// same latch and AND, which keeps the kit's name out of simulation and needs
+// no cell library there.
+module mastic_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clock
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (enable),
+    .GCLK (gated_clock)
+  );
+`else
+  logic open;
+
+  // Latch transparent while clk is low
+  always_latch begin
+    if (!clk) open = enable;
+  end
+
+  assign gated_clock = clk && open;
+`endif
 
 endmodule

@@ -5,8 +5,8 @@
 import pytest
 
 from mastic.flow import (
-    FlowError, flow_variables, listed_violations, netlist_counts, read_report, route_violations,
-    same_counts, worst, worst_slacks,
+    FlowError, flow_variables, listed_violations, netlist_counts, power_modes, read_report,
+    route_violations, same_counts, worst, worst_slacks,
 )
 
 ROUTE_LOG = """\
@@ -60,11 +60,13 @@ cell voted_c[0]$_DFF_PN0_
 cell voted_a[10]$_DFF_PN0_
 cell base[3]$_DFFE_PN0P_
 cell clkbuf_0_clk
+cell gate.clock_gate
 register voted_a[0]$_DFF_PN0_
 register voted_b[0]$_DFF_PN0_
 register voted_c[0]$_DFF_PN0_
 register voted_a[10]$_DFF_PN0_
 register base[3]$_DFFE_PN0P_
+clock_gate gate.clock_gate
 Startpoint: voted_a[0]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
 worst slack max 26.1342
 """
@@ -153,13 +155,15 @@ def test_no_corner_fails():
 # ------------------------------------------------------------------------------
 
 def test_cells_flops_and_voted_copies_are_counted():
-    assert netlist_counts(NETLIST_REPORT) == {"cells": 7, "flops": 5, "voted_flops": 4}
+    assert netlist_counts(NETLIST_REPORT) == {"cells": 8, "flops": 5, "voted_flops": 4,
+                                              "clock_gates": 1}
 
 
 def test_merged_copies_lower_the_voted_count():
     merged = "".join(line + "\n" for line in NETLIST_REPORT.splitlines()
                      if not line.endswith(("voted_b[0]$_DFF_PN0_", "voted_c[0]$_DFF_PN0_")))
-    assert netlist_counts(merged) == {"cells": 5, "flops": 3, "voted_flops": 2}
+    assert netlist_counts(merged) == {"cells": 6, "flops": 3, "voted_flops": 2,
+                                      "clock_gates": 1}
 
 
 def test_voted_count_takes_only_the_copy_registers():
@@ -175,14 +179,15 @@ def test_missing_repeated_or_stray_netlist_lines_fail():
     for text in (without_registers, without_cells, "",
                  NETLIST_REPORT + "register base[3]$_DFFE_PN0P_\n",
                  NETLIST_REPORT + "cell _135_\n",
-                 NETLIST_REPORT + "register phase[0]$_DFFE_PN0P_\n"):
+                 NETLIST_REPORT + "register phase[0]$_DFFE_PN0P_\n",
+                 NETLIST_REPORT + "clock_gate gate.other\n"):
         with pytest.raises(FlowError):
             netlist_counts(text)
 
 
 def test_corners_must_list_the_same_netlist_in_either_order():
-    full = {"cells": 228, "flops": 60, "voted_flops": 33}
-    merged = {"cells": 200, "flops": 38, "voted_flops": 11}
+    full = {"cells": 228, "flops": 74, "voted_flops": 36, "clock_gates": 1}
+    merged = {"cells": 200, "flops": 50, "voted_flops": 12, "clock_gates": 1}
     assert same_counts({"slow": full, "fast": dict(full)}) == full
     with pytest.raises(FlowError):
         same_counts({"slow": full, "fast": merged})
@@ -211,3 +216,54 @@ def test_missing_or_empty_flow_variable_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(FlowError):
         read_report(tmp_path / "5_route_drc.rpt")
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+POWER_TABLE = """\
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential         2.073136e-06 0.000000e+00 9.498601e-10 2.074086e-06  75.6%
+Clock              6.694478e-07 0.000000e+00 9.386834e-11 6.695417e-07  24.4%
+----------------------------------------------------------------
+Total              {total} 0.000000e+00 1.783383e-09 {total}  100.0%
+"""
+
+
+def power_report(asleep="2.744380e-06", awake="1.200000e-04", gated="0.00000e+00"):
+    text = "clock_gate gate.clock_gate\n"
+    for mode, total, density in (("asleep", asleep, gated), ("awake", awake, "5.00000e+07")):
+        text += f"mode {mode}\n"
+        text += f"clock_activity sleep_pipe[0]$_DFF_P_ 5.00000e+07\n"
+        text += f"clock_activity sleep_pipe[1]$_DFF_P_ 5.00000e+07\n"
+        text += f"clock_activity voted_a[0]$_DFF_PN0_ {density}\n"
+        text += POWER_TABLE.format(total=total)
+    return text
+
+
+def test_power_and_clocked_flops_of_each_mode():
+    modes = power_modes(power_report(), 3)
+    assert modes["asleep"] == {"power": pytest.approx(2.74438e-06), "clocked": 2}
+    assert modes["awake"] == {"power": pytest.approx(1.2e-04), "clocked": 3}
+
+
+def test_a_gated_flop_clocked_in_sleep_counts_as_free():
+    assert power_modes(power_report(gated="5.00000e+07"), 3)["asleep"]["clocked"] == 3
+
+
+@pytest.mark.parametrize("text, flops", [
+    (power_report(), 4),
+    (power_report().replace("mode awake", "mode asleep"), 3),
+    (power_report().replace("mode awake\n", ""), 3),
+    (power_report(asleep="nan"), 3),
+    (power_report(asleep="0.000000e+00"), 3),
+    (power_report().replace("Total", "Sum"), 3),
+    (power_report().replace("voted_a[0]$_DFF_PN0_ 5.00000e+07", "voted_a[0]$_DFF_PN0_ 0.0"), 3),
+    ("", 3),
+])
+def test_missing_or_garbled_power_report_fails(text, flops):
+    with pytest.raises(FlowError):
+        power_modes(text, flops)

@@ -176,13 +176,151 @@ def test_pulsed_cases_cover_every_baseline_and_kind():
 
 
 # ------------------------------------------------------------------------------
+# Sleep
+# ------------------------------------------------------------------------------
+
+def named(name):
+    return next(case for case in logic.cases() if case.name == name)
+
+
+def segment_traces(case, segments):
+    """Bridge outputs that step through (start, code, done, sat) segments."""
+    time = np.arange(0.0, logic.stop_time(case), 0.5e-9)
+    traces = {"time": time, "v(out)": np.zeros(time.size), "v(in)": np.zeros(time.size),
+              "v(done)": np.zeros(time.size), "v(sat)": np.zeros(time.size)}
+    codes = np.zeros(time.size, dtype=int)
+    for start, code, done, sat in segments:
+        after = time >= start
+        codes[after] = code
+        traces["v(done)"][after] = VDD * done
+        traces["v(sat)"][after] = VDD * sat
+    for bit in range(7):
+        traces[f"v(code{bit})"] = VDD * ((codes >> bit) & 1).astype(float)
+    return time, traces
+
+
+def wake_segments(case, before=70, after=None, low_from=None, due=None):
+    """A plain calibration to code before, sleep, and a calibration after the wait."""
+    first, second = logic.calibrations(case)[0], logic.calibrations(case)[-1]
+    assertion = case.sleeps[0][0]
+    low_from = low_from or logic.rising_edge(assertion, logic.SLEEP_EDGE) + 0.2e-9
+    due = due or second["due"]
+    done_at = first["start"] + 51.75 * CLOCK_PERIOD
+    return [(done_at - CLOCK_PERIOD, before, 0, 0), (done_at, before, 1, 0),
+            (low_from, 0, 0, 0), (due - CLOCK_PERIOD, second["code"] if after is None else after,
+                                  0, 0), (due, second["code"] if after is None else after, 1, 0)]
+
+
+def test_sleep_pin_changes_keep_clear_of_clock_edges():
+    for case in logic.cases():
+        for assertion, fall in case.sleeps:
+            for change in (assertion, fall):
+                middle = change + 0.5e-9
+                gap = min(abs(middle - logic.rising_edge(middle, 1)),
+                          abs(middle - logic.rising_edge(middle, 0)))
+                assert gap >= 5e-9, case.name
+
+
+def test_each_glitch_covers_one_rising_edge():
+    glitches = [start for case in logic.cases() for start in case.glitches]
+    assert glitches
+    for start in glitches:
+        edge = logic.rising_edge(start, 1)
+        assert start + 5e-9 < edge < start + logic.GLITCH_WIDTH - 5e-9
+        assert logic.rising_edge(start, 2) > start + logic.GLITCH_WIDTH + 5e-9
+
+
+def test_wake_schedule():
+    assert logic.WAKE_SEARCH_EDGE == 253
+    assert logic.WAKE_DONE_EDGE == 302
+    assert logic.WAKE_DONE_EDGE * CLOCK_PERIOD < 15e-6
+
+
+def test_wake_calibration_is_due_at_edge_302_after_the_fall():
+    case = named("sleep_after_done")
+    first, second = logic.calibrations(case)
+    assert "due" not in first
+    assert second["start"] == pytest.approx(3510.5e-9)
+    assert second["due"] == pytest.approx(logic.rising_edge(3510.5e-9, 302))
+    assert (second["baseline"], second["code"]) == (90, 110)
+
+
+def test_reset_during_the_wait_keeps_the_due_time():
+    case = named("reset_in_wake_wait")
+    found = logic.calibrations(case)
+    assert [each["start"] for each in found] == pytest.approx([110.5e-9, 3510.5e-9, 7030.5e-9])
+    assert found[1]["due"] == pytest.approx(found[2]["due"])
+    assert found[2]["fall"] == pytest.approx(3510.5e-9)
+    assert found[1]["end"] == pytest.approx(5030e-9)
+
+
+def test_release_in_sleep_starts_nothing():
+    assert logic.starts(named("sleep_with_reset")) == pytest.approx([110e-9, 3510e-9])
+    assert logic.starts(named("sleep_in_wake_wait")) == pytest.approx(
+        [110e-9, 3510e-9, 6830e-9])
+
+
+def test_sleep_source_carries_sleeps_and_glitches():
+    corners = logic.sleep_corners(named("glitch_after_done"), VDD)
+    times = [time for time, _ in corners]
+    assert times == pytest.approx([0.0, 2365e-9, 2366e-9, 2395e-9, 2396e-9])
+    assert [value for _, value in corners] == [0.0, 0.0, VDD, VDD, 0.0]
+    assert "Vsleep sleep 0 0.000000e+00" in logic.deck_text(plain(34, 0), VDD)
+    assert "Vsleep sleep 0 pwl(" in logic.deck_text(named("sleep_mid_search"), VDD)
+
+
+def test_right_wake_passes():
+    case = named("sleep_after_done")
+    time, traces = segment_traces(case, wake_segments(case))
+    differences, cycles, wakes = logic.judge(case, time, traces, VDD)
+    assert differences == []
+    assert cycles == [pytest.approx(51.75, abs=0.02)]
+    assert wakes == [pytest.approx(301.75, abs=0.02)]
+
+
+def test_done_held_in_sleep_is_caught():
+    case = named("sleep_after_done")
+    segments = wake_segments(case, low_from=3400e-9)
+    time, traces = segment_traces(case, segments)
+    differences = logic.judge(case, time, traces, VDD)[0]
+    assert "done not low in the sleep from 2710.0 ns" in differences
+    assert "code not cleared in the sleep from 2710.0 ns" in differences
+
+
+def test_early_late_or_missing_wake_is_caught():
+    case = named("sleep_after_done")
+    due = logic.calibrations(case)[-1]["due"]
+    for moved in (-CLOCK_PERIOD, CLOCK_PERIOD):
+        time, traces = segment_traces(case, wake_segments(case, due=due + moved))
+        assert any("due at" in text for text in logic.judge(case, time, traces, VDD)[0])
+    time, traces = segment_traces(case, wake_segments(case)[:-1])
+    assert any("after the wake wait" in text for text in logic.judge(case, time, traces, VDD)[0])
+
+
+def test_code_kept_through_sleep_is_caught():
+    case = named("sleep_after_done")
+    time, traces = segment_traces(case, wake_segments(case, after=70))
+    assert "calibration 2: code 70, expected 110" in logic.judge(case, time, traces, VDD)[0]
+
+
+def test_glitch_that_drops_done_is_caught():
+    case = named("glitch_after_done")
+    done_at = RELEASE + 0.5e-9 + 51.75 * CLOCK_PERIOD
+    segments = [(done_at - CLOCK_PERIOD, 70, 0, 0), (done_at, 70, 1, 0),
+                (2500e-9, 0, 0, 0), (2600e-9, 70, 1, 0)]
+    time, traces = segment_traces(case, segments)
+    differences = logic.judge(case, time, traces, VDD)[0]
+    assert "done not held high" in differences
+
+
+# ------------------------------------------------------------------------------
 # Judging
 # ------------------------------------------------------------------------------
 
 def test_right_answer_passes():
     case = plain(34, 5)
     time, traces = traces_for(case, 54, 51.75)
-    differences, cycles = logic.judge(case, time, traces, VDD)
+    differences, cycles, _ = logic.judge(case, time, traces, VDD)
     assert differences == []
     assert cycles == [pytest.approx(51.75, abs=0.02)]
 
@@ -190,11 +328,11 @@ def test_right_answer_passes():
 def test_wrong_code_is_caught_in_both_orders():
     low, high = plain(20, 3), plain(20, 12)
     time, traces = traces_for(low, 68, 51.75)
-    differences, _ = logic.judge(low, time, traces, VDD)
+    differences, _, _ = logic.judge(low, time, traces, VDD)
     assert "code 68, expected 32" in differences
     assert "word captured 12, expected 3" in differences
     time, traces = traces_for(high, 32, 51.75)
-    differences, _ = logic.judge(high, time, traces, VDD)
+    differences, _, _ = logic.judge(high, time, traces, VDD)
     assert "code 32, expected 68" in differences
     assert "word captured 3, expected 12" in differences
 
@@ -227,7 +365,7 @@ def test_undefined_code_bit_is_caught():
     case = plain(34, 0)
     time, traces = traces_for(case, 34, 51.75)
     traces["v(code3)"][-100:] = VDD / 2
-    differences, _ = logic.judge(case, time, traces, VDD)
+    differences, _, _ = logic.judge(case, time, traces, VDD)
     assert "code not held from a cycle before done on" in differences
 
 
@@ -235,10 +373,10 @@ def test_pulse_that_leaves_out_low_is_caught():
     case = logic.Case("pulsed", 34, 0, pulses=(300.5e-9, 580.5e-9))
     time, traces = traces_for(case, 34, 51.75)
     traces["v(out)"] = np.where(np.abs(time - 300.5e-9) < 4e-9, VDD, 0.0)
-    differences, _ = logic.judge(case, time, traces, VDD)
+    differences, _, _ = logic.judge(case, time, traces, VDD)
     assert differences == ["out not high at the pulse at 580.5 ns"]
     traces["v(out)"] = np.where(np.abs(time - 580.5e-9) < 4e-9, VDD, 0.0)
-    differences, _ = logic.judge(case, time, traces, VDD)
+    differences, _, _ = logic.judge(case, time, traces, VDD)
     assert differences == ["out not high at the pulse at 300.5 ns"]
 
 
@@ -247,7 +385,7 @@ def test_noisy_case_takes_one_step_either_way():
     for code, passes in ((33, True), (34, True), (35, True), (32, False), (36, False)):
         time, traces = traces_for(case, code, 51.75)
         traces["v(in)"] = 0.5e-3 / logic.GAIN * np.sign(np.sin(time * 1e9))
-        differences, _ = logic.judge(case, time, traces, VDD)
+        differences, _, _ = logic.judge(case, time, traces, VDD)
         assert (differences == []) == passes, code
 
 
@@ -267,7 +405,7 @@ def test_noise_of_the_wrong_size_is_caught():
     time, traces = traces_for(case, 34, 51.75)
     for scale, passes in ((0.5, False), (1.0, True), (2.0, False)):
         traces["v(in)"] = scale * 0.5e-3 / logic.GAIN * np.sign(np.sin(time * 1e9))
-        differences, _ = logic.judge(case, time, traces, VDD)
+        differences, _, _ = logic.judge(case, time, traces, VDD)
         assert (differences == []) == passes, scale
 
 
@@ -316,19 +454,19 @@ def test_missing_or_garbled_reset_counts_raise(text):
 
 def test_upset_counts_are_read():
     text = ("upset error code 0111110 after voted_a[5] at 2761 ns\n"
-            "upset_flips = 33\nupset_errors = 4\nupset_left = 1\n")
-    assert logic.upset_counts(text) == (33, 4, 1)
-    assert logic.upset_counts("upset_flips = 33\nupset_errors = 0\nupset_left = 0\n") == (
-        33, 0, 0)
+            "upset_flips = 36\nupset_errors = 4\nupset_left = 1\n")
+    assert logic.upset_counts(text) == (36, 4, 1)
+    assert logic.upset_counts("upset_flips = 36\nupset_errors = 0\nupset_left = 0\n") == (
+        36, 0, 0)
 
 
 @pytest.mark.parametrize("text", [
     "upset_flips = 0\nupset_errors = 0\nupset_left = 0\n",
-    "upset_flips = 32\nupset_errors = 0\nupset_left = 0\n",
-    "upset_flips = 34\nupset_errors = 0\nupset_left = 0\n",
-    "upset_flips = 33\nupset_left = 0\n",
-    "upset_flips = 33\nupset_errors = none\nupset_left = 0\n",
-    "upset_flips = 33\nupset_errors = 0\nupset_errors = 0\nupset_left = 0\n",
+    "upset_flips = 33\nupset_errors = 0\nupset_left = 0\n",
+    "upset_flips = 35\nupset_errors = 0\nupset_left = 0\n",
+    "upset_flips = 36\nupset_left = 0\n",
+    "upset_flips = 36\nupset_errors = none\nupset_left = 0\n",
+    "upset_flips = 36\nupset_errors = 0\nupset_errors = 0\nupset_left = 0\n",
     "",
 ])
 def test_missing_short_or_garbled_upset_counts_raise(text):

@@ -8,6 +8,7 @@ module mastic_cal_reset_tb;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'bx;
+  logic       sleep = 1'bx;
   logic       comp  = 1'bx;
   logic [3:0] word  = 4'bxxxx;
   logic [6:0] code;
@@ -17,6 +18,7 @@ module mastic_cal_reset_tb;
   int seed    = 1;
   int samples = 0;
   int unknown = 0;
+  bit counted = 1'b0;
 
   // Every port is connected to the signal of its own name
   mastic_cal calibration (.*);
@@ -25,8 +27,14 @@ module mastic_cal_reset_tb;
   always #20 clk = ~clk;
 
   // Output check
+  // The wake counter is checked with the outputs, because it alone decides
+  // when the search may start and rst_n never clears it.
   task automatic check();
     samples = samples + 1;
+    if (counted && $isunknown(calibration.wake_count)) begin
+      unknown = unknown + 1;
+      $display("unknown wake counter %b at %0d ns", calibration.wake_count, $time);
+    end
     if ($isunknown(code)) begin
       unknown = unknown + 1;
       $display("unknown code %b at %0d ns", code, $time);
@@ -65,8 +73,39 @@ module mastic_cal_reset_tb;
     end
   endtask
 
+  // Sleep released 10 ns after a rising edge
+  task automatic wake(input int cycles);
+    @(posedge clk);
+    #10 sleep = 1'b0;
+    repeat (cycles) begin
+      @(negedge clk);
+      check();
+      comp = $random(seed);
+    end
+  endtask
+
   initial begin
-    // Power-up, every input unknown until reset is asserted
+    // Power-up, every input unknown until sleep and reset are asserted. The
+    // sleep synchroniser and the filter take four edges to load the counter,
+    // and it is checked from then on.
+    #5 rst_n = 1'b0;
+    sleep = 1'b1;
+    hold_reset(4);
+    counted = 1'b1;
+    hold_reset(2);
+
+    // Reset released in sleep, then the wait and a calibration
+    release_and_run(5);
+    wake(320);
+
+    // Sleep and reset asserted together after done, reset released during
+    // the wait
+    @(posedge clk);
+    #5 rst_n = 1'b0;
+    sleep = 1'b1;
+    hold_reset(6);
+    wake(40);
+    release_and_run(300);
     #5 rst_n = 1'b0;
     hold_reset(3);
 

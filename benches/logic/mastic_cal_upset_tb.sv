@@ -13,6 +13,7 @@ module mastic_cal_upset_tb;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b0;
+  logic       sleep = 1'b1;
   logic       comp;
   logic [3:0] word  = WORD;
   logic [6:0] code;
@@ -94,11 +95,13 @@ module mastic_cal_upset_tb;
   endtask
 
   initial begin
-    // Release 10 ns after a rising edge, and run well past done
-    @(posedge clk);
-    @(posedge clk);
+    // Power-up in sleep and reset, which loads the wake counter. Both are
+    // released 10 ns after a rising edge, and the run goes well past done at
+    // the end of the wait.
+    repeat (6) @(posedge clk);
     #10 rst_n = 1'b1;
-    repeat (60) @(posedge clk);
+    sleep = 1'b0;
+    repeat (360) @(posedge clk);
     #1 check_outputs("before the upsets");
 
     for (int copy = 0; copy < COPIES; copy++) begin
