@@ -32,7 +32,9 @@ set enable [get_pins -of_objects $gates -filter "lib_pin_name == GATE"]
 # activity. In sleep the gate's enable is held low, and OpenSTA gives the
 # gated clock the clock's density times the enable's duty, which is zero,
 # and carries that through the gated tree to every flop behind it. Awake, the
-# enable is held high and the gated clock runs, as after done.
+# enable is held high and the gated clock runs, as after done. The clk net
+# itself (about 13 fF of wire and pins) is charged by the clock's own source,
+# not by the logic's supply, so the report leaves it out.
 set_power_activity -input -activity 0 -duty 0
 
 set out [open $report w]

@@ -187,8 +187,8 @@ def cases():
 
 def sleep_cases():
     """Sleep during the search and after done, resets around the wait, and
-    one-cycle glitches. Pin changes come 10 ns after a rising edge and the
-    baseline moves during sleep, so that a code kept from before sleep fails."""
+    one-cycle glitches. Sleep rises and falls 10 ns after a rising edge, and
+    the baseline moves during sleep, so that a code kept through sleep fails."""
     return [
         Case("sleep_mid_search", 50, 5, baseline_changes=((1200e-9, 30),),
              sleeps=((750e-9, 1990e-9),)),
