@@ -10,7 +10,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 
 SETUP     := build/python.stamp
-BLOCKS    := mastic_input mastic_gain mastic_core mastic_bias
+BLOCKS    := mastic_input mastic_gain mastic_core mastic_bias mastic_pulser
 GDS       := $(BLOCKS:%=build/gds/%.gds)
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mastic_cal_cosim.so
