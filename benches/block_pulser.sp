@@ -12,7 +12,6 @@ MASTIC test-pulse injector into the line and channel load
 * ------------------------------------------------------------------------------
 
 vdd        vdd       0         {vdd}
-vblock     vdd       vdd_pin   0
 vground    vss_pin   0         0
 iitp       vdd       itp_src   25u
 vitp       itp_src   itp       0
@@ -41,7 +40,7 @@ vprobe     in        in_pin    0
 vtp        tp        0         pwl(0 0 10n 0 10.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0)
 vtp_high   tp_high   0         pwl(0 0 20n 0 20.1n {vdd})
 
-xpulser    in_pin tp tp_high itp vdd_pin vss_pin mastic_pulser
+xpulser    in_pin tp tp_high itp vdd vss_pin mastic_pulser
 
 .save v(in) v(in_dc) i(vprobe) i(vground) i(vitp)
 
@@ -101,7 +100,9 @@ meas tran fall_high max drop from=59.9n to=66n
 let rise_high = 1e9
 meas tran rise_high min drop from=59.9n to=66n
 
-* idle with tp_high low (before the first pulse) and high (at the end)
+* Idle with tp_high low (before the first pulse) and high (at the end). All
+* that leaves vss apart from the reference is the idle current of the
+* switches, sinks and drivers, with what they draw from in.
 let ground_ua = i(vground)*1e6
 let itp_ua = i(vitp)*1e6
 let pin_ua = i(vprobe)*1e6
@@ -139,10 +140,10 @@ end
 if high_peak < 0
   let high_mv = 999
 end
-if low_start < 0 | low_end < 0
+if low_peak < 0 | low_start < 0 | low_end < 0
   let width_ns = 999
 end
-if high_start < 0 | high_end < 0
+if high_peak < 0 | high_start < 0 | high_end < 0
   let width_high_ns = 999
 end
 if low_charge < 0

@@ -10,33 +10,33 @@ from devices import (CUT, close_gaps, cut_positions, gate_contact, hline, label,
 # Floorplan
 # ------------------------------------------------------------------------------
 
-HEAD        = 0.55    # gate head beyond the diffusion
-ISLAND_GAP  = 0.60
-ROW_GAP     = 1.50
-RAIL_GAP    = 1.10    # diffusion to tap rail
-TAP_H       = 0.41
-RAIL_W      = 1.00    # met1 over a tap rail
-TRACK_FIRST = 1.20    # lowest diffusion to first track centre
-TRACK_GAP   = 0.30    # met2 between tracks
-BAND_GAP    = 2.20    # last track to the next band's rail
-TRUNK_STEP  = 1.00
+HEAD           = 0.55    # gate head beyond the diffusion
+ISLAND_GAP     = 0.60
+ROW_GAP        = 1.50
+RAIL_GAP       = 1.10    # diffusion to tap rail
+TAP_H          = 0.41
+RAIL_W         = 1.00    # met1 over a tap rail
+TRACK_FIRST    = 1.20    # lowest diffusion to first track centre
+TRACK_GAP      = 0.30    # met2 between tracks
+BAND_GAP       = 2.20    # last track to the next band's rail
+TRUNK_STEP     = 1.00
+RISER_W        = 2.00    # vss risers at both ends of the rails
 
 # The switches' in contacts rise to their own track under the rail, so that
 # no other net's column crosses in. Every fF there counts against 0.1 pF.
 ABOVE_TRACK    = 1.10
 ABOVE_RAIL_GAP = 3.20
-RISER_W     = 2.00    # vss risers at both ends of the rails
 
-# Wide nets carry the pulse current: 2 mA on in, 1.6 mA on mid_high
-WIDE        = {"in": 1.00, "mid_low": 0.80, "mid_high": 1.00}
-WIDE_TRUNK  = {"mid_low": 1.00, "mid_high": 1.50}
+# Wide nets carry the pulse current, 2 mA on in and 1.6 mA on mid_high
+WIDE           = {"in": 1.00, "mid_low": 0.80, "mid_high": 1.00}
+WIDE_TRUNK     = {"mid_low": 1.00, "mid_high": 1.50}
 
 # Left trunks on met3, innermost first
-LEFT_TRUNKS = ("drive_high", "drive_low", "nb", "x", "tp", "itp", "tp_high")
+LEFT_TRUNKS    = ("drive_high", "drive_low", "nb", "x", "tp", "itp", "tp_high")
 
-# Decoupling of the gate line, two MIM units side by side
-DECAP       = (25.0, 30.0, 2)
-DECAP_GAP   = 1.20
+# Gate line decoupling, two MIM units side by side
+DECAP          = (25.0, 30.0, 2)
+DECAP_GAP      = 1.20
 
 # ------------------------------------------------------------------------------
 # Rows
@@ -52,6 +52,7 @@ LOGIC_P = [
     (6.0, 0.15, 0.70, [["drive_high", "nb", "tp_high", "nb", "drive_high"]]),
 ]
 
+# Finger of the reference and of every copy of it
 UNIT = (2.0, 0.25, 0.60)
 
 LOGIC_N = [
@@ -65,11 +66,9 @@ LOGIC_N = [
 ]
 
 
-def sink_strip(pairs, drain, odd=False):
-    """Pairs of sink fingers sharing a drain with a dummy at each end, or one
-    more finger in place of the last dummy."""
-    strip = ["vss", "vss", "vss"] + ["itp", drain, "itp", "vss"] * pairs
-    return strip + (["itp", drain] if odd else ["vss", "vss"])
+def sink_strip(pairs, drain):
+    """Pairs of sink fingers sharing a drain, with a dummy at each end."""
+    return ["vss", "vss", "vss"] + ["itp", drain, "itp", "vss"] * pairs + ["vss", "vss"]
 
 
 # The reference finger sits between the two halves of the low sink, behind a
