@@ -45,8 +45,8 @@ xdelay_n    x           tp          starve      vss         sky130_fd_pr__nfet_0
 xstarve     starve      itp         vss         vss         sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=3 ad=2.4 as=2.4 pd=6.0 ps=6.0
 xdelay_cap  vss         x           vss         vss         sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=1.0 as=1.0 pd=5.0 ps=5.0
 
-* The x pfet outweighs the stacked nfets, so nb flips about a pfet threshold
-* below vdd and the ramp that sets the width does not grow with the supply.
+* The x pfet outweighs the stacked nfets, so nb flips well above mid-supply
+* and the one-shot does not lengthen with the supply.
 xnand_tp_p  nb          tp          vdd         vdd         sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
 xnand_x_p   nb          x           vdd         vdd         sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=4.2 as=4.2 pd=13.4 ps=13.4
 xnand_tp_n  nb          tp          nand_mid    vss         sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=2.1 as=1.5 pd=7.4 ps=1.0
@@ -57,9 +57,9 @@ xnand_x_n   nand_mid    x           vss         vss         sky130_fd_pr__nfet_0
 * ------------------------------------------------------------------------------
 
 * The pull-ups are quick and the pull-downs run at the current of 5 and 16
-* units, about 1.2 V/ns. The switch's channel charge then leaves through in
-* over about 0.5 ns, and the bump it adds at the end of a pulse stays near
-* 6 % of the top.
+* units, about 1.2 V/ns at tt. The switch's channel charge then leaves
+* through in over about 0.5 ns, and the bump it adds at the end of a pulse
+* stays within 2 % of the top.
 xlow_p      drive_low   nb          vdd         vdd         sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=1.5 as=1.5 pd=7.0 ps=7.0
 xlow_starve drive_low   itp         low_fall    vss         sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=5 ad=3.0 as=3.6 pd=6.0 ps=6.0
 xlow_n      low_fall    nb          vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.7 as=0.7 pd=3.4 ps=3.4
