@@ -109,9 +109,12 @@ check: test signoff
 # Power-up run, outside CI
 # ------------------------------------------------------------------------------
 
-power-up: setup cosim
+# The leaves are simulated as extracted from their layouts, each by its own
+# configuration.
+power-up: setup layout cosim
 	rm -rf build/power_up
 	mkdir -p build/power_up
+	for cell in $(BLOCKS); do $(SIGNOFF) extract signoff/$$cell.toml $$cell; done
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/power_up/.spiceinit
 	sed -e 's#$$ROOT#$(CURDIR)#g' benches/channel.inc > build/power_up/channel.inc
 	sed -e 's#$$ROOT#$(CURDIR)#g' -e 's#$$KIT_LIB#$(KIT_LIB)#' -e 's#$$KIT_CELLS#$(KIT_CELLS)#' \

@@ -1,6 +1,6 @@
 MASTIC function bench
 * ------------------------------------------------------------------------------
-* function.sp   calibrate at word 10, fire 40 and 200 mV, not 3 mV
+* function.sp   calibrate at word 10, fire pulses and test pulses
 * ------------------------------------------------------------------------------
 
 .include spice/mastic_frontend.spice
@@ -11,9 +11,18 @@ MASTIC function bench
 .param supply_start = 1
 .param supply_ramp  = 1n
 
-* Modes
-Vtp          tp            0          0
-Vtp_high     tp_high       0          0
+* Test pulses and standby
+* tp rises 240 ns after the first anode pulse with tp_high low, then 320 ns
+* after it with tp_high high. Each pulse's width is the pulser's own, so tp
+* stays high for 20 ns. tp_high is static while tp is low, so it changes
+* 10 ns after a rising edge of tp, once the pulse has ended.
+Vtp          tp            0          pwl(
++ 0                 0
++ {t_pulses + 240n} 0  {t_pulses + 240.2n} {vdd}  {t_pulses + 260n} {vdd}  {t_pulses + 260.2n} 0
++ {t_pulses + 320n} 0  {t_pulses + 320.2n} {vdd}  {t_pulses + 340n} {vdd}  {t_pulses + 340.2n} 0 )
+Vtp_high     tp_high       0          pwl(
++ 0                 0
++ {t_pulses + 250n} 0  {t_pulses + 250.2n} {vdd}  {t_pulses + 330n} {vdd}  {t_pulses + 330.2n} 0 )
 Vsleep       sleep         0          0
 
 * Anode pulses
@@ -24,12 +33,12 @@ Vanode anode 0 pwl(
 + {t_pulses + 80n}  0  {t_pulses + 80.5n}  -400m {t_pulses + 81.0n}  -400m {t_pulses + 81.5n}  0
 + {t_pulses + 160n} 0  {t_pulses + 160.5n} -6m   {t_pulses + 161.0n} -6m   {t_pulses + 161.5n} 0 )
 
-.tran 0.1n {t_pulses + 240n} 0 0.5n
+.tran 0.1n {t_pulses + 400n} 0 0.5n
 
 .control
-save v(out) v(done) v(sat) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(out) v(done) v(sat) i(vdd) v(xchannel.gp) v(xchannel.gn) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 run
-write function.raw v(out) v(done) v(sat) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+write function.raw v(out) v(done) v(sat) i(vdd) v(xchannel.gp) v(xchannel.gn) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 
 .end

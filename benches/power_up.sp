@@ -3,14 +3,15 @@ MASTIC power-up run
 * power_up.sp   ramp vdd, hold reset 10 us, calibrate and fire
 * ------------------------------------------------------------------------------
 
-* The make target fills in the kit and project paths and runs this deck
-* with plain ngspice, outside sign-off.
+* The make target extracts the drawn leaves, fills in the kit and project
+* paths and runs this deck with plain ngspice, outside sign-off.
 .lib $KIT_LIB tt
 .include $KIT_CELLS
-.include $ROOT/spice/mastic_input.spice
-.include $ROOT/spice/mastic_gain.spice
-.include $ROOT/spice/mastic_bias.spice
-.include $ROOT/spice/mastic_core.spice
+.include $ROOT/build/extracted/mastic_input.spice
+.include $ROOT/build/extracted/mastic_gain.spice
+.include $ROOT/build/extracted/mastic_bias.spice
+.include $ROOT/build/extracted/mastic_core.spice
+.include $ROOT/build/extracted/mastic_pulser.spice
 .include $ROOT/spice/mastic_frontend.spice
 .include channel.inc
 
@@ -21,9 +22,18 @@ MASTIC power-up run
 .param supply_ramp  = 1u
 .param t_release    = 11.01u
 
-* Modes
-Vtp          tp            0          0
-Vtp_high     tp_high       0          0
+* Test pulses and standby
+* tp rises 240 ns after the first anode pulse with tp_high low, then 320 ns
+* after it with tp_high high. Each pulse's width is the pulser's own, so tp
+* stays high for 20 ns. tp_high is static while tp is low, so it changes
+* 10 ns after a rising edge of tp, once the pulse has ended.
+Vtp          tp            0          pwl(
++ 0                 0
++ {t_pulses + 240n} 0  {t_pulses + 240.2n} {vdd}  {t_pulses + 260n} {vdd}  {t_pulses + 260.2n} 0
++ {t_pulses + 320n} 0  {t_pulses + 320.2n} {vdd}  {t_pulses + 340n} {vdd}  {t_pulses + 340.2n} 0 )
+Vtp_high     tp_high       0          pwl(
++ 0                 0
++ {t_pulses + 250n} 0  {t_pulses + 250.2n} {vdd}  {t_pulses + 330n} {vdd}  {t_pulses + 330.2n} 0 )
 Vsleep       sleep         0          0
 
 * Anode pulses
@@ -34,12 +44,12 @@ Vanode anode 0 pwl(
 + {t_pulses + 80n}  0  {t_pulses + 80.5n}  -400m {t_pulses + 81.0n}  -400m {t_pulses + 81.5n}  0
 + {t_pulses + 160n} 0  {t_pulses + 160.5n} -6m   {t_pulses + 161.0n} -6m   {t_pulses + 161.5n} 0 )
 
-.tran 0.1n {t_pulses + 240n} 0 1n
+.tran 0.1n {t_pulses + 400n} 0 1n
 
 .control
-save v(out) v(done) v(sat) v(in) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(out) v(done) v(sat) v(in) i(vdd) v(xchannel.gp) v(xchannel.gn) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 run
-write power_up.raw v(out) v(done) v(sat) v(in) i(vdd) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+write power_up.raw v(out) v(done) v(sat) v(in) i(vdd) v(xchannel.gp) v(xchannel.gn) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 
 .end

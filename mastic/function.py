@@ -13,15 +13,40 @@ from mastic.rawfile import RawFileError, read_raw
 
 EDGE_WINDOW = 30e-9
 PULSE_WINDOW = 75e-9
-TRACES = ["time", "v(out)", "v(done)", "v(sat)", "i(vdd)"] + [
-    f"v(code{bit})" for bit in range(7)]
+BASELINE = 10e-9
+REFERENCE_MV = 40.0
+TRACES = ["time", "v(out)", "v(done)", "v(sat)", "i(vdd)", "v(xchannel.gp)",
+          "v(xchannel.gn)"] + [f"v(code{bit})" for bit in range(7)]
 
 
-def judge(traces, vdd, release, deadline, idle, firing, quiet):
+def swing(time, difference, start):
+    """Deviation of gp - gn within one pulse window from its level just
+    before the pulse."""
+    before = (time >= start - BASELINE) & (time < start)
+    window = (time >= start) & (time <= start + PULSE_WINDOW)
+    if not before.any() or not window.any():
+        raise MeasureError(f"no samples of gp - gn around {start:.4g} s")
+    return difference[window] - np.mean(difference[before])
+
+
+def equivalent_amplitudes(time, traces, reference, tests):
+    """Incident amplitude in mV of a standard pulse that gives the same peak
+    of gp - gn as each test pulse, scaled from the 40 mV pulse at reference."""
+    difference = traces["v(xchannel.gp)"] - traces["v(xchannel.gn)"]
+    deviation = swing(time, difference, reference)
+    peak = deviation[np.argmax(np.abs(deviation))]
+    if peak == 0:
+        raise MeasureError("the 40 mV pulse does not move gp - gn")
+    return {label: REFERENCE_MV * float(np.max(swing(time, difference, start) / peak))
+            for label, start in tests.items()}
+
+
+def judge(traces, vdd, release, deadline, idle, firing, quiet, tests):
     """Count errors of one calibrate-and-fire run and print its figures.
 
     done must rise by deadline, and firing and quiet map a label to the start
-    time of an anode pulse. Returns the error count.
+    time of an anode pulse, tests to the rising edge of tp. The high test pulse
+    must fire once and the low one is not judged. Returns the error count.
     """
     time = np.abs(traces["time"])
     out = traces["v(out)"]
@@ -42,8 +67,8 @@ def judge(traces, vdd, release, deadline, idle, firing, quiet):
             errors += 1
 
     # Idle level
-    quiet_spans = [idle] + [(start - 10e-9, start)
-                            for start in list(firing.values()) + list(quiet.values())]
+    starts = [*firing.values(), *quiet.values(), *tests.values()]
+    quiet_spans = [idle] + [(start - 10e-9, start) for start in starts]
     for start, stop in quiet_spans:
         mask = (time >= start) & (time <= stop)
         distance = np.minimum(np.abs(out[mask]), np.abs(vdd - out[mask]))
@@ -71,6 +96,17 @@ def judge(traces, vdd, release, deadline, idle, firing, quiet):
             print(f"note: {label} pulse fired")
             errors += 1
 
+    # Test pulses
+    amplitudes = equivalent_amplitudes(time, traces, firing["40mv"], tests)
+    for label, amplitude in amplitudes.items():
+        report(f"{label}_mv", amplitude)
+    rising, falling = edges(time, out, vdd, tests["test_high"],
+                            tests["test_high"] + PULSE_WINDOW)
+    if rising.size != 1 or falling.size != 1 or falling[0] < rising[0]:
+        print(f"note: the high test pulse gave {rising.size} rising and "
+              f"{falling.size} falling edges")
+        errors += 1
+
     # Power in the idle window
     current = -average(time, traces["i(vdd)"], *idle)
     report("power_mw", current * vdd, 1e3)
@@ -87,9 +123,11 @@ def run(raw_name, vdd, release):
     idle = (start - 40e-9, start - 10e-9)
     firing = {"40mv": start, "200mv": start + 80e-9}
     quiet = {"3mv": start + 160e-9}
+    tests = {"test_low": start + 240.1e-9, "test_high": start + 320.1e-9}
     try:
         traces = read_raw(run_folder() / raw_name, TRACES)
-        errors = judge(traces, vdd, release + 0.5e-9, ready(release), idle, firing, quiet)
+        errors = judge(traces, vdd, release + 0.5e-9, ready(release), idle, firing, quiet,
+                       tests)
     except (MeasureError, RawFileError) as error:
         fail(str(error))
     report("errors", errors)
