@@ -42,7 +42,7 @@ vtp_high   tp_high   0         pwl(0 0 20n 0 20.1n {vdd})
 
 xpulser    in_pin tp tp_high itp vdd vss_pin mastic_pulser
 
-.save v(in) v(in_dc) i(vprobe) i(vground) i(vitp)
+.save v(in) v(in_dc) v(itp) i(vprobe) i(vground) i(vitp)
 
 .control
 
@@ -90,6 +90,15 @@ meas tran low_charge integ charge from=9n to=16n
 let high_charge = -1
 meas tran high_charge integ charge from=39n to=46n
 
+* Gate line during each pulse, from its level before the first
+let gate = v(itp)*1e3
+let gate_idle = -1
+meas tran gate_idle avg gate from=4n to=9n
+let gate_low = -1
+meas tran gate_low max gate from=9n to=16n
+let gate_high = -1
+meas tran gate_high max gate from=39n to=46n
+
 * tp falling with the switches meant to stay open, at both tp_high levels
 let fall_low = -1e9
 meas tran fall_low max drop from=29.9n to=36n
@@ -133,6 +142,8 @@ let feedthrough_mv = max(max(abs(fall_low), abs(rise_low)), max(abs(fall_high), 
 let idle_ua = max(abs(ground_a - itp_a), abs(ground_b - itp_b))
 let leak_ua = max(abs(pin_a), abs(pin_b))
 let reference_ua = itp_a
+let kick_low_mv = gate_low - gate_idle
+let kick_high_mv = gate_high - gate_idle
 
 if low_peak < 0
   let low_mv = 999
@@ -151,6 +162,10 @@ if low_charge < 0
 end
 if high_charge < 0
   let high_pc = 999
+end
+if gate_idle < 0 | gate_low < 0 | gate_high < 0
+  let kick_low_mv = 999
+  let kick_high_mv = 999
 end
 if fall_low = -1e9 | fall_high = -1e9 | rise_low = 1e9 | rise_high = 1e9
   let feedthrough_mv = 999
@@ -173,6 +188,8 @@ echo "high_pc = $&high_pc"
 echo "idle_ua = $&idle_ua"
 echo "leak_ua = $&leak_ua"
 echo "reference_ua = $&reference_ua"
+echo "kick_low_mv = $&kick_low_mv"
+echo "kick_high_mv = $&kick_high_mv"
 echo "feedthrough_mv = $&feedthrough_mv"
 .endc
 

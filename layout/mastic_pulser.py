@@ -32,7 +32,7 @@ WIDE           = {"in": 1.00, "mid_low": 0.80, "mid_high": 1.00}
 WIDE_TRUNK     = {"mid_low": 1.00, "mid_high": 1.50}
 
 # Left trunks on met3, innermost first
-LEFT_TRUNKS    = ("drive_high", "drive_low", "nb", "x", "tp", "itp", "tp_high")
+LEFT_TRUNKS    = ("drive_high", "drive_low", "nb", "x", "tp", "itp", "high_off", "tp_high")
 
 # Gate line decoupling, two MIM units side by side
 DECAP          = (25.0, 30.0, 2)
@@ -46,17 +46,19 @@ DECAP_GAP      = 1.20
 # contact, ... None leaves a contact unconnected (the NAND's inner node).
 # Gates on the rail's net are dummies.
 LOGIC_P = [
-    (1.0, 0.15, 0.70, [["x", "tp", "vdd", "tp", "nb"]]),
+    (1.0, 0.15, 0.70, [["x", "tp", "vdd", "tp", "nb"], ["vdd", "tp_high", "high_off"]]),
     (6.0, 0.15, 0.70, [["nb", "x", "vdd"]]),
     (3.0, 0.15, 0.70, [["vdd", "nb", "drive_low"]]),
-    (6.0, 0.15, 0.70, [["drive_high", "nb", "tp_high", "nb", "drive_high"]]),
+    (6.0, 0.15, 0.70, [["drive_high", "nb", "high_up", "nb", "drive_high"],
+                       ["high_up"] + ["high_off", "vdd", "high_off", "high_up"] * 4]),
 ]
 
 # Finger of the reference and of every copy of it
 UNIT = (2.0, 0.25, 0.60)
 
 LOGIC_N = [
-    (1.0, 0.15, 0.70, [["x", "tp", "starve"], ["vss", "nb", "low_fall"]]),
+    (1.0, 0.15, 0.70, [["x", "tp", "starve"], ["vss", "nb", "low_fall"],
+                       ["high_off", "tp_high", "vss", "high_off", "drive_high"]]),
     (3.0, 0.15, 0.70, [["nb", "tp", None, "x", "vss"]]),
     (4.0, 0.15, 0.70, [["vss", "nb", "high_fall"]]),
     UNIT + ([["vss", "vss", "vss", "itp", "starve", "itp", "vss", "itp", "starve"],
@@ -178,8 +180,9 @@ def draw_pulser():
     bands = []
 
     # logic pfets in their well, then the logic nfets, the switches and the sinks
-    plan = [(LOGIC_P, ["x", "tp", "nb", "drive_low", "drive_high", "tp_high"], "vdd"),
-            (LOGIC_N, ["x", "tp", "starve", "nb", "low_fall", "high_fall", "itp", "drive_low", "drive_high"], "vss"),
+    plan = [(LOGIC_P, ["x", "tp", "nb", "drive_low", "drive_high", "high_up", "high_off", "tp_high"], "vdd"),
+            (LOGIC_N, ["x", "tp", "starve", "nb", "low_fall", "high_fall", "itp", "drive_low", "drive_high",
+                       "high_off", "tp_high"], "vss"),
             (SWITCHES, ["drive_low", "drive_high", "mid_low", "mid_high"], "vss", "in"),
             (SINK_LOW, ["itp", "mid_low"], "vss"),
             (SINK_HIGH, ["itp", "mid_high"], "vss"),

@@ -64,10 +64,16 @@ xlow_p      drive_low   nb          vdd         vdd         sky130_fd_pr__pfet_0
 xlow_starve drive_low   itp         low_fall    vss         sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=5 ad=3.0 as=3.6 pd=6.0 ps=6.0
 xlow_n      low_fall    nb          vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.7 as=0.7 pd=3.4 ps=3.4
 
-* The high driver's pfet draws from tp_high, so the high switch can close
-* only while tp_high is high and no gate is needed to enable it.
-xhigh_p     drive_high  nb          tp_high     vdd         sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.0 as=6.0 pd=1.0 ps=14.0
+* The high driver is a NOR of nb and the complement of tp_high, so the
+* switch's gate charge comes from vdd and tp_high drives two small gates.
+* The enable pfet is wide, and high_up stays at vdd between pulses, so the
+* pull-up is nearly as quick as one pfet from vdd.
+xhigh_inv_p high_off    tp_high     vdd         vdd         sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
+xhigh_inv_n high_off    tp_high     vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
+xhigh_en_p  high_up     high_off    vdd         vdd         sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=21.0 as=16.8 pd=19.0 ps=5.6
+xhigh_p     drive_high  nb          high_up     vdd         sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3.0 as=6.0 pd=1.0 ps=14.0
 xhigh_starve drive_high itp         high_fall   vss         sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=9.6 as=10.8 pd=16.0 ps=20.0
 xhigh_n     high_fall   nb          vss         vss         sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=2.8 as=2.8 pd=9.4 ps=9.4
+xhigh_hold  drive_high  high_off    vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.5 as=0.5 pd=3.0 ps=3.0
 
 .ends mastic_pulser
