@@ -14,7 +14,6 @@ from mastic.rawfile import RawFileError, read_raw
 EDGE_WINDOW = 30e-9
 PULSE_WINDOW = 75e-9
 BASELINE = 10e-9
-REFERENCE_MV = 40.0
 TRACES = ["time", "v(out)", "v(done)", "v(sat)", "i(vdd)", "v(xchannel.gp)",
           "v(xchannel.gn)"] + [f"v(code{bit})" for bit in range(7)]
 
@@ -29,24 +28,39 @@ def swing(time, difference, start):
     return difference[window] - np.mean(difference[before])
 
 
-def equivalent_amplitudes(time, traces, reference, tests):
-    """Incident amplitude in mV of a standard pulse that gives the same peak
-    of gp - gn as each test pulse, scaled from the 40 mV pulse at reference."""
+def equivalent_amplitudes(time, traces, standards, tests):
+    """Incident amplitude in mV of the standard pulse that gives the same
+    peak of gp - gn as each test pulse.
+
+    standards maps the amplitude in mV of each standard pulse of the run to
+    its start, and tests a label to the rising edge of tp. The peaks of the
+    standard pulses, with zero at zero, are interpolated piecewise linearly,
+    because the path's gain moves with amplitude.
+    """
     difference = traces["v(xchannel.gp)"] - traces["v(xchannel.gn)"]
-    deviation = swing(time, difference, reference)
-    peak = deviation[np.argmax(np.abs(deviation))]
-    if peak == 0:
-        raise MeasureError("the 40 mV pulse does not move gp - gn")
-    return {label: REFERENCE_MV * float(np.max(swing(time, difference, start) / peak))
-            for label, start in tests.items()}
+    amplitudes = sorted(standards)
+    reference = swing(time, difference, standards[amplitudes[-1]])
+    sign = np.sign(reference[np.argmax(np.abs(reference))])
+    peaks = [0.0] + [float(np.max(sign * swing(time, difference, standards[amplitude])))
+                     for amplitude in amplitudes]
+    if sign == 0 or np.any(np.diff(peaks) <= 0):
+        raise MeasureError("the peaks of gp - gn do not rise with the standard pulses")
+    result = {}
+    for label, start in tests.items():
+        peak = float(np.max(sign * swing(time, difference, start)))
+        if not 0 < peak <= peaks[-1]:
+            raise MeasureError(f"the {label} pulse lies outside the standard pulses")
+        result[label] = float(np.interp(peak, peaks, [0.0, *amplitudes]))
+    return result
 
 
-def judge(traces, vdd, release, deadline, idle, firing, quiet, tests):
+def judge(traces, vdd, release, deadline, idle, firing, quiet, standards, tests):
     """Count errors of one calibrate-and-fire run and print its figures.
 
-    done must rise by deadline, and firing and quiet map a label to the start
-    time of an anode pulse, tests to the rising edge of tp. The high test pulse
-    must fire once and the low one is not judged. Returns the error count.
+    done must rise by deadline, and firing, quiet and standards map a label
+    or amplitude to the start time of an anode pulse, tests to the rising edge
+    of tp. The high test pulse must fire once, and the low one and the 10 mV
+    standard pulse are not judged. Returns the error count.
     """
     time = np.abs(traces["time"])
     out = traces["v(out)"]
@@ -67,7 +81,7 @@ def judge(traces, vdd, release, deadline, idle, firing, quiet, tests):
             errors += 1
 
     # Idle level
-    starts = [*firing.values(), *quiet.values(), *tests.values()]
+    starts = [*firing.values(), *quiet.values(), *standards.values(), *tests.values()]
     quiet_spans = [idle] + [(start - 10e-9, start) for start in starts]
     for start, stop in quiet_spans:
         mask = (time >= start) & (time <= stop)
@@ -97,7 +111,7 @@ def judge(traces, vdd, release, deadline, idle, firing, quiet, tests):
             errors += 1
 
     # Test pulses
-    amplitudes = equivalent_amplitudes(time, traces, firing["40mv"], tests)
+    amplitudes = equivalent_amplitudes(time, traces, standards, tests)
     for label, amplitude in amplitudes.items():
         report(f"{label}_mv", amplitude)
     rising, falling = edges(time, out, vdd, tests["test_high"],
@@ -121,13 +135,15 @@ def run(raw_name, vdd, release):
     """
     start = first_pulse(release)
     idle = (start - 40e-9, start - 10e-9)
-    firing = {"40mv": start, "200mv": start + 80e-9}
+    firing = {"40mv": start, "200mv": start + 80e-9, "50mv": start + 320e-9}
     quiet = {"3mv": start + 160e-9}
-    tests = {"test_low": start + 240.1e-9, "test_high": start + 320.1e-9}
+    standards = {40.0: start, 200.0: start + 80e-9, 3.0: start + 160e-9,
+                 10.0: start + 240e-9, 50.0: start + 320e-9}
+    tests = {"test_low": start + 400.1e-9, "test_high": start + 480.1e-9}
     try:
         traces = read_raw(run_folder() / raw_name, TRACES)
         errors = judge(traces, vdd, release + 0.5e-9, ready(release), idle, firing, quiet,
-                       tests)
+                       standards, tests)
     except (MeasureError, RawFileError) as error:
         fail(str(error))
     report("errors", errors)
