@@ -13,8 +13,12 @@ MASTIC bias block with test mirror units
 
 vdd        vdd       0         {vdd}
 iref       vdd       iref      50u
+vsleep     sleep     0         0
 
-xbias      iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
+xbias      iref sleep itp vg vbn vbnc vbd vbdc vdd 0 mastic_bias
+
+* test-pulse reference into an nfet diode's gate voltage
+vitp       itp       0         0.7
 
 * ------------------------------------------------------------------------------
 * Test units
@@ -63,8 +67,9 @@ let tail_unit_ua    = -i(vtail)*1e6
 let cascode_unit_ua = -i(vcas)*1e6
 let dac_unit_ua     = -i(vdac)*1e6
 let replica_ua      = i(vrep)*1e6
+let itp_ua          = i(vitp)*1e6
 let bias_ma         = -i(vdd)*1e3
-print tail_unit_ua cascode_unit_ua dac_unit_ua replica_ua bias_ma
+print tail_unit_ua cascode_unit_ua dac_unit_ua replica_ua itp_ua bias_ma
 
 * ------------------------------------------------------------------------------
 * Headroom under the cascodes

@@ -18,7 +18,8 @@ Vsupply vdd 0 {vdd}
 Vsense  vdd vdd_core 0
 
 Iref vdd iref 50u
-Xbias iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
+Vsleep sleep 0 0
+Xbias iref sleep itp vg vbn vbnc vbd vbdc vdd 0 mastic_bias
 
 * ------------------------------------------------------------------------------
 * Differential input
@@ -48,7 +49,7 @@ Rsrcn  srcn inn 1.4k
 * Core and TDC load
 * ------------------------------------------------------------------------------
 
-Xcore inp inn out code6 code5 code4 code3 code2 code1 code0 vbn vbd vbdc vdd_core 0 mastic_core
+Xcore inp inn out code6 code5 code4 code3 code2 code1 code0 sleep vbn vbd vbdc vdd_core 0 mastic_core
 
 Xtdc out 0 0 vdd vdd tdc_in sky130_fd_sc_hd__clkbuf_4
 Ctdc_wire out 0 50f

@@ -16,6 +16,7 @@ MASTIC input stage with bias, match, gain and vg kick
 vdd        vdd      0        {vdd}
 vinput     vdd      vdd_in   0
 iref       vdd      iref     50u
+vsleep     sleep    0        0
 
 * ------------------------------------------------------------------------------
 * Anode source, line and pad
@@ -33,7 +34,7 @@ cpad       in       0        0.5p
 * Blocks
 * ------------------------------------------------------------------------------
 
-xbias      iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
+xbias      iref sleep itp vg vbn vbnc vbd vbdc vdd 0 mastic_bias
 xinput     in cg_sig cg_ref vg vdd_in 0 mastic_input
 
 * gain stage as the load, with estimates of the wires and the comparator pair

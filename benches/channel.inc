@@ -6,9 +6,11 @@
 * The TDC load and the logic's input buffer have their own source, so the
 * channel's power is read from Vdd alone. The supplies and iref ramp from
 * supply_start of their value, which only the power-up run sets below 1.
+* iref stops while sleep is high, as the chip's reference does.
 Vdd          vdd           0          pwl(0 {supply_start * vdd} {supply_ramp} {vdd})
 Vdd_tdc      vdd_tdc       0          pwl(0 {supply_start * vdd} {supply_ramp} {vdd})
-Iref         vdd           iref       pwl(0 {supply_start * 50u} {supply_ramp} 50u)
+Biref        vdd           iref       i = 50u * min(1, {supply_start} + (1 - {supply_start}) * time / {supply_ramp})
++                                     * (1 - v(sleep) / {vdd})
 
 * Anode line and pad
 * Vanode, twice the incident amplitude, is defined by each bench.

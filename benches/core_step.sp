@@ -17,7 +17,8 @@ MASTIC core trim step
 Vsupply vdd 0 {vdd}
 
 Iref vdd iref 50u
-Xbias iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias
+Vsleep sleep 0 0
+Xbias iref sleep itp vg vbn vbnc vbd vbdc vdd 0 mastic_bias
 
 * ------------------------------------------------------------------------------
 * Differential input through the gain stage impedance
@@ -39,7 +40,7 @@ Rsrcn  srcn  inn   1.4k
 * Core and code pins
 * ------------------------------------------------------------------------------
 
-Xcore inp inn out code6 code5 code4 code3 code2 code1 code0 vbn vbd vbdc vdd 0 mastic_core
+Xcore inp inn out code6 code5 code4 code3 code2 code1 code0 sleep vbn vbd vbdc vdd 0 mastic_core
 
 Vcode0 code0 0 0
 Vcode1 code1 0 0

@@ -22,7 +22,7 @@ BAND_GAP     = 2.20    # last track to the next band's rail
 TRUNK_STEP   = 1.00
 
 # Left trunks on met3, innermost first. iref stays in its band and leaves on met2.
-LEFT_TRUNKS  = ("vbp_rep", "vbp", "vbn", "vbnc", "vbd", "vbdc")
+LEFT_TRUNKS  = ("vbp_rep", "vbp", "vbn", "vbnc", "vbd", "vbdc", "itp", "wake", "sleep")
 RIGHT_TRUNKS = ("vg", "replica_src")
 
 # Resistors as w, l and segments in series
@@ -41,11 +41,12 @@ MIM_GAP      = 0.84
 
 # One strip of 6 x 1 fingers. A pair shares its drain, pairs share sources,
 # x is a dummy and A|B is a lone finger of A and one of B on either side of
-# a diffusion break. The pairs of R, N and C sit symmetric about the centre,
-# where the lone fingers meet, and the replica (P) fills the rest.
-MIRROR = "x PP PP PP NN PP RR PP CC PP PP DD R|N E|C PP PP PP CC PP RR PP NN PP PP PP x"
-MIRROR_DRAIN = {"R": "vbp", "N": "vbn", "C": "vbnc", "P": "vg", "D": "vbd", "E": "vbdc"}
-MIRROR_FINGERS = {"R": 5, "N": 5, "C": 5, "P": 30, "D": 2, "E": 1}
+# a diffusion break (either may be left out). The pairs of R, N, C and T sit
+# symmetric about the centre, where the lone fingers meet, and the replica
+# (P) fills the rest.
+MIRROR = "x PP PP PP NN PP RR PP TT CC PP PP DD R|N T| E|C PP PP PP CC TT PP RR PP NN PP PP PP x"
+MIRROR_DRAIN = {"R": "vbp", "N": "vbn", "C": "vbnc", "P": "vg", "D": "vbd", "E": "vbdc", "T": "itp"}
+MIRROR_FINGERS = {"R": 5, "N": 5, "C": 5, "P": 30, "D": 2, "E": 1, "T": 5}
 
 
 def mirror_islands(pattern):
@@ -55,9 +56,10 @@ def mirror_islands(pattern):
             island += ["vdd", "vdd"]
         elif "|" in token:
             first, second = token.split("|")
-            island += [gate_net(first), MIRROR_DRAIN[first]]
+            if first:
+                island += [gate_net(first), MIRROR_DRAIN[first]]
             islands.append(island)
-            island = [MIRROR_DRAIN[second], gate_net(second), "vdd"]
+            island = [MIRROR_DRAIN[second], gate_net(second), "vdd"] if second else ["vdd"]
         else:
             device = token[0]
             island += [gate_net(device), MIRROR_DRAIN[device], gate_net(device), "vdd"]
@@ -100,6 +102,12 @@ DAC_GATE_B = (1.0, 20.0, [["vss", "vss", "vss", "vbdc", "vbdc", "vbdc", "vss", "
 
 # MOS capacitor of the replica filter, ten 7 x 17 fingers in two bands
 FILTER_CAP = (7.0, 17.0, [["vdd", "vbp_rep"] * 5 + ["vdd"]])
+
+# Standby: pfets holding the mirror gates at vdd and the sleep inverter
+# beside the mirror, and nfets holding the nfet gate lines and iref at vss
+PFET_OFF  = (2.0, 0.5, [["vbp", "wake", "vdd", "wake", "vbp_rep"], ["vdd", "sleep", "wake"]])
+NFET_OFF  = (1.0, 0.5, [["vg", "sleep", "vss", "sleep", "vbn"], ["vbnc", "sleep", "vss", "sleep", "vbd"],
+                        ["vbdc", "sleep", "vss", "sleep", "iref"], ["vss", "sleep", "wake"]])
 
 
 # ------------------------------------------------------------------------------
@@ -201,15 +209,17 @@ def draw_bias():
         bands.append((tracks, reach, right, rail, "vdd"))
         top = next_top(tracks)
     mirror = (6.0, 1.0, mirror_islands(MIRROR))
-    tracks, reach, right, rail = draw_band(cell, 0.0, top, [mirror],
-                                           ["vbp", "vbp_rep", "vbn", "vbnc", "vg", "vbd", "vbdc"], "vdd")
+    tracks, reach, right, rail = draw_band(cell, 0.0, top, [mirror, PFET_OFF],
+                                           ["vbp", "vbp_rep", "vbn", "vbnc", "vg", "vbd", "vbdc", "itp",
+                                            "wake", "sleep"], "vdd")
     bands.append((tracks, reach, right, rail, "vdd"))
     well_bottom = top - 6.0 - 1.0
     top = next_top(tracks)
 
     # nfet bands
-    for rows, names in (([REFERENCE, CASCODE, VBNC, REPLICA],
-                         ["ref_mid", "vbn_mid", "iref", "vbn", "vbnc", "vbp", "vg", "replica_src"]),
+    for rows, names in (([REFERENCE, CASCODE, VBNC, REPLICA, NFET_OFF],
+                         ["ref_mid", "vbn_mid", "iref", "vbn", "vbnc", "vbp", "vg", "replica_src", "vbd", "vbdc",
+                          "wake", "sleep"]),
                         ([DAC_DIODE, DAC_CASCODE], ["vbd_mid", "vbd", "vbdc"]),
                         ([DAC_GATE_A], ["vbdc"]),
                         ([DAC_GATE_B], ["vbdc"])):
@@ -297,7 +307,7 @@ def draw_bias():
         vline(cell, "met3", x, min(ys), max(ys), 0.3)
 
     # ports
-    for net in ("vbn", "vbnc", "vbd", "vbdc"):
+    for net in ("vbn", "vbnc", "vbd", "vbdc", "itp", "sleep"):
         x = left_trunk[net]
         label(cell, "met3", x, max(y for _, y in trunk_vias[net]), net)
     label(cell, "met3", right_trunk["vg"], max(y for _, y in trunk_vias["vg"]), "vg")

@@ -352,8 +352,18 @@ DEGENERATION = (5.73,  2.8,   1)
 BRIDGE       = (0.35, 12.0,   2)
 FEEDBACK     = (0.35, 80.0,   4)
 
-# Clamp nfet from sharp to drive as w, l, fingers, lvt, or None
+# Clamp nfet from sharp to drive as w, l, fingers, lvt
 CLAMP        = (1.0,   0.15,  1, True)
+
+# Standby devices as w, l. The drive pull-down shares the clamp's strip, the
+# clamp's pfet switch hangs under it, and the feedback's nfet switch and the
+# sleep inverter stand beside it. The feedback switch has wide contacts, so
+# that its two risers to the resistor's halves clear each other on met3.
+DRIVE_OFF       = (1.0,   0.15)
+CLAMP_SWITCH    = (2.0,   0.15)
+FEEDBACK_SWITCH = (2.0,   0.15)
+SWITCH_CONTACT  = 0.80
+SLEEP_INVERTER  = ((0.42, 0.15), (0.84, 0.15))
 
 # Inverters from drive to out, nfet and pfet as w, l, fingers, lvt
 CHAIN = (
@@ -606,24 +616,86 @@ def draw_chain(cell, x, source, tap_y):
     return outputs, x - 0.5
 
 
-def draw_clamp(cell, x, sharp_y):
-    """Clamp with its gate on its drain. Returns the drain column and the
-    right end."""
+def draw_clamp(cell, x, sharp_y, tap_y):
+    """Drive pull-down and clamp in one nfet strip (vss, drive, clamp drain)
+    with the clamp's switch under it (clamp drain, sharp), then the feedback
+    switch (drive half, sharp half) and the sleep inverter. Returns the x of
+    the sharp riser, of the feedback switch's two contacts, of the sleep riser
+    and the right end."""
     w, l, fingers, lvt = CLAMP
-    assert fingers == 1
+    off_w, off_l = DRIVE_OFF
+    assert fingers == 1 and off_w == w
     top = NFET_BOTTOM + w
-    (source, drain), (gate,) = mos(cell, x, NFET_BOTTOM, w, [l], contact=CONTACT, lvt=lvt)
-    for position in (source, drain):
+    (ground, source, drain), (off, gate) = mos(cell, x, NFET_BOTTOM, w, [off_l, l], contact=CONTACT, lvt=lvt)
+    for position in (ground, source, drain):
         mcons(cell, position, NFET_BOTTOM + 0.15, top - 0.15)
+    vline(cell, "met1", ground, top - 0.3, tap_y)
     vline(cell, "met1", source, GATE_Y, NFET_BOTTOM + 0.3)
-    vline(cell, "met1", drain, top - 0.3, sharp_y)
-    square(cell, "via", drain, sharp_y, 0.15)
     head_y = top + 0.55
     gate_contact(cell, gate, head_y, top, l)
-    rect(cell, "li", gate - 0.085, head_y - 0.175, drain + 0.085, head_y + 0.175)
-    rect(cell, "li", drain - 0.085, top - 0.2, drain + 0.085, head_y)
-    return drain, drain + CONTACT / 2
 
+    # pull-down gate, jogged up and over the drive column to the sleep riser
+    riser_y = head_y + 0.6
+    gate_contact(cell, off, head_y, top, off_l)
+    rect(cell, "li", off - 0.085, head_y, off + 0.085, riser_y + 0.085)
+    rect(cell, "li", off - 0.085, riser_y - 0.085, source + 0.085, riser_y + 0.085)
+    via_stack(cell, source, riser_y, "li", "met2")
+
+    # clamp switch, its drain under the clamp drain
+    switch_w, switch_l = CLAMP_SWITCH
+    switch_bottom = PFET_TOP - switch_w
+    middle = PFET_TOP - switch_w / 2
+    (clamp_drain, sharp), (switch_gate,) = mos(cell, drain - CONTACT / 2, switch_bottom, switch_w, [switch_l],
+                                               kind="p", contact=CONTACT)
+    for position in (clamp_drain, sharp):
+        mcons(cell, position, switch_bottom + 0.15, PFET_TOP - 0.15)
+        via_stack(cell, position, middle, "met1", "met2")
+    via_stack(cell, drain, NFET_BOTTOM + w / 2, "met1", "met2")
+    vline(cell, "met2", drain, middle, NFET_BOTTOM + w / 2)
+
+    # feedback switch beside the sharp riser
+    vline(cell, "met2", sharp, middle, sharp_y)
+    feedback_w, feedback_l = FEEDBACK_SWITCH
+    feedback_top = NFET_BOTTOM + feedback_w
+    (near, far), (feedback_gate,) = mos(cell, sharp + 0.4, NFET_BOTTOM, feedback_w, [feedback_l],
+                                        contact=SWITCH_CONTACT, lvt=True)
+    for position in (near, far):
+        mcons(cell, position, NFET_BOTTOM + 0.15, feedback_top - 0.15)
+        via_stack(cell, position, NFET_BOTTOM + feedback_w / 2, "met1", "met3")
+    wake_y = feedback_top + 0.55
+    gate_contact(cell, feedback_gate, wake_y, feedback_top, feedback_l)
+    via_stack(cell, feedback_gate, wake_y, "li", "met1")
+
+    # clamp gate over to the sharp riser
+    square(cell, "mcon", gate, head_y, CUT)
+    hline(cell, "met1", head_y, gate, sharp)
+    via_stack(cell, sharp, head_y, "met1", "met2")
+
+    # sleep inverter, drains on the left and one gate through the drive line
+    (n_w, n_l), (p_w, p_l) = SLEEP_INVERTER
+    inverter_x = far + SWITCH_CONTACT / 2 + 0.5
+    (wake, ground), (inverter_gate,) = mos(cell, inverter_x, NFET_BOTTOM, n_w, [n_l], contact=CONTACT)
+    (_, supply), _ = mos(cell, inverter_x, PFET_TOP - p_w, p_w, [p_l], kind="p", contact=CONTACT)
+    for position in (wake, ground):
+        mcons(cell, position, NFET_BOTTOM + 0.045, NFET_BOTTOM + n_w - 0.045)
+        mcons(cell, position, PFET_TOP - p_w + 0.085, PFET_TOP - 0.085)
+    vline(cell, "met1", ground, NFET_BOTTOM + 0.2, tap_y)
+    vline(cell, "met1", supply, NTAP_Y, PFET_TOP - 0.2)
+    rect(cell, "poly", inverter_gate - n_l / 2, PFET_TOP, inverter_gate + n_l / 2, NFET_BOTTOM)
+    via_stack(cell, wake, NFET_BOTTOM + n_w / 2, "met1", "met2")
+    via_stack(cell, wake, PFET_TOP - p_w / 2, "met1", "met2")
+    vline(cell, "met2", wake, PFET_TOP - p_w / 2, NFET_BOTTOM + n_w / 2)
+    vline(cell, "met1", wake, NFET_BOTTOM + n_w / 2, wake_y)
+    hline(cell, "met1", wake_y, feedback_gate, wake)
+
+    # sleep gates joined under the pfets and up to the pull-down
+    gate_y = switch_bottom - 0.55
+    gate_contact(cell, switch_gate, gate_y, switch_bottom, switch_l)
+    gate_contact(cell, inverter_gate, gate_y, PFET_TOP - p_w, p_l)
+    rect(cell, "li", source - 0.085, gate_y - 0.085, inverter_gate + 0.085, gate_y + 0.085)
+    via_stack(cell, source, gate_y, "li", "met2")
+    vline(cell, "met2", source, BOTTOM_Y, riser_y)
+    return sharp, (near, far), source, supply + CONTACT / 2
 
 
 # ------------------------------------------------------------------------------
@@ -649,27 +721,35 @@ def draw_comparator():
     drains = draw_stage(cell, stage_x)
     tap_y = NFET_BOTTOM + max(n_w / n_fingers for (n_w, _, n_fingers, _), _ in CHAIN) + 0.6
     sharp_y = NFET_BOTTOM + CHAIN[0][0][0] / CHAIN[0][0][2] + 0.35
-    chain_x = trunk + 0.6
-    if CLAMP:
-        clamp, clamp_end = draw_clamp(cell, chain_x, sharp_y)
-        chain_x = clamp_end + 0.5
-    outputs, chain_end = draw_chain(cell, chain_x, drains[0], tap_y)
+    sharp_x, halves_x, sleep_x, clamp_end = draw_clamp(cell, trunk + 0.6, sharp_y, tap_y)
+    outputs, chain_end = draw_chain(cell, clamp_end + 0.5, drains[0], tap_y)
     vline(cell, "met1", trunk, GATE_Y, max(rows["drive"]))
-    if CLAMP:
-        hline(cell, "met2", sharp_y, clamp, outputs[0])
+    hline(cell, "met2", sharp_y, sharp_x, outputs[0])
 
-    # feedback from drive to sharp, bridge across the trim lines
+    # feedback from drive to sharp in two halves, bridge across the trim lines
     feedback_x = trunk + 0.8
-    drive_end, sharp_end = resistor_segments(cell, feedback_x, FEEDBACK_Y, *FEEDBACK)
+    feedback_w, feedback_l, feedback_segments = FEEDBACK
+    half_step = feedback_segments // 2 * SEGMENT_STEP
+    drive_end, drive_half = resistor_segments(cell, feedback_x, FEEDBACK_Y, feedback_w, feedback_l / 2,
+                                              feedback_segments // 2)
+    sharp_half, far_end = resistor_segments(cell, feedback_x + half_step, FEEDBACK_Y, feedback_w, feedback_l / 2,
+                                            feedback_segments // 2)
     bridge_x = feedback_x + FEEDBACK[2] * SEGMENT_STEP
     bridge_y = (lines["trimp"] + lines["trimn"]) / 2 + 1.04
     trimp_end, trimn_end = resistor_segments(cell, bridge_x, bridge_y, *BRIDGE)
     hline(cell, "met1", drive_end[1], trunk, drive_end[0])
     vline(cell, "met1", outputs[0], GATE_Y, sharp_y)
     square(cell, "via", outputs[0], sharp_y, 0.15)
-    vline(cell, "met2", outputs[0], sharp_y, sharp_end[1])
-    hline(cell, "met2", sharp_end[1], outputs[0], sharp_end[0])
-    square(cell, "via", sharp_end[0], sharp_end[1], 0.15)
+    vline(cell, "met2", outputs[0], sharp_y, far_end[1])
+    hline(cell, "met2", far_end[1], outputs[0], far_end[0])
+    square(cell, "via", far_end[0], far_end[1], 0.15)
+
+    # halves down to their switch on met3, landing low and high on the ends
+    landings = ((halves_x[0], drive_half, drive_half[1] - 0.65), (halves_x[1], sharp_half, sharp_half[1] + 0.65))
+    for x, end, y in landings:
+        rect(cell, "met3", x - 0.15, NFET_BOTTOM + FEEDBACK_SWITCH[0] / 2, x + 0.15, y + 0.25)
+        rect(cell, "met3", end[0] - 0.25, y - 0.25, x + 0.15, y + 0.25)
+        via_stack(cell, end[0], y, "met1", "met3")
     for net, end in (("trimp", trimp_end), ("trimn", trimn_end)):
         hline(cell, "met2", lines[net], PAIR_X, end[0])
         square(cell, "via", end[0], lines[net], 0.15)
@@ -748,7 +828,8 @@ def draw_comparator():
     # implants and markers merged across gaps under their spacing
     for layer, gap in (("nsdm", 0.38), ("psdm", 0.38), ("lvtn", 0.38), ("npc", 0.27), ("rpm", 0.84)):
         close_gaps(cell, layer, gap)
-    ports = {"inp": pair["inputs"]["inp"], "inn": pair["inputs"]["inn"], "out": out_y, "vbn": top_tap}
+    ports = {"inp": pair["inputs"]["inp"], "inn": pair["inputs"]["inn"], "out": out_y, "vbn": top_tap,
+             "sleep": sleep_x}
     return cell, ports
 
 
@@ -793,6 +874,9 @@ def draw_core():
         x = bit * SLICE + CODE_X
         rect(core, "met2", x - 0.13, BOTTOM_Y, x + 0.13, BOTTOM_Y + 1.0)
         label(core, "met2", x, BOTTOM_Y + 0.2, "code%d" % bit)
+    x = COMPARATOR_X + ports["sleep"]
+    rect(core, "met2", x - 0.13, BOTTOM_Y, x + 0.13, BOTTOM_Y + 1.0)
+    label(core, "met2", x, BOTTOM_Y + 0.2, "sleep")
     rect(core, "met1", edge.left, NTAP_Y - 0.355, edge.left + 1.0, NTAP_Y + 0.355)
     label(core, "met1", edge.left + 0.2, NTAP_Y, "vdd")
     rect(core, "met2", edge.left, PTAP_Y - 0.325, edge.left + 1.0, PTAP_Y + 0.325)

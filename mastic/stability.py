@@ -22,8 +22,11 @@ FINE_HALF_SPAN = 0.5e-3
 FINE_STEP = 5e-6
 AC_SWEEP = "ac dec 40 1k 100g"
 
-# Extracted nets of the core that the loop runs through
+# Extracted nets of the core that the loop runs through. The nets between the
+# feedback resistor's halves and on the clamp's drain lie inside the probed
+# comparator, so their wiring is added there.
 DRIVE, SHARP = "xcomparator_drive", "xcomparator_sharp"
+INNER = ("feedback_drive", "feedback_sharp", "clamp_drain")
 CLAMP = "@m.xcomparator.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]"
 
 
@@ -31,17 +34,19 @@ CLAMP = "@m.xcomparator.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]"
 # Comparator with the loop broken at drive
 # ------------------------------------------------------------------------------
 
-def probed_comparator():
+def probed_comparator(inner):
     """The comparator's schematic with the gates of its first inverter moved
     from drive to drive_gate, and drive, drive_gate and sharp brought out, so
-    that the bench can put its injection sources between drive and the gates."""
+    that the bench can put its injection sources between drive and the gates.
+    inner maps the loop's inner nets to their wiring capacitance."""
     text = (ROOT / "spice" / "mastic_comparator.spice").read_text()
-    header = ".subckt mastic_comparator inp inn out trimp trimn vbn vdd vss"
+    header = ".subckt mastic_comparator inp inn out trimp trimn sleep vbn vdd vss"
     if text.count(header) != 1:
         raise MeasureError("comparator schematic: subcircuit header not found")
-    text = text.replace(header, ".subckt mastic_comparator_probed inp inn out trimp trimn vbn vdd vss "
+    text = text.replace(header, ".subckt mastic_comparator_probed inp inn out trimp trimn sleep vbn vdd vss "
                                 "drive drive_gate sharp")
-    text = text.replace(".ends mastic_comparator", ".ends mastic_comparator_probed")
+    wiring = "".join(f"Cwire_{net} {net} vss {value:.6e}\n" for net, value in inner.items())
+    text = text.replace(".ends mastic_comparator", wiring + ".ends mastic_comparator_probed")
     lines = text.splitlines()
     moved = 0
     for index, line in enumerate(lines):
@@ -57,19 +62,25 @@ def probed_comparator():
     return "\n".join(lines)
 
 
+def core_capacitors(netlist):
+    """(nodes, value) of every capacitor of the extracted core."""
+    body = re.search(r"^\.subckt mastic_core\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if body is None:
+        raise MeasureError("no mastic_core subcircuit in the sign-off netlist")
+    capacitors = []
+    for line in body.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0].upper().startswith("C"):
+            capacitors.append(({fields[1], fields[2]}, spice_number(fields[3])))
+    return capacitors
+
+
 def extracted_capacitance(netlist):
     """Wiring capacitance of drive and sharp in the extracted core, in farads:
     (drive to ground, sharp to ground, drive to sharp). Coupling to any other
     net is taken to ground."""
-    body = re.search(r"^\.subckt mastic_core\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
-    if body is None:
-        raise MeasureError("no mastic_core subcircuit in the sign-off netlist")
     drive = sharp = between = 0.0
-    for line in body.group(1).splitlines():
-        fields = line.split()
-        if len(fields) < 4 or not fields[0].upper().startswith("C"):
-            continue
-        nodes, value = {fields[1], fields[2]}, spice_number(fields[3])
+    for nodes, value in core_capacitors(netlist):
         if nodes == {DRIVE, SHARP}:
             between += value
         elif DRIVE in nodes:
@@ -81,21 +92,36 @@ def extracted_capacitance(netlist):
     return drive, sharp, between
 
 
+def inner_capacitance(netlist):
+    """Wiring capacitance of each inner net of the loop to ground, in farads.
+    Coupling to any other net, drive and sharp included, is taken to ground."""
+    inner = dict.fromkeys(INNER, 0.0)
+    for nodes, value in core_capacitors(netlist):
+        for net in INNER:
+            if "xcomparator_" + net in nodes:
+                inner[net] += value
+    missing = [net for net, value in inner.items() if value == 0]
+    if missing:
+        raise MeasureError(f"no extracted capacitance on {', '.join(missing)}")
+    return inner
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
-def bench_deck(title, capacitance, control, vdd):
+def bench_deck(title, capacitance, inner, control, vdd):
     drive, sharp, between = capacitance
     return "\n".join([
         title,
         Path(os.environ["SIGNOFF_HEADER"]).read_text(),
         Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
         f".include {ROOT / 'spice' / 'mastic_trim_dac.spice'}",
-        probed_comparator(),
+        probed_comparator(inner),
         f"Vsupply vdd 0 {vdd}",
         "Iref vdd iref 50u",
-        "Xbias iref vg vbn vbnc vbd vbdc vdd 0 mastic_bias",
+        "Xbias iref sleep itp vg vbn vbnc vbd vbdc vdd 0 mastic_bias",
+        "Vsleep sleep 0 0",
 
         # gain stage outputs about their rest common mode
         f"Vcm cm 0 {vdd - 0.5:.4f}",
@@ -105,7 +131,7 @@ def bench_deck(title, capacitance, control, vdd):
         "Rp drive_p inp 1.4k",
         "Rn drive_n inn 1.4k",
 
-        "Xcomparator inp inn out trimp trimn vbn vdd 0 drive drive_gate sharp mastic_comparator_probed",
+        "Xcomparator inp inn out trimp trimn sleep vbn vdd 0 drive drive_gate sharp mastic_comparator_probed",
         "Xdac code6 code5 code4 code3 code2 code1 code0 trimp trimn vbd vbdc vdd 0 mastic_trim_dac",
         *code_sources(TRIP_CODE, vdd),
         "Xtdc out 0 0 vdd vdd tdc_in sky130_fd_sc_hd__clkbuf_4",
@@ -131,13 +157,13 @@ def code_alters(code, vdd):
     return [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(7)]
 
 
-def find_trip(folder, capacitance, vdd):
+def find_trip(folder, capacitance, inner, vdd):
     """Differential input at which out rises through vdd/2 at the trip code,
     from a coarse and then a fine DC sweep."""
     low, high, step = COARSE
     for name in ("trip_coarse", "trip_fine"):
         control = ["save v(out)", f"dc vdiff {low:.6e} {high:.6e} {step:.6e}", f"write {name}.raw v(out)"]
-        deck.run(folder, name, bench_deck(f"MASTIC comparator loop, {name}", capacitance, control, vdd))
+        deck.run(folder, name, bench_deck(f"MASTIC comparator loop, {name}", capacitance, inner, control, vdd))
         traces = read_raw(folder / f"{name}.raw", ["v(v-sweep)", "v(out)"])
         rises = crossings(traces["v(v-sweep)"], traces["v(out)"], vdd / 2, "rise")
         if rises.size != 1:
@@ -147,7 +173,7 @@ def find_trip(folder, capacitance, vdd):
     return trip
 
 
-def injection_runs(folder, capacitance, trip, vdd):
+def injection_runs(folder, capacitance, inner, trip, vdd):
     """Operating point and the two injection runs at the trip and at the
     clamped idle point, where the trip code is raised by IDLE_STEPS."""
     control = [f"alter vdiff dc = {trip:.9e}"]
@@ -162,7 +188,7 @@ def injection_runs(folder, capacitance, trip, vdd):
                 AC_SWEEP,
                 f"write {point}_{run}.raw v(drive) v(drive_gate) i(vprobe)",
             ]
-    return deck.run(folder, "loop", bench_deck("MASTIC comparator loop gain", capacitance, control, vdd))
+    return deck.run(folder, "loop", bench_deck("MASTIC comparator loop gain", capacitance, inner, control, vdd))
 
 
 def operating_points(log):
@@ -193,9 +219,11 @@ def point_gain(folder, point):
 def main():
     folder, vdd = run_folder(), supply()
     try:
-        capacitance = extracted_capacitance(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        trip = find_trip(folder, capacitance, vdd)
-        log = injection_runs(folder, capacitance, trip, vdd)
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        capacitance = extracted_capacitance(netlist)
+        inner = inner_capacitance(netlist)
+        trip = find_trip(folder, capacitance, inner, vdd)
+        log = injection_runs(folder, capacitance, inner, trip, vdd)
         points = operating_points(log)
         margins = {}
         for point in ("trip", "idle"):
@@ -205,10 +233,12 @@ def main():
         fail(str(error))
 
     print("Loop broken at drive on the comparator's schematic, with the extracted core's")
-    print("wiring capacitance of drive and sharp added.")
+    print("wiring capacitance of drive, sharp and the loop's inner nets added.")
     report("drive_wiring_ff", capacitance[0], 1e15)
     report("sharp_wiring_ff", capacitance[1], 1e15)
     report("drive_sharp_ff", capacitance[2], 1e15)
+    for net, value in inner.items():
+        report(f"{net}_wiring_ff", value, 1e15)
     report("trip_input_mv", trip, 1e3)
     for point, (drive, sharp, out, clamp) in zip(("trip", "idle"), points):
         margin, crossover, low_gain = margins[point]

@@ -2,7 +2,7 @@
 * mastic_bias.spice   cascoded mirror and input replica bias
 * ------------------------------------------------------------------------------
 
-.subckt mastic_bias iref vg vbn vbnc vbd vbdc vdd vss
+.subckt mastic_bias iref sleep itp vg vbn vbnc vbd vbdc vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference from iref
@@ -29,6 +29,9 @@ xpvbnc     vbnc        vbp         vdd         vdd         sky130_fd_pr__pfet_01
 xpreplica  vg          vbp_rep     vdd         vdd         sky130_fd_pr__pfet_01v8 w=180 l=1 nf=30 ad=27.0 as=27.0 pd=102 ps=102
 xpvbd      vbd         vbp         vdd         vdd         sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87
 xpvbdc     vbdc        vbp         vdd         vdd         sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* test-pulse reference, 25 uA out of the block
+xpitp      itp         vbp         vdd         vdd         sky130_fd_pr__pfet_01v8 w=30 l=1 nf=5 ad=5.22 as=5.22 pd=19.7 ps=19.7
 
 * The replica gate is filtered below 1 MHz because the mirror noise, six times
 * over, would otherwise reach vg and the signal cells. The capacitor is a pfet
@@ -94,5 +97,28 @@ xcvg5      vg          vss                                 sky130_fd_pr__cap_mim
 xcvg6      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
 xcvg7      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
 xcvg8      vg          vss                                 sky130_fd_pr__cap_mim_m3_1 w=25 l=16
+
+* ------------------------------------------------------------------------------
+* Standby
+* ------------------------------------------------------------------------------
+
+* sleep pulls every nfet gate line and iref to vss and both pfet gate lines
+* to vdd, so that no node floats and every mirror is off. The switches need
+* no speed, because on the fall of sleep they only let go. The wake-up is set
+* by the replica filter, whose capacitor restarts from 0 V, so vg is within
+* 1 % 4.3 us after the fall at tt and the tail lines within 1.1 us.
+* l=0.5 keeps their leakage far under a nanoampere on the bias lines.
+xsleep_n   wake        sleep       vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsleep_p   wake        sleep       vdd         vdd         sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xoff_vbp   vbp         wake        vdd         vdd         sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_rep   vbp_rep     wake        vdd         vdd         sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xoff_iref  iref        sleep       vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vg    vg          sleep       vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbn   vbn         sleep       vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbnc  vbnc        sleep       vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbd   vbd         sleep       vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbdc  vbdc        sleep       vss         vss         sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends mastic_bias

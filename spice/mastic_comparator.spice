@@ -2,7 +2,7 @@
 * mastic_comparator.spice   continuous-time leading-edge comparator
 * ------------------------------------------------------------------------------
 
-.subckt mastic_comparator inp inn out trimp trimn vbn vdd vss
+.subckt mastic_comparator inp inn out trimp trimn sleep vbn vdd vss
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -56,15 +56,17 @@ Xstage_load drive vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.
 * The first inverter is lvt because a regular one at 1.62 V and -30 C trips
 * with both devices below threshold. Its feedback resistor (about 80 kohm)
 * holds drive at the inverter's own threshold near the trip, so drive no
-* longer slews from ground.
+* longer slews from ground. It is drawn in two halves with the standby switch
+* between them.
 Xsharp_n sharp drive vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsharp_p sharp drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfeedback drive sharp vss sky130_fd_pr__res_high_po w=0.35 l=80
+Xfeedback_drive drive feedback_drive vss sky130_fd_pr__res_high_po w=0.35 l=40
+Xfeedback_sharp feedback_sharp sharp vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * Far from the trip the 0.1 mA sink exceeds what the feedback resistor can
 * carry. This diode then feeds drive from sharp and clamps it 0.2 to 0.4 V
 * under the threshold instead of at ground.
-Xclamp sharp sharp drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclamp clamp_drain sharp drive vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Small and skewed low (lvt nfet), so the swing of sharp about the first
 * threshold draws little crowbar current and trips it early
@@ -78,5 +80,34 @@ Xedge_p edge square vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1
 * Edges near 110 ps into the TDC load at the slow corner (6/3 um gave 170 ps)
 Xbuf_n out edge vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 Xbuf_p out edge vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.18 as=2.18 pd=8.37 ps=8.37
+
+* ------------------------------------------------------------------------------
+* Standby
+* ------------------------------------------------------------------------------
+
+* With the tail off, drive and sharp would settle together at the first
+* inverter's threshold through the feedback resistor and the clamp, and that
+* inverter would conduct about 0.2 mA. sleep opens both paths and pulls drive
+* to vss, so out falls through its own chain.
+* The feedback switch sits between the resistor's halves, where the voltage
+* stays from 0.7 to 1.2 V whether out is high or low and its capacitance is
+* hidden behind 40 kohm. At sharp it would be all but off while sharp sits
+* high, and it would add 17 ps to the delay of a 120 mV pulse at tt. lvt, it
+* adds about 5 kohm to the 80 kohm near the trip at tt and 8 kohm at the
+* slow corner.
+Xfeedback_switch feedback_drive wake feedback_sharp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The clamp carries up to 75 uA with sharp above 1.4 V, so a pfet on its drain
+* side drops 0.15 V at tt and 0.35 V at the slow corner, and the clamp keeps
+* 0.5 V over its saturation voltage. Minimum length, because its channel
+* hangs on sharp.
+Xclamp_switch clamp_drain sleep sharp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* drawn in the clamp's strip, so lvt like it
+Xdrive_off drive sleep vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sleep inverter, static
+Xwake_n wake sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xwake_p wake sleep vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .ends mastic_comparator

@@ -5,12 +5,15 @@
 .subckt mastic_frontend in out iref tp tp_high sleep code6 code5 code4 code3 code2 code1 code0 vdd vss
 
 * Bias
-Xbias     iref vg vbn vbnc vbd vbdc vdd vss        mastic_bias
+* itp is the test-pulse injector's reference and stays open, like tp and
+* tp_high, until the injector is placed.
+Xbias     iref sleep itp vg vbn vbnc vbd vbdc vdd vss
++         mastic_bias
 
 * Signal path
 Xinput    in cg_sig cg_ref vg vdd vss              mastic_input
 Xgain     cg_sig cg_ref gp gn vbn vbnc vdd vss     mastic_gain
-Xcore     gp gn out code6 code5 code4 code3 code2 code1 code0 vbn vbd vbdc vdd vss
+Xcore     gp gn out code6 code5 code4 code3 code2 code1 code0 sleep vbn vbd vbdc vdd vss
 +         mastic_core
 
 * Wire-load estimates between blocks
