@@ -356,12 +356,12 @@ FEEDBACK     = (0.35, 80.0,   4)
 CLAMP        = (1.0,   0.15,  1, True)
 
 # Standby devices as w, l. The drive pull-down shares the clamp's strip, the
-# clamp's pfet switch hangs under it, and the feedback's nfet switch and the
-# sleep inverter stand beside it. The feedback switch has wide contacts, so
-# that its two risers to the resistor's halves clear each other on met3.
+# clamp's pfet switch hangs under it, and the feedback's transmission gate and
+# the sleep inverter stand beside it. The gate has wide contacts, so that its
+# two risers to the resistor's halves clear each other on met3.
 DRIVE_OFF       = (1.0,   0.15)
 CLAMP_SWITCH    = (2.0,   0.15)
-FEEDBACK_SWITCH = (2.0,   0.15)
+FEEDBACK_SWITCH = ((2.0,  0.15), (2.0, 0.35))
 SWITCH_CONTACT  = 0.80
 SLEEP_INVERTER  = ((0.42, 0.15), (0.84, 0.15))
 
@@ -619,9 +619,9 @@ def draw_chain(cell, x, source, tap_y):
 def draw_clamp(cell, x, sharp_y, tap_y):
     """Drive pull-down and clamp in one nfet strip (vss, drive, clamp drain)
     with the clamp's switch under it (clamp drain, sharp), then the feedback
-    switch (drive half, sharp half) and the sleep inverter. Returns the x of
-    the sharp riser, of the feedback switch's two contacts, of the sleep riser
-    and the right end."""
+    gate (drive half, sharp half) and the sleep inverter. Returns the x of the
+    sharp riser, of the feedback gate's two contacts, of the sleep riser and
+    the right end."""
     w, l, fingers, lvt = CLAMP
     off_w, off_l = DRIVE_OFF
     assert fingers == 1 and off_w == w
@@ -653,15 +653,24 @@ def draw_clamp(cell, x, sharp_y, tap_y):
     via_stack(cell, drain, NFET_BOTTOM + w / 2, "met1", "met2")
     vline(cell, "met2", drain, middle, NFET_BOTTOM + w / 2)
 
-    # feedback switch beside the sharp riser
+    # feedback gate beside the sharp riser, its pfet under its nfet
     vline(cell, "met2", sharp, middle, sharp_y)
-    feedback_w, feedback_l = FEEDBACK_SWITCH
+    (feedback_w, feedback_l), (feedback_p_w, feedback_p_l) = FEEDBACK_SWITCH
     feedback_top = NFET_BOTTOM + feedback_w
-    (near, far), (feedback_gate,) = mos(cell, sharp + 0.4, NFET_BOTTOM, feedback_w, [feedback_l],
+    feedback_bottom = PFET_TOP - feedback_p_w
+    (near, far), (feedback_gate,) = mos(cell, sharp + 0.7, NFET_BOTTOM, feedback_w, [feedback_l],
                                         contact=SWITCH_CONTACT, lvt=True)
-    for position in (near, far):
+    p_contacts, (feedback_p_gate,) = mos(cell, sharp + 0.7, feedback_bottom, feedback_p_w, [feedback_p_l],
+                                         kind="p", contact=SWITCH_CONTACT, lvt=True)
+    jog_y = PFET_TOP + 0.3
+    for position, below in zip((near, far), p_contacts):
         mcons(cell, position, NFET_BOTTOM + 0.15, feedback_top - 0.15)
         via_stack(cell, position, NFET_BOTTOM + feedback_w / 2, "met1", "met3")
+        mcons(cell, below, feedback_bottom + 0.15, PFET_TOP - 0.15)
+        via_stack(cell, below, PFET_TOP - feedback_p_w / 2, "met1", "met2")
+        vline(cell, "met2", below, PFET_TOP - feedback_p_w / 2, jog_y)
+        hline(cell, "met2", jog_y, below, position)
+        vline(cell, "met2", position, jog_y, NFET_BOTTOM + feedback_w / 2)
     wake_y = feedback_top + 0.55
     gate_contact(cell, feedback_gate, wake_y, feedback_top, feedback_l)
     via_stack(cell, feedback_gate, wake_y, "li", "met1")
@@ -673,7 +682,7 @@ def draw_clamp(cell, x, sharp_y, tap_y):
 
     # sleep inverter, drains on the left and one gate through the drive line
     (n_w, n_l), (p_w, p_l) = SLEEP_INVERTER
-    inverter_x = far + SWITCH_CONTACT / 2 + 0.5
+    inverter_x = p_contacts[-1] + SWITCH_CONTACT / 2 + 0.5
     (wake, ground), (inverter_gate,) = mos(cell, inverter_x, NFET_BOTTOM, n_w, [n_l], contact=CONTACT)
     (_, supply), _ = mos(cell, inverter_x, PFET_TOP - p_w, p_w, [p_l], kind="p", contact=CONTACT)
     for position in (wake, ground):
@@ -691,6 +700,7 @@ def draw_clamp(cell, x, sharp_y, tap_y):
     # sleep gates joined under the pfets and up to the pull-down
     gate_y = switch_bottom - 0.55
     gate_contact(cell, switch_gate, gate_y, switch_bottom, switch_l)
+    gate_contact(cell, feedback_p_gate, gate_y, feedback_bottom, feedback_p_l)
     gate_contact(cell, inverter_gate, gate_y, PFET_TOP - p_w, p_l)
     rect(cell, "li", source - 0.085, gate_y - 0.085, inverter_gate + 0.085, gate_y + 0.085)
     via_stack(cell, source, gate_y, "li", "met2")
@@ -747,7 +757,7 @@ def draw_comparator():
     # halves down to their switch on met3, landing low and high on the ends
     landings = ((halves_x[0], drive_half, drive_half[1] - 0.65), (halves_x[1], sharp_half, sharp_half[1] + 0.65))
     for x, end, y in landings:
-        rect(cell, "met3", x - 0.15, NFET_BOTTOM + FEEDBACK_SWITCH[0] / 2, x + 0.15, y + 0.25)
+        rect(cell, "met3", x - 0.15, NFET_BOTTOM + FEEDBACK_SWITCH[0][0] / 2, x + 0.15, y + 0.25)
         rect(cell, "met3", end[0] - 0.25, y - 0.25, x + 0.15, y + 0.25)
         via_stack(cell, end[0], y, "met1", "met3")
     for net, end in (("trimp", trimp_end), ("trimn", trimn_end)):

@@ -89,13 +89,14 @@ Xbuf_p out edge vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.18 as=2.18
 * inverter's threshold through the feedback resistor and the clamp, and that
 * inverter would conduct about 0.2 mA. sleep opens both paths and pulls drive
 * to vss, so out falls through its own chain.
-* The feedback switch sits between the resistor's halves, where the voltage
-* stays from 0.7 to 1.2 V whether out is high or low and its capacitance is
-* hidden behind 40 kohm. At sharp it would be all but off while sharp sits
-* high, and it would add 17 ps to the delay of a 120 mV pulse at tt. lvt, it
-* adds about 5 kohm to the 80 kohm near the trip at tt and 8 kohm at the
-* slow corner.
-Xfeedback_switch feedback_drive wake feedback_sharp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The feedback switch is a transmission gate between the resistor's halves,
+* where its capacitance is hidden behind 40 kohm. That node moves from 0.75 V
+* at the trip to 1.0 V at the clamped idle point, where an nfet alone would
+* add tens of kohm at the slow corners and pull the idle point down, so the
+* lvt pfet takes over there. At sharp the switch would add 17 ps to the delay
+* of a 120 mV pulse at tt.
+Xfeedback_switch_n feedback_drive wake feedback_sharp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfeedback_switch_p feedback_drive sleep feedback_sharp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The clamp carries up to 75 uA with sharp above 1.4 V, so a pfet on its drain
 * side drops 0.15 V at tt and 0.35 V at the slow corner, and the clamp keeps
