@@ -27,7 +27,7 @@ RISER_W        = 2.00    # vss risers at both ends of the rails
 ABOVE_TRACK    = 1.10
 ABOVE_RAIL_GAP = 3.20
 
-# Wide nets carry the pulse current, 2 mA on in and 1.6 mA on mid_high
+# Wide nets carry the pulse current, 2 mA on in and 1.5 mA on mid_high
 WIDE           = {"in": 1.00, "mid_low": 0.80, "mid_high": 1.00}
 WIDE_TRUNK     = {"mid_low": 1.00, "mid_high": 1.50}
 
@@ -78,7 +78,7 @@ def sink_strip(pairs, drain):
 # of the same finger below.
 REFERENCE  = ["vss", "vss", "vss", "itp", "itp"]
 SINK_LOW   = [UNIT + ([sink_strip(4, "mid_low"), REFERENCE, sink_strip(4, "mid_low")],)]
-SINK_HIGH  = [UNIT + ([sink_strip(16, "mid_high")],)]
+SINK_HIGH  = [UNIT + ([sink_strip(15, "mid_high")],)]
 
 SWITCH     = (4.5, 0.15, 0.65)
 SWITCHES   = [SWITCH + ([["mid_low"] + ["drive_low", "in", "drive_low", "mid_low"] * 2,

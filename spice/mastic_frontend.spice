@@ -5,8 +5,6 @@
 .subckt mastic_frontend in out iref tp tp_high sleep code6 code5 code4 code3 code2 code1 code0 vdd vss
 
 * Bias
-* itp is the test-pulse injector's reference and stays open, like tp and
-* tp_high, until the injector is placed.
 Xbias     iref sleep itp vg vbn vbnc vbd vbdc vdd vss
 +         mastic_bias
 
@@ -15,6 +13,9 @@ Xinput    in cg_sig cg_ref vg vdd vss              mastic_input
 Xgain     cg_sig cg_ref gp gn vbn vbnc vdd vss     mastic_gain
 Xcore     gp gn out code6 code5 code4 code3 code2 code1 code0 sleep vbn vbd vbdc vdd vss
 +         mastic_core
+
+* Test pulse
+Xpulser   in tp tp_high itp vdd vss                mastic_pulser
 
 * Wire-load estimates between blocks
 Cw_cg_sig cg_sig  vss  20f

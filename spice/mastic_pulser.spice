@@ -24,10 +24,13 @@ xdecap2     itp         vss                                 sky130_fd_pr__cap_mi
 * ------------------------------------------------------------------------------
 
 * Two sinks, each behind its own switch, so that a low pulse carries the
-* channel charge of a switch sized for 0.4 mA only. 16 and 64 units, set on
-* the extracted block for a low peak of 9.1 to 10.7 mV at the four corners.
+* channel charge of a switch sized for 0.4 mA only. 16 units set the low peak
+* on the extracted block (9.1 to 10.7 mV at the four corners). The bias
+* block's itp finger runs about 5 % above 25 uA into this diode, so the high
+* sink has 60 units rather than 64, which centres the high pulse in the
+* channel.
 xsink_low   mid_low     itp         vss         vss         sky130_fd_pr__nfet_01v8 w=32 l=0.25 nf=16 ad=9.6 as=12.0 pd=16.0 ps=28.0
-xsink_high  mid_high    itp         vss         vss         sky130_fd_pr__nfet_01v8 w=128 l=0.25 nf=64 ad=32.0 as=64.0 pd=32.0 ps=192.0
+xsink_high  mid_high    itp         vss         vss         sky130_fd_pr__nfet_01v8 w=120 l=0.25 nf=60 ad=30.0 as=60.0 pd=30.0 ps=180.0
 
 * 4.5 um fingers in both. At slow_hot, where in sits lowest, the drop at the
 * pulse top is 30 mV in the low path and 28 mV in the high path. Wider
