@@ -85,7 +85,8 @@ The channel has the pins below.
        above the threshold. It toggles during calibration.
    * - iref
      - analog in
-     - 50 uA reference current from vdd into the bias block.
+     - 50 uA reference current from vdd into the bias block. The chip's
+       reference stops it while sleep is high.
    * - clk
      - digital in
      - 25 MHz calibration clock.
@@ -96,6 +97,19 @@ The channel has the pins below.
      - digital in
      - Threshold word, about 1 mV at the line per count. Registered after
        reset release, see section 4.
+   * - tp
+     - digital in
+     - Test pulse. Each rising edge injects one pulse shaped like the
+       standard anode pulse into in (section 14). Low when unused.
+   * - tp_high
+     - digital in
+     - Test amplitude, 10 mV equivalent incident amplitude when low and
+       50 mV when high. Static while tp is low.
+   * - sleep
+     - digital in
+     - Standby. High turns every current of the channel off and holds out,
+       done and sat low. Its fall starts a wake-up that ends in a new
+       calibration (section 15).
    * - done
      - digital out
      - High when calibration has finished and the code is final.

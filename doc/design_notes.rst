@@ -837,6 +837,99 @@ folder, on commits 11a5663 (171 s, with an otherwise empty environment) and
 code 73 and 6.05 mW both times, and the editable install of the package
 pointed to the same tree before and after.
 
+1.13 Test pulse and standby
+---------------------------
+
+The test-pulse injector is a sink of 16 units (low) and 60 more (high)
+mirrored from its own 25 uA reference branch, which the bias block feeds from
+a new pfet finger group, and each sink is switched onto in by its own nfet.
+A one-shot starved from the injector's gate line sets the pulse width from
+the rising edge of tp. In standby the bias block pulls every gate line to a
+rail, the core opens its feedback resistor and clamp and pulls drive low, and
+the logic gates its clock behind the kit's clock-gate cell while a wake
+counter of 250 cycles waits for the coupling capacitor and the replica gate
+filter before a new calibration. The failures met are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The injector's switches released their channel charge into in as
+       their gates fell, adding about 30 % to the peak of a test pulse.
+     - Fast driver edges on the switch gates.
+     - Each switch gate is pulled down through a device starved from the
+       injector's gate line, which cut the bump to about 2 %.
+   * - An RC on the switch gates never let them reach vdd within 1 ns
+       (36 mV more drop at slow_hot), and the width followed the threshold.
+     - The RC was sized for the edge, not for the settled gate.
+     - Replaced by the starved pull-down above.
+   * - At slow_hot the one-shot collapsed or the drive stalled at 1.25 V.
+     - The NAND's nfets were too small for the drivers' load on its output.
+     - 3 um NAND nfets against a 6 um pfet on the delay node.
+   * - The drawn injector's pulse was 1.4 to 1.9 ns wide against 1.1 to
+       1.4 ns on its schematic.
+     - 17 to 30 fF of wiring on the drive nodes.
+     - The switch row was moved beside the logic and the starved devices
+       resized to 5 and 16 units.
+   * - The drawn injector first put 0.109 pF on in, against at most 0.1 pF.
+     - Other nets' columns crossed the in track, which ran to the block edge.
+     - in rises to its own track under the rail and ends at the switch row
+       (0.097 pF at slow_hot).
+   * - The high driver's pfet took its source from the tp_high pin, so a
+       logic input supplied the switch's gate charge.
+     - A gate-free enable in the first drawing.
+     - The driver runs from vdd behind a wide pfet enabled by tp_high.
+   * - Larger mirror units for matching (8 x 1 um, then 4 x 0.5 um) were
+       tried and dropped. The 1 um units held about a nanosecond of their
+       own current as channel charge, and the wider 0.5 um drains drew a
+       16 to 21 mV spike from in when a switch closed.
+     - The sink's own charge against a 1 ns pulse.
+     - The 2 x 0.25 um unit stays. Its mismatch gives 4.4 % sigma of the
+       low pulse over 10 samples (row test_pulse_low_mismatch met, the aim
+       of 3 % missed), and the datasheet states it.
+   * - The equivalent amplitudes read 8.3 to 9.2 mV for a low test pulse
+       whose block peak was 9.1 to 10.7 mV.
+     - They were scaled linearly from the 40 mV pulse, and the path's gain
+       rises with amplitude, so a true 10 mV standard pulse read 9.11 mV.
+     - The function testbench adds 10 and 50 mV standard pulses, and each
+       test pulse is read against the peaks of all five standard pulses, as
+       the equivalent amplitude is defined.
+   * - With the bias block's itp in place of an ideal 25 uA, the high test
+       pulse read 56.5 mV at tt (limit 57.5).
+     - The itp fingers run about 5 % high into the injector's diode, as the
+       bias block's other sink units do.
+     - The high sink has 60 units in place of 64, which gives 44.2 to
+       53.6 mV over the four corners.
+   * - The logic's synthesis failed on the clock gate.
+     - Its instance was named cell, a keyword of SystemVerilog.
+     - Renamed.
+   * - The first routed logic drew 26 uA in sleep.
+     - The stock clock-tree step put six clock buffers and three delay
+       buffers on the free clock, each about 2.8 uA.
+     - The tree is built for the gated clock only, and hold repair covers
+       the 0.66 ns of skew.
+   * - The Icarus upset test never calibrated.
+     - The wake counter started unknown, so the search never began.
+     - The test powers up with sleep and rst_n both asserted, as the
+       datasheet asks.
+   * - The first core with standby failed LVS.
+     - The old tie from the clamp's gate to its drain was still drawn.
+     - The clamp's gate is routed to the sharp riser.
+   * - A met3 notch under 0.3 um where the feedback riser met its via pad.
+     - The bar was narrower than the pad.
+     - The bar is as tall as the pad.
+   * - The feedback switch at sharp cost 47 to 62 ps of delay on a 120 mV
+       pulse, and an nfet alone between the resistor's halves was nearly
+       off at the clamped idle point near 1 V.
+     - The switch's channel loaded sharp, and an nfet loses its drive near
+       1 V.
+     - A transmission gate between the two 40 kohm halves, where its
+       capacitance sits behind 40 kohm. The delay grew by 18 to 30 ps.
+
 2. Power-up run
 ===============
 

@@ -344,7 +344,9 @@ changed plan added findings D1 to D5.
      - serious
      - Switches open the feedback resistor and clamp and pull drive to a
        rail, and the clock is gated by the kit's clock-gate cell.
-     - later work on standby (MASTIC architecture, section 7.4)
+     - rows standby_current and standby_quiet of the standby testbench,
+       logic_standby of the flow, and comparator_overdrive and
+       phase_margin rerun with the switches in place
    * - G2
      - A 100 mV test pulse needs 4 pC at in, twelve times the capacitance
        budget behind a supply step, and a 4 mA sink on vbn leaves saturation
@@ -352,7 +354,8 @@ changed plan added findings D1 to D5.
      - serious
      - Test amplitudes of 10 and 50 mV from a sink mirrored from its own unit
        of iref, switched onto in by a series nfet.
-     - later work on the test pulse (MASTIC architecture, section 7.3)
+     - the locked row test_pulse_low of the drawn injector, and rows
+       test_low and test_high of the function testbench at every corner
    * - G3
      - A ToT correction fitted and judged on one noiseless pulse shape at one
        corner is interpolation and cannot fail, while a 40 mV pulse 10 %
@@ -370,7 +373,9 @@ changed plan added findings D1 to D5.
      - serious
      - The fall of sleep loads a counter outside reset's domain, and the
        search starts when reset is released and the counter is at zero.
-     - later work on standby (MASTIC architecture, section 7.4)
+     - rows wake_time and wake_code of the wake testbench, the logic
+       testbench's cases of a reset during the wait, and the Icarus reset
+       test with sleep
    * - G5
      - A drawn top listed alone in the channel configuration hides the drawn
        blocks from the block testbenches, which would then simulate
@@ -408,7 +413,7 @@ changed plan added findings D1 to D5.
        2 uA standby budget.
      - serious
      - Only the two synchroniser flops stay on the free clock.
-     - later work on standby (MASTIC architecture, section 7.4)
+     - row logic_standby from the flow's power report
    * - H5
      - A sink mirrored from a unit of iref needs a standing reference of 5 to
        25 uA, 5 to 25 times the pulser's idle budget, and the bias block has
@@ -416,4 +421,5 @@ changed plan added findings D1 to D5.
      - serious
      - The reference is a unit of the bias block on a new port, off in
        standby and counted in the channel's power.
-     - later work on the test pulse (MASTIC architecture, section 7.3)
+     - rows pulser_idle_current and the injector's printed reference current
+       in its own configuration, and the power row of the channel

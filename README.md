@@ -20,16 +20,36 @@ replica baseline cell is the technique that sets the design apart.
 ```
  anode line 50R    pad 0.5 pF
  ──────────────────┬──────► in ┌──────────────┐ cg_sig ┌────────────┐ gp ┌──────────────┐ out ┌──────────┐
-                                │ mastic_input ├───────►│ mastic_gain├───►│ mastic_core  ├────►│ TDC load │
-                                │ 8 CG cells + │ cg_ref │ degenerated│ gn │  comparator  │     └──────────┘
-                                │ baseline cell├───────►│ diff pair  ├───►│  + trim DAC  │──┐
-                                └──────▲───────┘        └─────▲──────┘    └──▲─────▲─────┘  │ comp
-                    iref ┌─────────────┐│vg                   │vbn, vbnc     │vbn  │code[6:0]
-            bench ──────►│ mastic_bias │┴─────────────────────┴──────────────┘ ┌───┴───────┐ │
-            50 uA        └─────────────┘       vbd, vbdc to the DAC            │ mastic_cal│◄┘
-                                         clk 25 MHz, rst_n, word[3:0] ───────►│ SAR + add ├──► done, sat
-                                                                               └───────────┘
+                   │            │ mastic_input ├───────►│ mastic_gain├───►│ mastic_core  ├────►│ TDC load │
+                   │            │ 8 CG cells + │ cg_ref │ degenerated│ gn │  comparator  │     └──────────┘
+                   │            │ baseline cell├───────►│ diff pair  ├───►│  + trim DAC  │──┐
+                   │            └──────▲───────┘        └─────▲──────┘    └──▲─────▲─────┘  │ comp
+     ┌─────────────┴┐                  │vg                    │vbn, vbnc     │vbn  │code[6:0]
+     │ mastic_pulser│◄── tp, tp_high   │                      │              │     │        │
+     └──────▲───────┘    ┌─────────────┴┐                     │              │ ┌───┴───────┐│
+            │ itp        │ mastic_bias  ├─────────────────────┴──────────────┘ │ mastic_cal│◄┘
+            └────────────┤              │  vbd, vbdc to the DAC                │ SAR + add ├──► done, sat
+      iref 50 uA ───────►└──────▲───────┘     clk 25 MHz, rst_n, word[3:0] ───►│ wake wait │
+                                │                                              └─────▲─────┘
+                                └──────────── sleep, also to mastic_core ────────────┘
 ```
+
+The pins of the channel are given in the following table.
+
+| Pin | Direction | Description |
+|---|---|---|
+| in | analog in | Anode line after the pad, negative-going pulses, DC level set on chip near 0.25 V |
+| out | digital out | Comparator edge to the TDC, high while the pulse lies above the threshold |
+| iref | analog in | 50 uA from vdd into the bias block, stopped by the chip's reference in sleep |
+| clk | digital in | 25 MHz calibration clock |
+| rst_n | digital in | Active-low reset. Calibration starts at its release |
+| word[3:0] | digital in | Threshold word, about 1 mV at the line a count |
+| tp | digital in | Test pulse. Each rising edge injects one pulse shaped like the standard anode pulse into in. Low when unused |
+| tp_high | digital in | Test amplitude, 10 mV equivalent incident amplitude when low and 50 mV when high. Static while tp is low |
+| sleep | digital in | Standby. High turns every analog current off and holds out, done and sat low. Its fall starts a wake-up that ends in a new calibration |
+| done | digital out | High once calibration has finished and the code is final |
+| sat | digital out | High when the code saturates |
+| vdd, vss | supply | 1.8 V, one domain for the analog blocks and the logic |
 
 The signs are fixed so that gp - gn = -5 x v(in). A negative anode pulse
 raises the input cells' current, cg_sig falls by about twice the pulse, and
