@@ -1,6 +1,6 @@
 MASTIC power-up run
 * ------------------------------------------------------------------------------
-* power_up.sp   ramp vdd, hold reset 10 us, calibrate and fire
+* power_up.sp   ramp vdd in sleep and reset, calibrate and fire
 * ------------------------------------------------------------------------------
 
 * The make target extracts the drawn leaves, fills in the kit and project
@@ -20,7 +20,8 @@ MASTIC power-up run
 .param word         = 10
 .param supply_start = 0
 .param supply_ramp  = 1u
-.param t_release    = 11.01u
+.param t_sleep_end  = 1.01u
+.param t_release    = 11.51u
 
 * Test pulses and standby
 * tp rises 400 ns after the first anode pulse with tp_high low, then 480 ns
@@ -34,7 +35,11 @@ Vtp          tp            0          pwl(
 Vtp_high     tp_high       0          pwl(
 + 0                 0
 + {t_pulses + 410n} 0  {t_pulses + 410.2n} {vdd}  {t_pulses + 490n} {vdd}  {t_pulses + 490.2n} 0 )
-Vsleep       sleep         0          0
+
+* Powered up with sleep and rst_n both asserted, as the datasheet asks. The
+* wake wait of 250 cycles from the fall of sleep ends about 10.1 us later, so
+* rst_n is released after it and the search starts at the release.
+Vsleep       sleep         0          pwl(0 {vdd} {t_sleep_end} {vdd} {t_sleep_end + 1n} 0)
 
 * Anode pulses
 * 40, 200, 3, 10 and 50 mV incident after calibration, as in the function bench.

@@ -5,7 +5,7 @@
 from mastic.function import run
 
 VDD = 1.8
-RELEASE = 11.01e-6
+RELEASE = 11.51e-6
 
 
 def main():
