@@ -47,7 +47,7 @@ The channel contains five blocks.
      - Degenerated nfet pair with poly loads and a cascoded tail. It inverts,
        so gp - gn = G x v(in) with G near -5.
    * - mastic_core
-     - Comparator (degenerated lvt pair, pfet mirror loads with a 13 kohm
+     - Comparator (degenerated lvt pair, pfet mirror loads with a 6.9 kohm
        bridge, pfet gain stage, inverter buffer) with the binary-weighted trim
        DAC on the pair's drains.
    * - mastic_bias

@@ -930,6 +930,79 @@ table.
      - A transmission gate between the two 40 kohm halves, where its
        capacitance sits behind 40 kohm. The delay grew by 18 to 30 ps.
 
+1.14 Line threshold per count at slow_hot
+----------------------------------------
+
+With the standby switches drawn into the core, the walk testbench's line
+threshold per count at slow_hot read 1.75 mV against its project row of 0.6
+to 1.7 mV (1.63 mV in the CI run of commit 1d967cf). The diagnosis and the
+three attempts used a finer stair than the walk testbench (0.1 mV steps in
+place of 0.5 mV, words 10 and 2, slow_hot, one thread a run), on copies of
+main at commit 4858a16 that were not committed. The cases below put the
+schematic of one block in place of its extracted netlist, or add parts of the
+extracted core's wiring to the schematic as capacitance to vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Per count (mV)
+   * - All four blocks extracted
+     - 1.75 (word 10 at 17.85 mV, word 2 at 3.85 mV)
+   * - All four blocks from their schematics
+     - 1.41 (14.25 and 2.95 mV)
+   * - Schematic core, the other blocks extracted
+     - 1.50
+   * - Schematic bias block, gain stage or input stage, the rest extracted
+     - 1.70, 1.725 and 1.75
+   * - Schematic core with its standby devices bypassed one at a time
+     - 1.40 to 1.4125
+   * - Schematic core with all the extracted core's capacitance
+     - 1.6125
+   * - Same, with only trimp and trimn's (about 40 fF each)
+     - 1.5125
+   * - Same, with only the comparator's internal nodes' or the DAC's steer
+       lines'
+     - 1.4625 and 1.45
+
+The core's wiring is the larger part, and on it the trim nodes. Each pulse is
+about a nanosecond long, and trimp sits behind the 13 kohm bridge, so its
+wiring slows the first stage's answer to the pulse, while a trim step is a DC
+current. The pulse then needs more amplitude for each step. The two met3 trim
+buses of the DAC's switch row ran 0.3 um apart, which put 9.3 fF between
+trimp and trimn. The standby switches themselves cost nothing on the
+schematic. The attempts are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Attempt
+     - Per count (mV)
+     - Result
+   * - 1. Feedback resistor of the first inverter at 76 kohm in place of
+       80 kohm, for a faster drive node.
+     - 1.75
+     - No change; the trim nodes, not drive, set the lag. Dropped.
+   * - 2. Bridge of 8.9 kohm (l = 8 um) and of 6.9 kohm (l = 6 um) in place
+       of 13 kohm, in the schematic and the layout.
+     - 1.7125 and 1.675
+     - Met with 6.9 kohm, by 0.025 mV.
+   * - 3. The DAC's trimn bus dropped to the comparator's, 1.1 um under
+       trimp, alone and with bridges of 6.9 kohm (l = 6 um) and 7.9 kohm
+       (l = 7 um).
+     - 1.725 alone, 1.6625 and 1.675
+     - Kept with 6.9 kohm.
+
+The core keeps the 6.9 kohm bridge and the spread buses. The first stage's
+gain falls to 3.9 at tt and 3.6 at slow_hot (comparator noise testbench), the
+comparator's own input-referred noise at slow_hot reads 0.268 mV rms against
+0.228 mV in the CI run of commit 1d967cf, and the comparator overdrive
+0.91 mV at slow and 0.47 mV at slow_hot against 1.41 and 0.91 mV there,
+because less of the pulse waits on the trim nodes. The core's configuration still ends in SIGNOFF PASS with these two
+changes. These figures are from single-bench runs on the copy; the CI run
+named in the README gives the channel's figures at every corner.
+
 2. Power-up run
 ===============
 

@@ -169,7 +169,8 @@ changed plan added findings D1 to D5.
      - A 13 kohm bridge between the trim nodes bounds the first stage's gain
        near 5, the first inverter is lvt with an 80 kohm feedback resistor
        and a clamp diode that hold drive near its threshold, and the pair is
-       shortened to 0.25 um.
+       shortened to 0.25 um. The bridge is 6.9 kohm since the standby
+       switches were drawn (design notes, section 1.14).
      - rows comparator_overdrive (codes 1, 34 and 67) and
        threshold_per_count at every corner, on the extracted core; row
        residual_offset

@@ -196,7 +196,7 @@ CODE_X     = 0.15
 STACK_X    = 3.70
 JOG_Y      = -0.80
 TRIMP_Y    = -1.50
-TRIMN_Y    = -2.30
+TRIMN_Y    = -3.10   # 1.1 um under trimp, level with the comparator's trimn bus
 STRIP_Y    = -6.30   # bottom of every switch strip
 HEAD_Y     = STRIP_Y - 0.37
 BAR_Y      = -7.20
@@ -349,7 +349,7 @@ TAIL         = (80.0,  1.00, 20)
 # Resistors are drawn as equal segments in series
 #                 w      l      segments
 DEGENERATION = (5.73,  2.8,   1)
-BRIDGE       = (0.35, 12.0,   2)
+BRIDGE       = (0.35,  6.0,   2)
 FEEDBACK     = (0.35, 80.0,   4)
 
 # Clamp nfet from sharp to drive as w, l, fingers, lvt
@@ -858,8 +858,7 @@ def draw_core():
 
     # trim buses, supplies and well joined across the gap
     rect(core, "met3", edge.right - 0.4, TRIMP_Y - 0.25, COMPARATOR_X + 0.1, TRIMP_Y + 0.25)
-    rect(core, "met3", edge.right - 0.4, TRIMN_Y - 0.25, edge.right + 0.1, TRIMN_Y + 0.25)
-    rect(core, "met3", edge.right - 0.4, SPLIT_Y - 0.25, COMPARATOR_X + 0.1, TRIMN_Y + 0.25)
+    rect(core, "met3", edge.right - 0.4, TRIMN_Y - 0.25, COMPARATOR_X + 0.1, TRIMN_Y + 0.25)
     rect(core, "met1", edge.right - 1.0, NTAP_Y - 0.355, COMPARATOR_X - 0.3, NTAP_Y + 0.355)
     rect(core, "nwell", edge.right - 1.0, BOTTOM_Y, COMPARATOR_X - 0.4, NWELL_Y)
     vss_x = (COLUMNS + 2) * UNIT_PITCH + 0.75

@@ -31,12 +31,14 @@ Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=12.2 as=12.2 pd
 Xload_p trimp trimn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=5.07 as=5.07 pd=19.5 ps=19.5
 Xload_n trimn trimn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=5.07 as=5.07 pd=19.5 ps=19.5
 
-* About 13 kohm across the trim nodes bounds the first stage's gain near 5.
-* trimp then sits about 6 mV from its trip level one step away and 0.2 V at
-* 40 steps, so it returns within the pulse. A larger value raises the gain and
-* the lag on pulses far from the trip, a smaller one the second stage's share
-* of the offset.
-Xbridge trimp trimn vss sky130_fd_pr__res_high_po w=0.35 l=12
+* About 6.9 kohm across the trim nodes bounds the first stage's gain near 3.9
+* (3.6 at slow_hot). trimp then sits about 5 mV from its trip level one step
+* away and 0.2 V at 40 steps, so it returns within the pulse. A larger value
+* raises the gain, the lag on pulses far from the trip and the lag of the
+* drawn trim nodes (about 40 fF each), which lifts the line threshold per
+* count at slow_hot; 13 kohm gave 1.75 mV against 1.7. A smaller one raises
+* the second stage's share of the offset.
+Xbridge trimp trimn vss sky130_fd_pr__res_high_po w=0.35 l=6
 
 * ------------------------------------------------------------------------------
 * Second stage

@@ -58,8 +58,8 @@ exceeds the switching point S(c) = (c - 34) x s + V at trim code c, with the
 step s near 1.25 mV at the comparator input.
 
 The comparator's swing is bounded so that it fires within a millivolt of its
-DC switching point even when the baseline sits far below it. A 13 kohm bridge
-between the pair's drains holds the first stage's gain near 5, and the first
+DC switching point even when the baseline sits far below it. A 6.9 kohm bridge
+between the pair's drains holds the first stage's gain near 4, and the first
 inverter of the buffer carries an 80 kohm feedback resistor and a clamp diode
 that keep its input near its own threshold. That resistor is the only local
 feedback in the path, and its loop is judged by a loop-gain testbench (phase
@@ -90,7 +90,7 @@ every corner and to other pulse shapes, and printed there, not judged.
 
 Every leaf block is drawn by its own klayout.db script in layout/, on the
 device and via primitives of layout/devices.py, and every channel testbench
-simulates the four blocks as extracted from their layouts. The matching that
+simulates the five blocks as extracted from their layouts. The matching that
 each block is drawn with is given below.
 
 | Block | Script | Matching |
@@ -99,8 +99,9 @@ each block is drawn with is given below.
 | mastic_gain | layout/mastic_gain.py | Pair in common centroid (ABBA over BAAB) with dummy fingers. Degeneration and loads are 52 identical units in one row mirrored about its centre, with dummies at both ends. The cascoded tail is 28 unit fingers. |
 | mastic_core | layout/mastic_core.py | 200 identical DAC unit cells with every bit symmetric about the centre inside a ring of dummies. Pair in common centroid in two rows, the load pair interdigitated and the degeneration resistors side by side between dummies. |
 | mastic_bias | layout/mastic_bias.py | Each mirror's fingers interdigitated with the reference fingers in one strip, dummies at the ends, and the MIM and MOS capacitors beside the mirror. |
+| mastic_pulser | layout/mastic_pulser.py | Every sink finger is a copy of the reference finger (2 x 0.25 um) in one orientation. The reference sits between the two halves of the low sink behind a dummy, the high sink fills two strips of the same finger below, and each strip ends in dummies. The switches stand in one row beside the in track, which rises to a track of its own so that no other net crosses it. |
 
-The picture doc/mastic_layout.png shows the four blocks side by side at one
+The picture doc/mastic_layout.png shows the five blocks side by side at one
 scale. It is made by `make picture` from the drawn GDS.
 
 The channel has an event-free behavioural model in Verilog-A, with the pins
@@ -200,10 +201,10 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Draws the four blocks, builds the calibration logic for d_cosim and runs the function bench at the typical corner, printing its figures. CI runs it in its own fresh clone beside `make check`. |
+| `make sim` | Draws the five blocks, builds the calibration logic for d_cosim and runs the function bench at the typical corner, printing its figures. CI runs it in its own fresh clone beside `make check`. |
 | `make check` | Runs what CI runs: the Python tests and `signoff run` whole on each configuration in signoff/, then prints the pending list. |
 
-`make layout` draws the four blocks into build/gds/, `make model` compiles the
+`make layout` draws the five blocks into build/gds/, `make model` compiles the
 behavioural model with OpenVAF into build/model/, and `make check` runs both
 before sign-off. `make records` fits the model at each corner and records the
 walk from 30 to 500 mV and the line threshold at every code, with the plots
@@ -262,6 +263,6 @@ script. ngspice raw files are read with spicelib's
 | flow/ | OpenROAD flow configuration, constraints and timing script of the logic |
 | benches/ | ngspice decks, the channel and logic testbench harnesses, the Icarus reset testbench and the power-up deck |
 | mastic/ | Measurement code and command benches |
-| signoff/ | Sign-off configurations of the channel and the four drawn blocks, the copied locked limits and the pending list |
+| signoff/ | Sign-off configurations of the channel and the five drawn blocks, the copied locked limits and the pending list |
 | tests/ | Tests of the measurement code, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | Datasheet, design review findings, design notes, model records and plots |
