@@ -939,8 +939,8 @@ than its delay.
      - 40, 200, 500
 
 The points of the table, ToT and delay of the standard pulse at tt and word 8,
-are given in the following table (``make tot-table`` of commit 3e8638e, all
-four blocks extracted). The delay runs from the 50 % point of the pulse's
+are given in the following table (``make tot-table`` of commit fa34296, all
+five blocks extracted). The delay runs from the 50 % point of the pulse's
 leading edge at the source to out at vdd/2.
 
 .. list-table::
@@ -950,32 +950,32 @@ leading edge at the source to out at vdd/2.
      - ToT (ns)
      - Delay (ns)
    * - 40
-     - 2.215
-     - 1.600
+     - 2.103
+     - 1.594
    * - 50
-     - 2.392
-     - 1.550
+     - 2.272
+     - 1.545
    * - 70
-     - 2.593
-     - 1.481
+     - 2.481
+     - 1.477
    * - 100
-     - 2.768
+     - 2.647
      - 1.427
    * - 140
-     - 2.913
+     - 2.799
      - 1.386
    * - 200
-     - 3.051
+     - 2.928
      - 1.352
    * - 350
-     - 3.192
-     - 1.321
+     - 3.069
+     - 1.322
    * - 500
-     - 3.229
-     - 1.318
+     - 3.110
+     - 1.317
 
 ToT grows by 1.01 ns from 40 to 500 mV while the delay falls by 0.28 ns, but
-only by 37 ps from 350 to 500 mV. The plot below shows the delay against ToT
+ToT grows by only 42 ps from 350 to 500 mV. The plot below shows the delay against ToT
 with the table and the other shapes at tt (``make tot-table``, same run).
 
 .. image:: tot_curve.png
