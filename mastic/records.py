@@ -215,7 +215,7 @@ def write_record(path, walks, curves, words, bases):
             "=============",
             "",
             "The walk and the line threshold below come from the behavioural model, with the",
-            "parameters that the model bench fitted at each corner to the channel with all four",
+            "parameters that the model bench fitted at each corner to the channel with all five",
             "blocks extracted. Walk is referred to 100 mV at the word that the model's own",
             "calibration and threshold staircase place nearest 10 mV.",
             "",
