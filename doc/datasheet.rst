@@ -31,7 +31,7 @@ clock edge. out stays high while the pulse lies above the threshold, so its
 width (the time over threshold) is a second measurement, and a table of delay
 against it corrects walk (section 12).
 
-The channel contains five blocks.
+The channel contains six blocks.
 
 .. list-table::
    :header-rows: 1
@@ -52,13 +52,18 @@ The channel contains five blocks.
        DAC on the pair's drains.
    * - mastic_bias
      - Cascoded nfet mirror of iref, and a replica input cell that sets vg.
+       Rail switches hold every gate line in sleep.
+   * - mastic_pulser
+     - Test-pulse injector: current sinks of 16 and 60 units mirrored from
+       its own 25 uA reference and switched onto in for about 1 ns by a
+       one-shot on the rising edge of tp (section 14).
    * - mastic_cal
      - Calibration search and threshold add, synthesisable SystemVerilog on
-       clk.
+       clk, with the clock gate and wake-up wait of standby (section 15).
 
 The figures of this datasheet come from the runs named beside them. Every
-block is drawn (section 11), and in every channel run the four blocks are the
-netlists extracted from their layouts with wiring capacitance. Only the kit's
+block is drawn (section 11), and in every channel run the five analog blocks
+are the netlists extracted from their layouts with wiring capacitance. Only the kit's
 logic cells are simulated from their schematics. Model figures come from the
 behavioural model of section 9.
 
@@ -202,7 +207,7 @@ input cells conduct and clamp it. The channel fires once and recovers within a
 few nanoseconds, and the charge left on the coupling capacitor lifts in by
 about 1 mV for about a microsecond. The absolute ratings for large pulses are
 given in the following table (double-pulse testbench, CI run of commit
-63988b2, all four blocks extracted).
+99debfb, all five blocks extracted, the injector idle on in).
 
 .. list-table::
    :header-rows: 1
@@ -216,15 +221,15 @@ given in the following table (double-pulse testbench, CI run of commit
      - Five times the largest specified amplitude. Larger pulses were not
        simulated and are outside the rating.
    * - Lowest voltage at in during a 1 V pulse
-     - -0.78 V
+     - -0.72 V
      - Worst of the four corners. The source junctions of the input cells
        are forward biased for about 1 ns.
    * - Recovery of in to within 1 mV after a 1 V pulse
-     - 4.9 ns
+     - 4.8 ns
      - Worst of the four corners, from the pulse's 50 % point at the source.
        The last millivolt decays with the coupling capacitor's 1 us.
    * - Delay shift of a 40 mV pulse 40 ns after a 1 V pulse
-     - 0.039 ns
+     - 0.038 ns
      - Worst of the four corners, against the project's limit of 0.1 ns.
 
 4. Power-up, reset and word timing
@@ -290,8 +295,8 @@ section 2).
 The characteristics below hold over the four corners of section 3, and where
 marked over 10 fixed-seed mismatch samples at each corner. Typical is tt.
 They come from the CI run of 24 December 2026 on a fresh clone of commit
-63988b2, with all four blocks extracted, and the limit of each row is the
-specification's unless marked as a design figure.
+99debfb, with all five analog blocks extracted, and the limit of each row is
+the specification's unless marked as a design figure.
 
 .. list-table::
    :header-rows: 1
@@ -304,34 +309,34 @@ specification's unless marked as a design figure.
      - Limit
      - Unit
    * - Supply power, idle after calibration, with iref
-     - 5.15
-     - 6.05
-     - 7.16
+     - 5.19
+     - 6.11
+     - 7.24
      - at most 8 at typical
      - mW
    * - Delay, source 50 % point to out at vdd/2, 200 mV pulse (includes the
        1 ns line)
      - 1.32
-     - 1.37
+     - 1.36
      - 1.51
      - design figure
      - ns
    * - Time walk, 40 to 200 mV at a 10 mV line threshold
-     - 0.235
-     - 0.247
-     - 0.267
+     - 0.237
+     - 0.242
+     - 0.261
      - at most 1.0
      - ns
    * - Delay shift of the second of two 200 mV pulses 40 ns apart
      - 0.003
      - 0.004
-     - 0.006
+     - 0.005
      - at most 0.3
      - ns
    * - Input return loss, 10 to 500 MHz
+     - 21.9
      - 22.6
-     - 23.4
-     - 23.5
+     - 22.7
      - at least 10
      - dB
    * - Noise at the comparator input, 1 MHz to 2 GHz (section 7)
@@ -343,7 +348,7 @@ specification's unless marked as a design figure.
    * - Residual offset after calibration at word 0 (mismatch)
      - 0.07
      -
-     - 2.15
+     - 1.67
      - at most 4
      - mV
    * - Clock cycles from reset release to done (mismatch)
@@ -353,7 +358,7 @@ specification's unless marked as a design figure.
      - at most 64
      - cycles
    * - Calibrated code c0 at word 0 (mismatch)
-     - 27
+     - 21
      -
      - 50
      - 1 to 67, design figure
@@ -361,7 +366,7 @@ specification's unless marked as a design figure.
    * - Offset before trim, -(c0 - 34) x 1.25 mV (mismatch)
      - -20.0
      -
-     - 8.8
+     - 16.3
      - printed
      - mV
    * - Line threshold per word count
@@ -377,9 +382,9 @@ specification's unless marked as a design figure.
      - 1.0 to 1.5
      - mV
    * - Comparator pulse overdrive at codes 1, 34 and 67
-     - 0.50
-     - 0.69
-     - 1.41
+     - 0.16
+     - 0.25
+     - 0.91
      - at most 2.2, design figure
      - mV
    * - Comparator pulse overdrive at code 100 (CI run of commit 1b9b0c3,
@@ -391,15 +396,15 @@ specification's unless marked as a design figure.
      - mV
    * - Phase margin of the comparator's feedback inverter, worst of the trip
        and the clamped idle point
-     - 93.1
-     - 105.8
-     - 105.8
+     - 73.0
+     - 87.3
+     - 99.1
      - at least 45
      - deg
    * - out edges into the TDC load, 10 to 90 %, rise and fall
      - 56
-     - 79, 57
-     - 112
+     - 78, 57
+     - 111
      - under 150, design figure
      - ps
    * - Gain stage's own gain
@@ -416,7 +421,7 @@ specification's unless marked as a design figure.
      -
 
 The path gain misses its budget of the architecture at slow (-7.04), and the
-core and input stage draw more than their current budgets (1.04 and 1.43 mA
+core and input stage draw more than their current budgets (1.05 and 1.43 mA
 at tt against 0.6 and 1.35 mA). These budgets are design targets, not limits
 of the specification, and stand in the pending list with their reasons. The
 edges and the overdrive come from the comparator's testbench on the core with
@@ -433,7 +438,7 @@ walk testbench measures it with staircases of pulses in 0.5 mV steps, after
 calibrations at words 2 and 10, and then uses the word nearest 10 mV, where
 it applies standard pulses of 40 to 500 mV and takes the walk from 40 to
 200 mV. Its figures at every corner are given in the following table
-(CI run of commit 63988b2).
+(CI run of commit 99debfb).
 
 .. list-table::
    :header-rows: 1
@@ -444,37 +449,38 @@ it applies standard pulses of 40 to 500 mV and takes the walk from 40 to
      - slow_hot
      - fast
    * - Line threshold at word 2 (mV)
-     - 2.75
-     - 2.75
-     - 4.25
+     - 2.25
+     - 2.25
      - 3.25
+     - 2.75
    * - Line threshold at word 10 (mV)
-     - 12.25
-     - 10.75
-     - 17.25
-     - 14.25
+     - 11.75
+     - 10.25
+     - 16.25
+     - 13.25
    * - Line threshold per count (mV)
      - 1.19
      - 1.00
      - 1.63
-     - 1.38
+     - 1.31
    * - Word nearest 10 mV
      - 8
-     - 9
+     - 10
      - 6
      - 7
    * - Line threshold at that word (mV)
+     - 9.75
+     - 10.25
      - 10.25
      - 9.75
-     - 10.75
-     - 10.25
 
 Word 15 therefore reaches at least 15 mV at every corner. The threshold
 against every word and every code at each corner comes from the model and is
 kept in the model records. The model's threshold per count, from words 2 and
-10, lies within 0.4 % below and 9.8 % above the transistors' figures of the
-table above. The threshold against code from the model is plotted below
-(``make records`` of commit db2aee1, all blocks extracted).
+10, lies 0.9 to 9.4 % above the transistors' figures of the table above
+(1.75 mV at slow_hot against 1.63 mV). The threshold against code from the
+model is plotted below (``make records`` committed in 99debfb, all five blocks
+extracted).
 
 .. image:: model_threshold.png
    :width: 70 %
@@ -490,9 +496,10 @@ holds the input and gain stages' noise. The comparator's own input-referred
 noise is the noise of the core's first stage output (trimp - trimn) from
 1 MHz to 2 GHz, divided by the first stage's low-frequency gain, with the
 inputs driven from sources of no resistance at code 34. It holds the pair,
-loads, degeneration, bridge and trim DAC, and the DAC's cells give 42 % of it
-at tt. The two figures are given side by side in the following table
-(CI run of commit 63988b2, all blocks extracted). Their sum in quadrature is
+loads, degeneration, bridge and trim DAC; the DAC's cells gave 42 % of it at
+tt with the earlier 13 kohm bridge (CI run of commit 63988b2). The two
+figures are given side by side in the following table (CI run of commit
+99debfb, all five blocks extracted). Their sum in quadrature is
 only a guide, because the first stage's own pole limits the core's band.
 
 .. list-table::
@@ -506,22 +513,22 @@ only a guide, because the first stage's own pole limits the core's band.
    * - Path noise at the comparator input, v(gp, gn) (mV rms)
      - 0.53
      - 0.51
-     - 0.53
+     - 0.52
      - 0.54
    * - Comparator core's own input-referred noise (mV rms)
-     - 0.215
-     - 0.188
-     - 0.228
-     - 0.237
+     - 0.247
+     - 0.216
+     - 0.268
+     - 0.269
    * - First stage's low-frequency gain, used to refer it
-     - -5.04
-     - -5.19
-     - -4.88
-     - -4.43
+     - -3.86
+     - -3.99
+     - -3.59
+     - -3.45
 
 The specification's limit of 1.5 mV applies to the path's figure. The input
-return loss against frequency is plotted below (extracted input stage,
-``make records`` of commit db2aee1).
+return loss against frequency is plotted below (extracted input stage with
+the injector, ``make records`` committed in 99debfb).
 
 .. image:: return_loss.png
    :width: 70 %
@@ -575,8 +582,8 @@ a clock period off the edges, and with seeded noise at the anode sized for
 about 0.5 mV rms at the comparator at tt. The code error is the larger of the
 difference between the two pulsed codes and the difference between the noisy
 and the quiet code, with a calibration that ends with sat counted as code
-127. Its figures are given in the following table (CI run of commit 63988b2,
-all four blocks extracted, no mismatch).
+127. Its figures are given in the following table (CI run of commit 99debfb,
+all five blocks extracted, no mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -588,24 +595,24 @@ all four blocks extracted, no mismatch).
      - fast
    * - Code, quiet
      - 33
-     - 29
-     - 30
-     - 39
+     - 27
+     - 28
+     - 40
    * - Code, pulses on the sampling edges
-     - 32
-     - 25
-     - 27
-     - 36
+     - 29
+     - 23
+     - 26
+     - 37
    * - Code, the same pulses off the edges
-     - 32
-     - 25
-     - 27
-     - 36
+     - 29
+     - 23
+     - 26
+     - 37
    * - Code, anode noise
      - 33
-     - 29
-     - 30
-     - 39
+     - 27
+     - 28
+     - 40
    * - Noise at the comparator input in the noise windows (mV rms)
      - 0.45
      - 0.54
@@ -617,7 +624,7 @@ all four blocks extracted, no mismatch).
      - 0
      - 0
 
-No calibration of this testbench ended with sat. The pulsed codes lie 1 to 4
+No calibration of this testbench ended with sat. The pulsed codes lie 2 to 4
 steps below the quiet code. Each pulse leaves about 0.2 mV at in, the eight
 pulses add up within the coupling capacitor's 1 us, and the path gain of 4 to
 7 carries that true shift to the comparator as several 1.2 mV steps. Both
@@ -662,7 +669,7 @@ pulses. Walk is referred to 100 mV, and the walk error is the larger model
 error at 40 and 200 mV. The delay errors are printed and not judged.
 
 The agreement of the model with the transistors is given in the following
-table (CI run of commit 63988b2).
+table (CI run of commit 99debfb, all five blocks extracted).
 
 .. list-table::
    :header-rows: 1
@@ -673,35 +680,36 @@ table (CI run of commit 63988b2).
      - slow_hot
      - fast
    * - Walk error at 40 mV (ns)
-     - 0.0070
-     - 0.0023
-     - 0.0156
-     - 0.0022
+     - 0.0027
+     - 0.0077
+     - 0.0043
+     - 0.0039
    * - Walk error at 200 mV (ns)
-     - 0.0141
-     - 0.0177
-     - 0.0049
-     - 0.0030
+     - 0.0116
+     - 0.0105
+     - 0.0131
+     - 0.0102
    * - Delay error at 100 mV, printed only (ns)
-     - -0.007
-     - -0.015
-     - -0.037
-     - -0.014
+     - -0.011
+     - -0.034
+     - -0.005
+     - -0.008
    * - Word and line threshold, transistors (mV)
-     - 8, 10.25
-     - 9, 9.75
-     - 6, 10.75
-     - 7, 10.25
-   * - Word and line threshold, model (mV)
      - 8, 9.75
+     - 10, 10.25
+     - 6, 10.25
+     - 7, 9.75
+   * - Word and line threshold, model (mV)
+     - 8, 10.25
      - 9, 10.25
-     - 5, 9.25
-     - 7, 10.25
+     - 6, 10.75
+     - 7, 9.25
 
 The specification's limit is 0.25 ns, and the project holds the walk error
 to 0.05 ns at every corner. The fitted parameters are listed in the design
-notes (section 4), the last set for the channel with all four blocks
-extracted.
+notes (section 4), from the channel with all four blocks extracted before the
+injector and the 6.9 kohm bridge; the model testbench refits them in every
+run.
 
 The walk against amplitude from 30 to 500 mV and the line threshold against
 every code, from the model at each corner, are recorded by ``make records``
@@ -715,8 +723,8 @@ with the transistor points is plotted below (``make records``).
 =====================
 
 mastic_cal is synthesisable SystemVerilog. For ngspice d_cosim it is wrapped
-by mastic_cal_cosim, which packs the inputs {clk, rst_n, comp, word[3:0]} and
-the outputs {code[6:0], done, sat} into one vector each. The code bits reach
+by mastic_cal_cosim, which packs the inputs {clk, rst_n, sleep, comp,
+word[3:0]} and the outputs {code[6:0], done, sat} into one vector each. The code bits reach
 the DAC through dac_bridges into the DAC's own switch inverters, and out
 reaches the logic through a kit buffer and an adc_bridge, each bridge with
 100 ps of delay.
@@ -736,9 +744,10 @@ following table.
      - Bits
      - Reason
    * - state
-     - 2
+     - 3
      - FINISHED keeps every other register from reaching the outputs, and an
-       upset into IDLE, SEARCH or VERIFY would rewrite code or sat.
+       upset into IDLE, SEARCH, VERIFY or ASLEEP would rewrite code, done or
+       sat.
    * - code
      - 7
      - Trim of the DAC, fed after done by itself alone.
@@ -749,15 +758,25 @@ following table.
      - 1
      - Output.
 
-The other 27 flops (the reset and comparator synchronisers, the trial phase
-and sample count, the search bounds and the registered word) are read only
-before FINISHED, so an upset of one of them after done reaches no output. The
-copies carry the keep attribute on their process, because synthesis merges
-flops with identical inputs, and the flow counts them in the routed netlist.
+The other 38 flops (the reset and comparator synchronisers, the trial phase
+and sample count, the search bounds, the registered word and the wake
+counter) are read only before FINISHED, so an upset of one of them after done
+reaches no output. An upset of the sleep synchroniser or of the sleep filter
+lasts one cycle, which the filter ignores. The copies carry the keep
+attribute on their process, because synthesis merges flops with identical
+inputs, and the flow counts them in the routed netlist.
+
+In sleep the kit's clock-gate cell stops the clock of every flop but the two
+of the sleep synchroniser, and a sleep request overrides every state, clears
+code, done and sat and loads the wake counter (section 15). The logic
+testbench adds sleep during the search, sleep after done, sleep with reset,
+sleep and reset during the wake wait, and one-cycle glitches of sleep during
+the search and after done, each of which must leave the outputs as the
+datasheet gives them.
 
 The logic has its own testbench around the behavioural model, an Icarus
 reset test, an Icarus upset test and the stock flow, whose results are given
-in the following table (CI run of commit 63988b2).
+in the following table (CI run of commit 99debfb).
 
 .. list-table::
    :header-rows: 1
@@ -767,7 +786,7 @@ in the following table (CI run of commit 63988b2).
      - Result
      - Limit
    * - Logic testbench cases through d_cosim around the model
-     - 76
+     - 83, 7 of them in sleep
      -
    * - Failing cases
      - 0
@@ -775,12 +794,15 @@ in the following table (CI run of commit 63988b2).
    * - Latest done after the release (cycles)
      - 51.785
      - 52 deadline, 64 limit
-   * - Unknown outputs after reset, Icarus reset test (240 samples)
+   * - Done after the fall of sleep, wake wait included (cycles)
+     - 301.785
+     - printed
+   * - Unknown outputs after reset, Icarus reset test (920 samples)
      - 0
      - 0
    * - Voted copies flipped one at a time after done, Icarus upset test
-     - 33
-     - exactly 33
+     - 36
+     - exactly 36
    * - Outputs wrong at the second edge after a flip
      - 0
      - 0
@@ -788,17 +810,26 @@ in the following table (CI run of commit 63988b2).
      - 0
      - 0
    * - Worst setup slack, slow and fast library corners, 5 % derate (ns)
-     - 26.13
+     - 26.64
      - at least 0
    * - Worst hold slack, slow and fast library corners, 5 % derate (ns)
-     - 0.155
+     - 0.159
      - at least 0
    * - Routing violations after the stock flow
      - 0
      - 0
    * - Cells of the routed netlist, flops, voted copies
-     - 228, 60, 33
-     - at least 33 copies
+     - 324, 74, 36
+     - at least 36 copies
+   * - Clock gates, flops on the free clock
+     - 1, 2
+     -
+   * - Logic supply current in sleep, clock gated, flow power report (uA)
+     - 1.52
+     - at most 2
+   * - Logic supply current awake with every flop clocked, same report (uA)
+     - 84.8
+     - printed
 
 The testbench covers baselines across the capture window and beyond it, words
 0 to 15, saturation at both ends, the word changed after clock edges 1 to 4
@@ -864,27 +895,35 @@ Their sizes and matching are given in the following table.
        about its centre, with dummies at both ends. The cascoded tail is 28
        unit fingers.
    * - mastic_core
-     - 65.7 x 91.0
+     - 71.0 x 91.1
      - 200 identical DAC unit cells with every bit symmetric about the
        centre, inside a ring of dummies. Pair in common centroid in two rows,
        the load pair interdigitated and the degeneration resistors side by
        side between dummies.
    * - mastic_bias
-     - 204.8 x 110.6
+     - 211.8 x 110.6
      - Each mirror's fingers interdigitated with the reference fingers in one
        strip, dummies at the ends, and the MIM and MOS capacitors beside the
-       mirror.
+       mirror. The injector's reference finger stands in the same strip.
+   * - mastic_pulser
+     - 116.6 x 67.2
+     - Every sink finger is a copy of the reference finger (2 x 0.25 um) in
+       one orientation. The reference sits between the two halves of the low
+       sink behind a dummy, the high sink fills two strips of the same finger
+       below, and each strip ends in dummies. The switches stand in one row
+       beside the in track, which rises to a track of its own so that no
+       other net crosses it.
 
-The four blocks cover 66241 um2. The picture below shows them side by side at
-one scale (input stage, gain stage, core, bias block), made from the drawn
-GDS by ``make picture``.
+The five blocks cover 75353 um2. The picture below shows them side by side at
+one scale (input stage, gain stage, core, bias block, injector), made from
+the drawn GDS by ``make picture``.
 
 .. image:: mastic_layout.png
    :width: 100 %
 
 Every block passes DRC in the kit's KLayout deck and in Magic's full rules,
 and its extracted netlist matches the schematic in Netgen, each in its own
-sign-off configuration (CI run of commit 63988b2). Extraction is of
+sign-off configuration (CI run of commit 99debfb). Extraction is of
 capacitance only. No antenna or density check is run on the blocks.
 
 12. Time over threshold
@@ -982,7 +1021,7 @@ with the table and the other shapes at tt (``make tot-table``, same run).
    :width: 70 %
 
 The walk that the tt table leaves from 40 to 500 mV is given in the following
-table for each shape and corner (CI run of commit 63988b2, stretch rows that
+table for each shape and corner (CI run of commit 99debfb, stretch rows that
 gate nothing). The spread is taken within each shape.
 
 .. list-table::
@@ -994,49 +1033,48 @@ gate nothing). The spread is taken within each shape.
      - slow_hot
      - fast
    * - Walk without correction, 40 to 200 mV (walk row)
-     - 0.247
-     - 0.235
-     - 0.267
-     - 0.245
+     - 0.242
+     - 0.237
+     - 0.261
+     - 0.240
    * - Standard pulse after the table (tot_walk)
      - 0.000
-     - 0.060
-     - 0.062
+     - 0.036
+     - 0.052
      - 0.007
    * - Pulse 10 % wider (tot_wide)
-     - 0.057
-     - 0.105
-     - 0.078
-     - 0.018
+     - 0.052
+     - 0.084
+     - 0.080
+     - 0.024
    * - Pulse 10 % narrower (tot_narrow)
-     - 0.021
-     - 0.043
-     - 0.069
+     - 0.028
+     - 0.048
+     - 0.053
      - 0.022
    * - MCP-shaped pulse (tot_mcp)
-     - 0.186
-     - 0.169
-     - 0.219
-     - 0.197
+     - 0.180
+     - 0.170
+     - 0.212
+     - 0.192
    * - Word at the walk
      - 8
-     - 9
+     - 10
      - 6
      - 7
 
-At slow and slow_hot ToT at 200 mV and above is 0.25 to 0.34 ns longer than at
+At slow and slow_hot ToT at 200 mV and above is 0.21 to 0.26 ns longer than at
 tt, so it lies beyond the table's last point and the held delay applies. Every
 corner also has its own constant offset after the tt table, which the spread
 leaves out and a timing system removes by its own calibration. The MCP-shaped
-pulse has a ToT of 3.7 to 7.3 ns at tt, beyond every standard pulse, so the
+pulse has a ToT of 3.5 to 7.2 ns at tt, beyond every standard pulse, so the
 table reads each one as a 500 mV pulse and corrects none of its walk: a table
 for MCP pulses must be fitted on MCP pulses.
 
 The error per percent of pulse width is the corrected delay of the wide pulse
 less that of the narrow pulse at the same amplitude, divided by 20 %. The
 walk testbench prints it from the pulses that it runs, and it is given in the
-following table in ps per % (CI run of commit 1d967cf, whose other figures
-equal those of the run of 63988b2). The delay is referred to the 50 % point
+following table in ps per % (CI run of commit 99debfb). The delay is referred to the 50 % point
 of each pulse's own leading edge, which moves by 2.5 ps per % of width.
 
 .. list-table::
@@ -1049,19 +1087,19 @@ of each pulse's own leading edge, which moves by 2.5 ps per % of width.
      - fast
    * - 40
      - 3.3
-     - 4.2
-     - 3.7
-     - 3.4
+     - 3.9
+     - 3.6
+     - 3.3
    * - 200
      - 1.5
-     - -2.0
-     - -1.0
-     - 2.1
+     - -1.1
+     - -0.5
+     - 2.0
    * - 500
-     - -0.6
+     - -0.7
      - -2.7
      - -2.6
-     - 1.4
+     - 1.0
 
 A pulse 10 % wider than the standard one therefore reads about 33 ps late at
 40 mV at tt. At 200 and 500 mV the error is at most 2.7 ps per %, of either
@@ -1069,8 +1107,9 @@ sign.
 
 The model testbench prints the model's ToT beside the transistors' at 40 and
 200 mV and judges neither. Its comparator is fitted to the rising edge alone,
-so its ToT is shorter than the transistors', as given in the following table
-(CI run of commit 63988b2, transistors with all four blocks extracted).
+so its ToT misses the transistors' by up to 0.32 ns, shorter in every case but
+tt at 200 mV, as given in the following table (CI run of commit 99debfb,
+transistors with all five blocks extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1081,25 +1120,25 @@ so its ToT is shorter than the transistors', as given in the following table
      - slow_hot
      - fast
    * - ToT at 40 mV, transistors
-     - 2.21
-     - 2.42
-     - 2.16
-     - 2.03
+     - 2.10
+     - 2.22
+     - 2.07
+     - 1.96
    * - ToT at 40 mV, model
+     - 1.93
+     - 2.08
      - 1.86
-     - 2.12
-     - 1.98
-     - 1.77
+     - 1.72
    * - ToT at 200 mV, transistors
-     - 3.07
-     - 3.42
-     - 3.33
-     - 2.87
+     - 2.94
+     - 3.18
+     - 3.15
+     - 2.79
    * - ToT at 200 mV, model
-     - 2.69
-     - 3.34
-     - 2.84
-     - 2.75
+     - 3.01
+     - 2.94
+     - 2.83
+     - 2.47
 
 13. Pulse rate
 ==============
@@ -1179,3 +1218,207 @@ run).
 
 .. image:: rate_shift.png
    :width: 70 %
+
+14. Test pulse
+==============
+
+Each rising edge of tp makes the test-pulse injector mastic_pulser draw one
+current pulse from in, shaped like the standard anode pulse: 16 units of its
+own 25 uA reference (0.4 mA) with tp_high low, and 60 units more (1.9 mA in
+all) with it high. The reference is a finger of the bias block on its own
+port, off in sleep, and the injector mirrors it onto its own gate line with
+3 pF of decoupling, so the channel's tails do not see the pulse. A one-shot
+starved from that gate line switches the sinks onto in through two series
+nfets for about 1.3 ns (low) and 1.05 ns (high) at tt, so the width follows
+the bias. tp_high must be static while tp is low, and tp must stay high for
+at least the pulse's width.
+
+The current divides between the channel's 50 ohm input and the 50 ohm line.
+The equivalent incident amplitude of a test pulse is the amplitude of a
+standard anode pulse that gives the same peak of gp - gn at the same corner,
+which by Norton holds whatever the channel's input impedance. The block's
+own figures, the peak into 25 ohm with the 0.5 pF pad at in's DC level, are
+given in the following table (signoff run of the injector's configuration in
+the CI run of commit 99debfb, extracted block).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Low pulse into 25 ohm with the pad (mV)
+     - 8.5 to 11.5
+     - 10.18
+     - 10.87
+     - 9.08
+     - 9.83
+   * - High pulse into 25 ohm with the pad (mV)
+     - 42.5 to 57.5
+     - 52.65
+     - 51.27
+     - 46.05
+     - 52.69
+   * - Capacitance added at in, idle (pF)
+     - at most 0.1
+     - 0.088
+     - 0.093
+     - 0.097
+     - 0.081
+   * - Current of switches, sinks and drivers, idle (uA)
+     - at most 1
+     - 0.002
+     - 0.00002
+     - 0.002
+     - 0.37
+   * - Current drawn from in, idle (uA)
+     - at most 0.1
+     - 0.00002
+     - 0.00001
+     - 0.00007
+     - 0.0003
+   * - Move of in on an edge of tp, switches open (mV)
+     - at most 1
+     - 0.035
+     - 0.026
+     - 0.029
+     - 0.045
+
+The reference branch draws its 25 uA from the channel's supply at all times
+outside sleep, and counts in the channel's power. Over 10 mismatch samples at
+tt the low pulse into 25 ohm spans 9.38 to 10.91 mV, a sigma of
+4.4 % of its mean against the project's aim of 3 %, which is missed
+(stretch row, printed). The sink's mirror pair is the larger part, and larger
+units were tried and dropped (design notes, section 1.13). The injector covers
+7840 (116.6 x 67.2 um) um2.
+
+In the channel the function testbench calibrates at word 10, fires both test
+pulses after its standard pulses and reads their equivalent amplitudes from
+the peak of gp - gn against its standard pulses of 3 to 200 mV. The results
+are given in the following table (CI run of commit 99debfb, all five blocks
+extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Low test pulse, equivalent amplitude (mV)
+     - 8.5 to 11.5
+     - 10.38
+     - 9.83
+     - 9.34
+     - 10.68
+   * - High test pulse, equivalent amplitude (mV)
+     - 42.5 to 57.5
+     - 53.61
+     - 49.93
+     - 44.25
+     - 53.96
+
+The high test pulse gives one clean edge at word 10 at every corner; the
+function testbench counts any other edge as an error, and its errors are 0.
+
+The testbenches' anode source is matched, so the half of an injected pulse
+that enters the line is absorbed there. A real anode reflects. The wave sent
+into the line has about the test pulse's equivalent amplitude, and it
+returns after the line's round trip: with the same sign from an open end,
+where it fires the channel a second time (the high pulse always, the low one
+near its threshold), and inverted from a shorted end, where it drives in
+upward and fires nothing. The TDC should therefore ignore edges for one
+round trip after a test pulse. This follows from the line's reflection and
+was not simulated.
+
+The low test pulse lies inside the range of the threshold word at every
+corner (word 15 reaches at least 15 mV, section 6), so a word scan in flight
+measures the line threshold per count. At each word from 0 upward the logic is
+reset so that it calibrates, and a fixed number of low test pulses is fired
+and their edges counted. The threshold per count is the pulse's equivalent
+amplitude at that corner (table above) over the word at which half of the
+pulses still fire; at tt the pulse of 10.38 mV lies between the thresholds
+of words 8 and 9. The scan itself was not simulated; the words follow from
+the line thresholds of section 6.
+
+15. Standby
+===========
+
+sleep high turns every current of the channel off. The chip's reference
+stops iref (the testbenches gate their iref source with sleep), the bias
+block's rail switches hold vg, vbn, vbnc, vbd and vbdc at a rail so that no
+node floats, and the core opens its feedback resistor and clamp and pulls
+drive low, so that out falls through its own chain. The logic holds done and
+sat low and stops its clock behind the kit's clock-gate cell, leaving the
+two flops of the sleep synchroniser on the free clock.
+
+The standby testbench enters sleep at 20 ns, averages every supply current of
+the analog channel in sleep and applies anode pulses of 40 mV, 200 mV and 1 V
+while asleep. The logic's figure comes from the flow's power report with the
+clock gated. The results are given in the following table (CI run of commit
+99debfb, all five blocks extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - Analog channel's supply current in sleep (uA)
+     - at most 8 at tt, printed elsewhere
+     - 0.818
+     - 0.548
+     - 0.823
+     - 3.09
+   * - Edges on out in sleep, pulses on the line
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Logic's supply current in sleep, flow power report (uA)
+     - at most 2
+     - 1.52
+     -
+     -
+     -
+
+The fall of sleep starts the wake-up. It passes the two-flop synchroniser,
+opens the clock gate and starts a down-counter of 250 cycles (10 us at
+25 MHz), ten time constants of the anode coupling capacitor and of the
+replica gate filter. When the counter reaches zero and rst_n is high, the
+search starts and done rises about 52 cycles later. A one-cycle pulse of the
+synchronised sleep is ignored. rst_n clears only the search, so a reset
+during the wait lets the wait run on, and a plain reset outside sleep still
+calibrates in 52 cycles. The counter has no reset of its own: sleep must be
+held high with rst_n low at power-up, so that the counter is loaded (section
+4).
+
+The wake-up testbench runs at tt only, because 15 us of the whole channel
+takes about ten minutes on one thread. It calibrates, sleeps for 2 us, wakes
+and calibrates again on a quiet line. Its results are given in the following
+table (CI run of commit 99debfb, all five blocks extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+   * - Wake-up time, fall of sleep to done (us)
+     - at most 15
+     - 12.06
+   * - Code after the wake-up against the first calibration's code (steps)
+     - at most 1
+     - 0
+   * - Samples of done high in sleep
+     - 0
+     - 0

@@ -545,12 +545,19 @@ channel's configuration.
        other figure the same
      - 1713
      - 1692 (spec 1590, faults 101)
+   * - 99debfb
+     - the test-pulse injector drawn, the wake-up and standby testbenches,
+       the test pulses in every function run, six configurations
+     - 2055
+     - 2031 (spec 1914, faults 116)
 
 The run of commit 63988b2 stays under 40 minutes with the added
 testbenches, and ``make sim`` in its own fresh clone
 beside ``make check`` (227 s, 242 s and 262 s in the three runs) added no
 serial time. The run of 3ce2813 shows
 that the machine's own speed moves the wall time by about a quarter.
+The run of 99debfb, with the wake-up and standby testbenches added, took
+2055 s, 345 s under the 40 minutes, and ``make sim`` beside it 305 s.
 
 1.10 Calibration under pulses and upsets
 ----------------------------------------
@@ -931,7 +938,7 @@ table.
        capacitance sits behind 40 kohm. The delay grew by 18 to 30 ps.
 
 1.14 Line threshold per count at slow_hot
-----------------------------------------
+-----------------------------------------
 
 With the standby switches drawn into the core, the walk testbench's line
 threshold per count at slow_hot read 1.75 mV against its project row of 0.6
@@ -1000,8 +1007,10 @@ comparator's own input-referred noise at slow_hot reads 0.268 mV rms against
 0.228 mV in the CI run of commit 1d967cf, and the comparator overdrive
 0.91 mV at slow and 0.47 mV at slow_hot against 1.41 and 0.91 mV there,
 because less of the pulse waits on the trim nodes. The core's configuration still ends in SIGNOFF PASS with these two
-changes. These figures are from single-bench runs on the copy; the CI run
-named in the README gives the channel's figures at every corner.
+changes. These figures are from single-bench runs on a copy. The fresh-clone
+CI run of commit 99debfb then gave a threshold per count of 1.19, 1.00, 1.63
+and 1.31 mV at tt, slow, slow_hot and fast from the walk testbench's 0.5 mV
+staircases, with every other row met.
 
 2. Power-up run
 ===============
