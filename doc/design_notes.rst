@@ -550,6 +550,10 @@ channel's configuration.
        the test pulses in every function run, six configurations
      - 2055
      - 2031 (spec 1914, faults 116)
+   * - d0c1eb0
+     - documents and the injector fault's context, every figure the same
+     - 2132
+     - 2115 (spec 1982, faults 132)
 
 The run of commit 63988b2 stays under 40 minutes with the added
 testbenches, and ``make sim`` in its own fresh clone

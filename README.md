@@ -128,8 +128,9 @@ test and the stock OpenROAD flow on sky130hd.
 ## 2 Results
 
 The figures below come from the CI run of 24 December 2026 on a fresh clone of
-commit 99debfb, in which `make check` ran `signoff run` on all six sign-off
-configurations. In every channel testbench the five analog blocks (input
+commit d0c1eb0, in which `make check` ran `signoff run` on all six sign-off
+configurations. Every figure that its configurations judged or printed equals
+that of the run of commit 99debfb, which the datasheet names. In every channel testbench the five analog blocks (input
 stage, gain stage, core, bias block and test-pulse injector) are the netlists
 extracted from their layouts, with wiring capacitance, and only the kit's
 logic cells (the TDC load and the comparator's buffer to the logic) are
@@ -201,11 +202,11 @@ SIGNOFF PASS. Every block passes DRC in the kit's KLayout deck and Magic's
 full rules and matches its schematic in LVS, and the twelve planted faults
 fail their items as they must. The low test pulse's spread over mismatch
 (4.4 % of its mean at tt against an aim of 3 %) is a stretch row that is
-missed and printed. The whole CI run took 2055 s on 8 cores with the six
-configurations run at once, of which the channel's configuration took 2031 s
-(spec 1914 s, faults 116 s), the core's 351 s, the injector's 157 s and each
-of the other three under 50 s. `make sim` in its own fresh clone, run beside
-them, passed in 305 s. The history of earlier CI times is in the design notes
+missed and printed. The whole CI run took 2132 s on 8 cores with the six
+configurations run at once, of which the channel's configuration took 2115 s
+(spec 1982 s, faults 132 s), the core's 339 s, the injector's 140 s and each
+of the other three under 40 s. `make sim` in its own fresh clone, run beside
+them, passed in 299 s. The history of earlier CI times is in the design notes
 (section 1.9). The design budgets of the architecture that are not met yet,
 the stretch rows missed and the parts not built yet stand in
 `signoff/pending` with their reasons. The budgets are not rows of the
