@@ -284,10 +284,9 @@ calibration, so the TDC must ignore it until done is high.
 ``make power-up`` ramps vdd and iref from zero in 1 us with the coupling
 capacitor empty, holds sleep asserted until 1.01 us and rst_n until 11.51 us,
 then calibrates and fires both test pulses. Its last run (main at commit
-faa2219 with the release at 11.51 us), on the leaves extracted from their
-layouts at tt, gave 0 errors, code 73, done after 51.78 cycles, 6.09 mW and
-test pulses of 10.38 and 53.39 mV equivalent amplitude (design notes,
-section 2).
+c46c967), on the five analog blocks extracted from their layouts at tt, gave
+0 errors, code 73, done after 51.78 cycles, 6.11 mW and test pulses of 10.38
+and 53.61 mV equivalent amplitude (design notes, section 2).
 
 5. Electrical characteristics
 =============================

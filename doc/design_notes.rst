@@ -1100,12 +1100,15 @@ The release at 11.01 us falls 10.5 ns before a rising clock edge, against
 30.5 ns in the channel testbenches, so the same search counts half a cycle
 fewer here.
 
-The run was repeated on 24 December 2026 on main at commit faa2219, with the
-test-pulse injector and the standby switches in place and the release moved
-to 11.51 us. It simulates the four leaves extracted from their layouts at tt
-(as every run since the leaves were drawn). Sleep is held high until 1.01 us
-and rst_n low until 11.51 us, so that the wake-up wait of 250 cycles ends
-before reset is released and the search starts from reset as in flight.
+The run was repeated on 24 December 2026 on main at commit c46c967, with the
+test-pulse injector, the standby switches and the 6.9 kohm bridge in place and
+the release moved to 11.51 us. It simulates the five analog blocks extracted
+from their layouts at tt (as every run since the leaves were drawn). Sleep is
+held high until 1.01 us and rst_n low until 11.51 us, so that the wake-up
+wait of 250 cycles ends before reset is released and the search starts from
+reset as in flight. An earlier run of the same deck at commit faa2219, with
+the 13 kohm bridge, gave the same code and cycles, test pulses of 10.38 and
+53.39 mV, 1.654 ns at 40 mV and 6.09 mW.
 
 .. list-table::
    :header-rows: 1
@@ -1117,11 +1120,11 @@ before reset is released and the search starts from reset as in flight.
    * - Final code (c0 + 4 x word)
      - 73, sat low
    * - Threshold delay at 40, 200 and 50 mV (ns)
-     - 1.654, 1.381 and 1.601
+     - 1.627, 1.365 and 1.578
    * - Low and high test pulses, equivalent amplitude (mV)
-     - 10.38 and 53.39
+     - 10.38 and 53.61
    * - Idle power
-     - 6.09 mW
+     - 6.11 mW
    * - Errors
      - 0
 
