@@ -242,6 +242,42 @@ def resistor_segments(cell, x, y, w, l, count, step=SEGMENT_STEP):
     return ends[0][0], ends[-1][count % 2]
 
 
+def device_row(cell, x, top, w, l, islands, supply, rail_y, contact, island_gap, head=0.55,
+               kind="n", above=None, above_y=None):
+    """Islands of one row of devices hanging from top, from x. Each island is
+    listed as contact, gate, contact, ... nets. Contacts and dummy gates on
+    supply rise to rail_y, contacts of above rise to a via at above_y, None
+    leaves a contact open, and the rest wait to drop to their tracks. Returns
+    those columns as (x, y, net), the x of the contacts on above and the x
+    after the row's last island."""
+    bottom = top - w
+    columns, above_reach = [], []
+    for island in islands:
+        contacts, gates = mos(cell, x, bottom, w, [l] * (len(island) // 2), kind=kind, contact=contact)
+        for position, net in zip(contacts, island[0::2]):
+            if net is None:
+                continue
+            cuts = mcons(cell, position, bottom + 0.15, top - 0.15)
+            if net == supply:
+                vline(cell, "met1", position, cuts[-1], rail_y)
+            elif net == above:
+                vline(cell, "met1", position, cuts[-1], above_y)
+                square(cell, "via", position, above_y, 0.15)
+                above_reach.append(position)
+            else:
+                columns.append((position, cuts[0], net))
+        for position, net in zip(gates, island[1::2]):
+            head_y = top + head if net == supply else bottom - head
+            gate_contact(cell, position, head_y, top if net == supply else bottom, l)
+            square(cell, "mcon", position, head_y, CUT)
+            if net == supply:
+                vline(cell, "met1", position, head_y, rail_y)
+            else:
+                columns.append((position, head_y, net))
+        x = contacts[-1] + contact / 2 + island_gap
+    return columns, above_reach, x
+
+
 def pair_row(cell, x0, y, row, pattern, finger, length, nets, line_order, line_y, on_line,
              lines, reach, contact, island_gap):
     """One row of a two-row common-centroid pair. pattern holds islands of two

@@ -2,8 +2,8 @@
 # mastic_bias.py   drawn bias mirror with the input-cell replica
 # ------------------------------------------------------------------------------
 
-from devices import (CUT, close_gaps, cut_positions, gate_contact, hline, label, layout, mcons, mim, mos,
-                     rect, resistor, resistor_segments, square, tap, via_stack, vline, write)
+from devices import (CUT, close_gaps, cut_positions, device_row, hline, label, layout, mim, rect, resistor,
+                     resistor_segments, square, tap, via_stack, vline, write)
 
 
 # ------------------------------------------------------------------------------
@@ -123,25 +123,9 @@ def draw_band(cell, x0, top, rows, tracks, supply):
     rail_y = top + RAIL_GAP + TAP_H / 2
     columns, lowest, x = [], top, x0
     for w, l, islands in rows:
-        bottom = top - w
-        lowest = min(lowest, bottom)
-        for island in islands:
-            contacts, gates = mos(cell, x, bottom, w, [l] * (len(island) // 2), kind=kind, contact=CONTACT)
-            for position, net in zip(contacts, island[0::2]):
-                cuts = mcons(cell, position, bottom + 0.15, top - 0.15)
-                if net == supply:
-                    vline(cell, "met1", position, cuts[-1], rail_y)
-                else:
-                    columns.append((position, cuts[0], net))
-            for position, net in zip(gates, island[1::2]):
-                head_y = top + HEAD if net == supply else bottom - HEAD
-                gate_contact(cell, position, head_y, top if net == supply else bottom, l)
-                square(cell, "mcon", position, head_y, CUT)
-                if net == supply:
-                    vline(cell, "met1", position, head_y, rail_y)
-                else:
-                    columns.append((position, head_y, net))
-            x = contacts[-1] + CONTACT / 2 + ISLAND_GAP
+        lowest = min(lowest, top - w)
+        found, _, x = device_row(cell, x, top, w, l, islands, supply, rail_y, CONTACT, ISLAND_GAP, HEAD, kind)
+        columns += found
         x += ROW_GAP - ISLAND_GAP
     right = x - ROW_GAP
 

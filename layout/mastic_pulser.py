@@ -2,8 +2,8 @@
 # mastic_pulser.py   drawn test-pulse injector
 # ------------------------------------------------------------------------------
 
-from devices import (CUT, close_gaps, cut_positions, gate_contact, hline, label, layout, mcons, mim, mos,
-                     rect, square, tap, via_stack, vline, write)
+from devices import (CUT, close_gaps, cut_positions, device_row, hline, label, layout, mim, rect, square, tap,
+                     via_stack, vline, write)
 
 
 # ------------------------------------------------------------------------------
@@ -113,31 +113,11 @@ def draw_band(cell, x0, top, rows, tracks, supply, above=None):
     above_y = top + ABOVE_TRACK
     columns, above_reach, lowest, x = [], [], top, x0
     for w, l, contact, islands in rows:
-        bottom = top - w
-        lowest = min(lowest, bottom)
-        for island in islands:
-            contacts, gates = mos(cell, x, bottom, w, [l] * (len(island) // 2), kind=kind, contact=contact)
-            for position, net in zip(contacts, island[0::2]):
-                if net is None:
-                    continue
-                cuts = mcons(cell, position, bottom + 0.15, top - 0.15)
-                if net == supply:
-                    vline(cell, "met1", position, cuts[-1], rail_y)
-                elif net == above:
-                    vline(cell, "met1", position, cuts[-1], above_y)
-                    square(cell, "via", position, above_y, 0.15)
-                    above_reach.append(position)
-                else:
-                    columns.append((position, cuts[0], net))
-            for position, net in zip(gates, island[1::2]):
-                head_y = top + HEAD if net == supply else bottom - HEAD
-                gate_contact(cell, position, head_y, top if net == supply else bottom, l)
-                square(cell, "mcon", position, head_y, CUT)
-                if net == supply:
-                    vline(cell, "met1", position, head_y, rail_y)
-                else:
-                    columns.append((position, head_y, net))
-            x = contacts[-1] + contact / 2 + ISLAND_GAP
+        lowest = min(lowest, top - w)
+        found, reached, x = device_row(cell, x, top, w, l, islands, supply, rail_y, contact, ISLAND_GAP,
+                                       HEAD, kind, above, above_y)
+        columns += found
+        above_reach += reached
         x += ROW_GAP - ISLAND_GAP
     right = x - ROW_GAP
 

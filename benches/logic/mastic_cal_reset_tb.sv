@@ -60,12 +60,8 @@ module mastic_cal_reset_tb;
     end
   endtask
 
-  // Release 10 ns after a rising edge, with a known word and a random comparator
-  task automatic release_and_run(input int cycles);
-    word = $random(seed);
-    comp = $random(seed);
-    @(posedge clk);
-    #10 rst_n = 1'b1;
+  // Checked at every falling edge, with a random comparator
+  task automatic run(input int cycles);
     repeat (cycles) begin
       @(negedge clk);
       check();
@@ -73,15 +69,20 @@ module mastic_cal_reset_tb;
     end
   endtask
 
+  // Release 10 ns after a rising edge, with a known word and a random comparator
+  task automatic release_and_run(input int cycles);
+    word = $random(seed);
+    comp = $random(seed);
+    @(posedge clk);
+    #10 rst_n = 1'b1;
+    run(cycles);
+  endtask
+
   // Sleep released 10 ns after a rising edge
   task automatic wake(input int cycles);
     @(posedge clk);
     #10 sleep = 1'b0;
-    repeat (cycles) begin
-      @(negedge clk);
-      check();
-      comp = $random(seed);
-    end
+    run(cycles);
   endtask
 
   initial begin
