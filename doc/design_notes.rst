@@ -554,6 +554,11 @@ channel's configuration.
      - documents and the injector fault's context, every figure the same
      - 2132
      - 2115 (spec 1982, faults 132)
+   * - 98fb71f
+     - one shared device-row primitive (GDS XOR-identical) and the reset
+       testbench's run loop, every figure the same; two runs
+     - 2553 and 2624
+     - 2534 (spec 2405, faults 128) and 2605 (spec 2445, faults 159)
 
 The run of commit 63988b2 stays under 40 minutes with the added
 testbenches, and ``make sim`` in its own fresh clone
@@ -561,7 +566,12 @@ beside ``make check`` (227 s, 242 s and 262 s in the three runs) added no
 serial time. The run of 3ce2813 shows
 that the machine's own speed moves the wall time by about a quarter.
 The run of 99debfb, with the wake-up and standby testbenches added, took
-2055 s, 345 s under the 40 minutes, and ``make sim`` beside it 305 s.
+2055 s, 345 s under the 40 minutes, and ``make sim`` beside it 305 s. The two
+runs of 98fb71f, which simulate exactly what the run of d0c1eb0 did, took 2553
+and 2624 s, over the 40 minutes. Every configuration and ``make sim`` ran 20
+to 30 % slower in them, so the margin of about 270 s at the morning's speed is
+less than the machine's own spread, and the CI time stands in the pending
+list.
 
 1.10 Calibration under pulses and upsets
 ----------------------------------------

@@ -128,7 +128,7 @@ test and the stock OpenROAD flow on sky130hd.
 ## 2 Results
 
 The figures below come from the CI run of 24 December 2026 on a fresh clone of
-commit d0c1eb0, in which `make check` ran `signoff run` on all six sign-off
+commit 98fb71f, in which `make check` ran `signoff run` on all six sign-off
 configurations. Every figure that its configurations judged or printed equals
 that of the run of commit 99debfb, which the datasheet names. In every channel testbench the five analog blocks (input
 stage, gain stage, core, bias block and test-pulse injector) are the netlists
@@ -202,11 +202,15 @@ SIGNOFF PASS. Every block passes DRC in the kit's KLayout deck and Magic's
 full rules and matches its schematic in LVS, and the twelve planted faults
 fail their items as they must. The low test pulse's spread over mismatch
 (4.4 % of its mean at tt against an aim of 3 %) is a stretch row that is
-missed and printed. The whole CI run took 2132 s on 8 cores with the six
-configurations run at once, of which the channel's configuration took 2115 s
-(spec 1982 s, faults 132 s), the core's 339 s, the injector's 140 s and each
-of the other three under 40 s. `make sim` in its own fresh clone, run beside
-them, passed in 299 s. The history of earlier CI times is in the design notes
+missed and printed. The whole CI run took 2624 s on 8 cores with the six
+configurations run at once, over the project's aim of 40 minutes, of which
+the channel's configuration took 2605 s (spec 2445 s, faults 159 s), the
+core's 419 s, the injector's 185 s and each of the other three under 40 s.
+`make sim` in its own fresh clone, run beside them, passed in 299 s earlier
+and 374 s here. The same work took 2132 s in the run of commit d0c1eb0 on the
+same machine earlier that day, and every stage ran 20 to 30 % slower in the
+two runs of 98fb71f (2553 and 2624 s), so the CI time stands in the pending
+list. The history of earlier CI times is in the design notes
 (section 1.9). The design budgets of the architecture that are not met yet,
 the stretch rows missed and the parts not built yet stand in
 `signoff/pending` with their reasons. The budgets are not rows of the
