@@ -20,9 +20,11 @@ are added on top.
 
 The path is pseudo-differential. The input stage holds eight common-gate
 signal cells and one baseline cell of the same drawing that sees no signal,
-and the gain stage amplifies the difference between the two. Supply,
-temperature and process move both sides alike, so the trim DAC has to remove
-mismatch alone.
+and the gain stage amplifies the difference between the two. Supply and
+temperature move both sides of the gain path alike. The comparator's own
+switching point still moves with supply and process, so the code differs
+between corners and holds only near the supply and temperature at which it
+was found.
 
 The search decides every trial by the majority of three samples, so an anode
 pulse during calibration moves the code by one step at most, and the code,
@@ -246,7 +248,9 @@ of the registers' recovery and removal windows. word is registered at the
 third rising clock edge after the release and held until the next reset, so
 it must be stable from the release until that edge. A word that changes later
 takes effect at the next reset, and the code never changes while the channel
-is in use.
+is in use. A reset recalibrates the channel, and it is needed after the supply
+has moved, because a held code does not follow the comparator's switching
+point.
 
 The search tries the seven code bits from the MSB down and then repeats the
 trial at its result. Each trial sets its code, waits two cycles for the DAC
@@ -307,7 +311,7 @@ the specification's unless marked as a design figure.
      - Maximum
      - Limit
      - Unit
-   * - Supply power, idle after calibration, with iref
+   * - Supply power, idle after calibration at word 10, with iref
      - 5.19
      - 6.11
      - 7.24
@@ -418,6 +422,9 @@ the specification's unless marked as a design figure.
      - -3.93
      - 5 +- 30 %, design budget
      -
+
+At word 0 the comparator idles at its switching point, where its buffer draws
+more current.
 
 The path gain misses its budget of the architecture at slow (-7.04), and the
 core and input stage draw more than their current budgets (1.05 and 1.43 mA

@@ -12,10 +12,11 @@ adds four DAC steps per count of a 4-bit threshold word.
 
 The path is pseudo-differential. The input stage holds eight common-gate
 signal cells and one baseline cell of the same drawing that sees no signal.
-The gain stage amplifies the difference between the two, so supply,
-temperature and process move both sides alike and the comparator sees only the
-pulse and the mismatch. The trim DAC then has to remove mismatch alone. This
-replica baseline cell is the technique that sets the design apart.
+The gain stage amplifies the difference between the two, so supply and
+temperature move both sides of the gain path alike. This replica baseline cell
+is the technique that sets the design apart. The comparator's own switching
+point still moves with supply and process, so the code differs between corners
+and holds only near the supply and temperature at which it was found.
 
 ```
  anode line 50R    pad 0.5 pF
@@ -146,7 +147,7 @@ R and C), slow_hot (ss, 1.62 V, 70 C, low R and C) and fast (ff, 1.98 V,
 | Row | Limit | tt | slow | slow_hot | fast | Status |
 |---|---|---|---|---|---|---|
 | Function (errors) | 0 | 0 | 0 | 0 | 0 | met |
-| Power (mW) | at most 8 | 6.11 | 5.19 | 5.28 | 7.24 | met (typical only) |
+| Power, idle after calibration at word 10 (mW) | at most 8 | 6.11 | 5.19 | 5.28 | 7.24 | met (typical only) |
 | Time walk, 40 to 200 mV (ns) | at most 1.0 (stretch 0.6) | 0.242 | 0.237 | 0.261 | 0.240 | met, stretch met |
 | Line threshold used by the walk bench (mV) | near 10 | 9.75 (word 8) | 10.25 (word 10) | 10.25 (word 6) | 9.75 (word 7) | printed |
 | Line threshold per word count (mV) | 0.6 to 1.7 | 1.19 | 1.00 | 1.63 | 1.31 | met (project row) |
@@ -183,6 +184,9 @@ R and C), slow_hot (ss, 1.62 V, 70 C, low R and C) and fast (ff, 1.98 V,
 | Voted flops in the routed netlist | at least 36 | 36 | | | | met (project row) |
 | Worst setup and hold slack, slow and fast library corners, 5 % derate (ns) | at least 0 | 26.64 and 0.159 | | | | met |
 | Routing violations after the stock flow | 0 | 0 | | | | met |
+
+At word 0 the comparator idles at its switching point, where its buffer draws
+more current.
 
 The tt figure of the corrected walk is near zero because the ToT table was
 fitted on that pulse at that corner; the other corners and shapes show what
