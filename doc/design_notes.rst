@@ -559,6 +559,16 @@ channel's configuration.
        testbench's run loop, every figure the same; two runs
      - 2553 and 2624
      - 2534 (spec 2405, faults 128) and 2605 (spec 2445, faults 159)
+   * - e2c8f21
+     - documents only; failed, because the walk and model commands passed a
+       run's default 30 minutes at tt
+     - 6350
+     - 6291 (spec 6030, faults 259)
+   * - 1c59e84
+     - the walk and model commands given 60 minutes a run, the worst value
+       and range of every row the same
+     - 6479
+     - 6442 (spec 6121, faults 319)
 
 The run of commit 63988b2 stays under 40 minutes with the added
 testbenches, and ``make sim`` in its own fresh clone
@@ -572,6 +582,18 @@ and 2624 s, over the 40 minutes. Every configuration and ``make sim`` ran 20
 to 30 % slower in them, so the margin of about 270 s at the morning's speed is
 less than the machine's own spread, and the CI time stands in the pending
 list.
+
+The run of commit e2c8f21, later on 24 December, changed documents only and
+failed. The channel's, the core's and the injector's configurations took 1.9
+to 2.5 times as long as in the second run of 98fb71f, and at each corner the
+walk and model commands, which run five and four long transients of the whole
+channel, took 26 to 30 minutes, so at tt both passed a run's default 30
+minutes and their rows gave no value. Alone on the idle machine,
+``signoff sim`` of each at tt took 24.5 and 26.3 minutes and printed the
+figures of the earlier runs. The two commands now have 60 minutes a run in
+the channel's configuration, and a run that does not finish in that time
+still fails. The run of commit 1c59e84 then passed in 6479 s, with the worst
+value and range of every row the same as in the runs of 98fb71f.
 
 1.10 Calibration under pulses and upsets
 ----------------------------------------

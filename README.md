@@ -128,10 +128,12 @@ test and the stock OpenROAD flow on sky130hd.
 
 ## 2 Results
 
-The figures below come from the CI run of 24 December 2026 on a fresh clone of
-commit 98fb71f, in which `make check` ran `signoff run` on all six sign-off
-configurations. Every figure that its configurations judged or printed equals
-that of the run of commit 99debfb, which the datasheet names. In every channel testbench the five analog blocks (input
+The figures below come from the CI run of 24 and 25 December 2026 on a fresh
+clone of commit 1c59e84, in which `make check` ran `signoff run` on all six
+sign-off configurations. The worst value and the range of every row that its
+configurations judged or printed equal those of the run of commit 98fb71f,
+whose figures equal those of the run of commit 99debfb, which the datasheet
+names. In every channel testbench the five analog blocks (input
 stage, gain stage, core, bias block and test-pulse injector) are the netlists
 extracted from their layouts, with wiring capacitance, and only the kit's
 logic cells (the TDC load and the comparator's buffer to the logic) are
@@ -206,17 +208,18 @@ SIGNOFF PASS. Every block passes DRC in the kit's KLayout deck and Magic's
 full rules and matches its schematic in LVS, and the twelve planted faults
 fail their items as they must. The low test pulse's spread over mismatch
 (4.4 % of its mean at tt against an aim of 3 %) is a stretch row that is
-missed and printed. The whole CI run took 2624 s on 8 cores with the six
-configurations run at once, over the project's aim of 40 minutes, of which
-the channel's configuration took 2605 s (spec 2445 s, faults 159 s), the
-core's 419 s, the injector's 185 s and each of the other three under 40 s.
-`make sim` in its own fresh clone, run beside them, passed in 299 s earlier
-and 374 s here. The same work took 2132 s in the run of commit d0c1eb0 on the
-same machine earlier that day, and every stage ran 20 to 30 % slower in the
-two runs of 98fb71f (2553 and 2624 s), so the CI time stands in the pending
-list. The history of earlier CI times is in the design notes
-(section 1.9). The design budgets of the architecture that are not met yet,
-the stretch rows missed and the parts not built yet stand in
+missed and printed. The whole CI run took 6479 s on 8 cores with the six
+configurations run at once, far over the project's aim of 40 minutes, of
+which the channel's configuration took 6442 s (spec 6121 s, faults 319 s),
+the core's 873 s, the injector's 410 s, the gain stage's 85 s and each of the
+other two under 60 s. `make sim` in its own fresh clone, run beside them,
+passed in 800 s. The same simulations took 2132 s in the run of commit
+d0c1eb0 and 2553 and 2624 s in the two runs of commit 98fb71f, earlier on
+24 December. The channel's, the core's and the injector's configurations took
+2.1 to 2.5 times as long in this run as in the second of those, so the CI
+time stands in the pending list. The history of the CI times is in the
+design notes (section 1.9). The design budgets of the architecture that are
+not met yet, the stretch rows missed and the parts not built yet stand in
 `signoff/pending` with their reasons. The budgets are not rows of the
 specification and gate nothing. The datasheet holds the full
 characteristics.
